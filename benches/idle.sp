@@ -1,0 +1,63 @@
+* tahgm bench idle: quiescent supply current and the released injection device
+* The leaf blocks are wired here as in ip/tahgm.spice, except for a 0 V
+* ammeter between tahgm_startup's inj and the core's vpg. The run is a
+* transient: a 1 us supply ramp from the zero-current state, then 29 us
+* steady; both figures are means over the last 5 us (a failed operating point
+* cannot stand in for the running state).
+* iq_ua: supply current, outputs excluded (they sink from bench sources).
+* inj_na: current of the released injection device (vpg into inj).
+* A run whose outputs are below 2 uA prints failing values.
+.param vdd=1.8
+
+vsup vs 0 dc {vdd} pwl(0 0 1u {vdd})
+rsup vs vdd 1
+vpd pdin 0 dc 0
+rpd pdin pd 1k
+xcore vdd 0 pd pdb vpg vpc vng vnc iref icas tahgm_core
+vinj vpg inj dc 0
+xsu vdd 0 pd inj vpc vng vnc st std tahgm_startup
+xfil vdd 0 pd iref vngf std tahgm_filter
+xmir 0 iref icas vngf iout1 iout2 iout3 iout4 isense1 isense2 tahgm_mirror
+xrdy vdd 0 pd std vpg vpc isense1 isense2 ready tahgm_ready
+xinvn rdyb ready 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xinvp rdyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+v1 iout1 0 dc 1.0
+v2 iout2 0 dc 1.0
+v3 iout3 0 dc 1.0
+v4 iout4 0 dc 1.0
+cw1 iout1 0 0.5p
+cw2 iout2 0 0.5p
+cw3 iout3 0 0.5p
+cw4 iout4 0 0.5p
+
+.option method=gear
+.tran 10n 30u uic
+.save i(vsup) i(vinj) i(v1) i(v2) i(v3) i(v4)
+
+.control
+run
+* uniform 10 ns steps, so that means over the last 5 us are plain averages
+linearize i(vsup) i(vinj) i(v1) i(v2) i(v3) i(v4)
+let n = length(time)
+let lo = n - 501
+let hi = n - 1
+let iqv = -mean(i(vsup)[lo,hi])
+let ijv = mean(i(vinj)[lo,hi])
+let imin = -mean(i(v1)[lo,hi])
+foreach k 2 3 4
+  let ik = -mean(i(v$k)[lo,hi])
+  if ik < imin
+    let imin = ik
+  end
+end
+if imin < 2e-6
+  echo "iq_ua = 999"
+  echo "inj_na = 999"
+else
+  let iqu = iqv*1e6
+  let ijn = ijv*1e9
+  echo "iq_ua = $&iqu"
+  echo "inj_na = $&ijn"
+end
+.endc
+.end

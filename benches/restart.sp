@@ -1,0 +1,58 @@
+* tahgm bench restart: release of power-down, twice
+* Supply steady at vdd through 1 ohm. The run starts from the DC point with
+* pd high (no .ic: the real power-down state, review R6); pd falls at 1 us;
+* at 10 us, with the circuit settled, a 20 ns pd pulse, then release again.
+* The DC operating point with pd low is written first, as the value each
+* release must settle at.
+* Post script: tools/startup_timing.py restart reads restart.dat, restart_op.dat.
+.param vdd=1.8
+.include ../ip/tahgm.spice
+
+vsup vs 0 dc {vdd}
+rsup vs vdd 1
+* pd source: dc 0 for the reference point; the run itself starts with pd high
+vpd pdin 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 10u 0 10.001u {vdd} 10.021u {vdd} 10.022u 0)
+rpd pdin pd 1k
+xdut vdd 0 pd iout1 iout2 iout3 iout4 ready tahgm
+xinvn rdyb ready 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xinvp rdyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+v1 iout1 0 dc 1.0
+v2 iout2 0 dc 1.0
+v3 iout3 0 dc 1.0
+v4 iout4 0 dc 1.0
+cw1 iout1 0 0.5p
+cw2 iout2 0 0.5p
+cw3 iout3 0 0.5p
+cw4 iout4 0 0.5p
+
+.option method=gear
+.tran 5n 19u
+.save v(vdd) v(vs) v(pdin) v(ready) i(v1) i(v2) i(v3) i(v4)
+
+* initial guess for the operating point near the running state (the DC solver
+* alone fails at some corners and then falls back to a meaningless point)
+.nodeset v(xdut.vpg)={vdd-1.23} v(xdut.vpc)={vdd-1.34} v(xdut.vng)=0.72 v(xdut.vnc)=0.97
++ v(xdut.iref)=0.75 v(xdut.vngf)=0.75 v(xdut.icas)=1.02 v(xdut.st)=0 v(xdut.std)=0
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let i1 = -i(v1)
+let i2 = -i(v2)
+let i3 = -i(v3)
+let i4 = -i(v4)
+wrdata restart_op.dat i1 i2 i3 i4
+* the run starts in power-down: the pd source's DC value becomes the supply's
+let vddv = v(vs)
+alter @vpd[dc] = vddv
+run
+let vdd = v(vdd)
+let vpd = v(pdin)
+let i1 = -i(v1)
+let i2 = -i(v2)
+let i3 = -i(v3)
+let i4 = -i(v4)
+let ready = v(ready)
+wrdata restart.dat vdd vpd i1 i2 i3 i4 ready
+.endc
+.end

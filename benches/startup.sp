@@ -1,0 +1,56 @@
+* tahgm bench startup: start-up from the zero-current state on a supply ramp
+* The supply ramps from 0 to vdd in `ramp` seconds (1u and 100u), after 0.1 us
+* at 0 V (so that the table holds samples at 0 V before the ramp), through 1 ohm;
+* every node starts at 0 V (tran ... uic). The DC operating point of the same
+* circuit at the full supply (pd low) is written first, as the value the run
+* must settle at (review R5 and the second review's case 3).
+* Post script: tools/startup_timing.py startup reads startup.dat, startup_op.dat.
+.param vdd=1.8
+.param ramp=1u
+.param tstop={ramp + 8.1u}
+.include ../ip/tahgm.spice
+
+* the source's own waveform (node vs) gives t0 = ramp*1.62/vdd (review R3)
+vsup vs 0 dc {vdd} pwl(0 0 0.1u 0 {0.1u+ramp} {vdd})
+rsup vs vdd 1
+vpd pdin 0 dc 0
+rpd pdin pd 1k
+xdut vdd 0 pd iout1 iout2 iout3 iout4 ready tahgm
+xinvn rdyb ready 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xinvp rdyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+v1 iout1 0 dc 1.0
+v2 iout2 0 dc 1.0
+v3 iout3 0 dc 1.0
+v4 iout4 0 dc 1.0
+cw1 iout1 0 0.5p
+cw2 iout2 0 0.5p
+cw3 iout3 0 0.5p
+cw4 iout4 0 0.5p
+
+.option method=gear
+.tran 10n {tstop} uic
+.save v(vs) v(ready) i(v1) i(v2) i(v3) i(v4)
+
+* initial guess for the operating point near the running state (the DC solver
+* alone fails at some corners and then falls back to a meaningless point)
+.nodeset v(xdut.vpg)={vdd-1.23} v(xdut.vpc)={vdd-1.34} v(xdut.vng)=0.72 v(xdut.vnc)=0.97
++ v(xdut.iref)=0.75 v(xdut.vngf)=0.75 v(xdut.icas)=1.02 v(xdut.st)=0 v(xdut.std)=0
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let i1 = -i(v1)
+let i2 = -i(v2)
+let i3 = -i(v3)
+let i4 = -i(v4)
+wrdata startup_op.dat i1 i2 i3 i4
+run
+let vsrc = v(vs)
+let i1 = -i(v1)
+let i2 = -i(v2)
+let i3 = -i(v3)
+let i4 = -i(v4)
+let ready = v(ready)
+wrdata startup.dat vsrc i1 i2 i3 i4 ready
+.endc
+.end

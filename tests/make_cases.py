@@ -1,0 +1,95 @@
+"""Write the committed start-up run folders in tests/cases/ (generated files).
+
+    python3 tests/make_cases.py [OUTDIR]       OUTDIR defaults to tests/cases
+
+Writes startup_good/, startup_hang/ and startup_chatter/, each holding
+startup.dat (`time vsrc i1 i2 i3 i4 ready`) and startup_op.dat (`v-sweep
+i1 i2 i3 i4`, one row) in ngspice's wrdata layout (wr_singlescale,
+wr_vecnames), for tools/startup_timing.py. The waveforms are those of
+tests/test_startup_timing.py's startup_case() on a regular 0.1 us grid,
+with the ramp and ready edge corners added as samples, as ngspice puts its
+breakpoints:
+
+    vsrc    0 -> 1.8 V in 1 us from t = 0, so t0 = 1 us * 1.62 / 1.8 = 0.9 us
+    i1..i4  zero until t0 + 1 us, then 10 uA * (1 - exp(-(t - t0 - 1 us) / 0.5 us))
+    ready   0 or 1.8 V, linear 1 ns edges at the listed instants after t0
+    run     to t0 + 20 us; the operating point says 10 uA on each output
+
+    startup_good     ready rises at t0 + 4.5 us
+    startup_hang     outputs stuck at 0 A, ready stays low
+    startup_chatter  ready high from t0 + 1.7 to 1.8 us (outputs at 75 %),
+                     then high again from t0 + 4.5 us
+
+There is no randomness: a second run writes the same bytes.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+VDD = 1.8             # V, final supply
+RAMP = 1e-6           # s, supply ramp 0 -> VDD from t = 0
+T0 = RAMP * 1.62 / VDD
+AFTER = 1e-6          # s, outputs start this long after t0
+TAU = 0.5e-6          # s, output settling time constant
+F = 10e-6             # A, final output and operating point
+RUN = 20e-6           # s, run length after t0
+DT = 0.1e-6           # s, grid step
+EDGE = 1e-9           # s, ready edge
+
+OUTS = ("i1", "i2", "i3", "i4")
+CASE_LIST = {
+    # name: (outputs settle?, ready rising instants after t0, falling instants)
+    "startup_good": (True, (4.5e-6,), ()),
+    "startup_hang": (False, (), ()),
+    "startup_chatter": (True, (1.7e-6, 4.5e-6), (1.8e-6,)),
+}
+
+
+def write_table(path, names, columns):
+    """A table as ngspice's wrdata writes it (wr_singlescale, wr_vecnames)."""
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def step(t, t_on, v):
+    """A 0 -> v step starting at t_on with a linear 1 ns edge."""
+    return v * np.clip((t - t_on) / EDGE, 0, 1)
+
+
+def write_case(folder, settles, ready_on, ready_off):
+    edges = [T0 + x for x in (*ready_on, *ready_off)]
+    n = int(round((T0 + RUN) / DT))
+    t = np.union1d(DT * np.arange(n + 1), [RAMP, *edges, *(e + EDGE for e in edges)])
+    vsrc = np.clip(t / RAMP, 0, 1) * VDD
+    ts = T0 + AFTER
+    out = np.where(t > ts, F * -np.expm1(-np.clip(t - ts, 0, None) / TAU), 0.0)
+    if not settles:
+        out = np.zeros_like(t)
+    ready = np.zeros_like(t)
+    for x in ready_on:
+        ready += step(t, T0 + x, VDD)
+    for x in ready_off:
+        ready -= step(t, T0 + x, VDD)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_table(folder / "startup.dat", ("time", "vsrc", *OUTS, "ready"),
+                [t, vsrc, *[out] * 4, ready])
+    write_table(folder / "startup_op.dat", ("v-sweep", *OUTS), [[0.0], *[[F]] * 4])
+
+
+def main(argv):
+    if len(argv) > 1:
+        print("usage: make_cases.py [OUTDIR]", file=sys.stderr)
+        return 1
+    out_dir = Path(argv[0]) if argv else CASES
+    for name, (settles, ready_on, ready_off) in CASE_LIST.items():
+        write_case(out_dir / name, settles, ready_on, ready_off)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,249 @@
+"""Start-up and restart timing of the outputs and of bias-ready (benches
+`startup` and `restart`).
+
+    python3 tools/startup_timing.py startup [RUNDIR]
+    python3 tools/startup_timing.py restart [RUNDIR]     RUNDIR defaults to $SIGNOFF_DIR
+
+startup reads RUNDIR/startup.dat (`time vsrc i1 i2 i3 i4 ready`) and
+RUNDIR/startup_op.dat (`<scale> i1 i2 i3 i4`, one row: the DC operating
+point of the same circuit with pd = 0). vsrc is the supply source's own
+ramp, pwl(0 0 RAMP VDD) after an optional delay; vdd is its final value and
+the reference instant is
+
+    t0 = start + (end - start) * 1.62 / vdd
+
+with start the last sample at 0 V (within 1 uV) before the ramp and end the
+first sample at vdd (within 1 uV). It comes from the source, not from the
+pin: behind the bench's 1 ohm the pin never quite reaches 1.62 V when vdd is
+1.62 V. A supply below 1.62 V is a bench error.
+
+restart reads RUNDIR/restart.dat (`time vdd vpd i1 i2 i3 i4 ready`) and
+RUNDIR/restart_op.dat. Each falling edge of vpd through half its swing is a
+release and the reference instant of its window; the window ends where vpd
+starts its next rise (the last sample still within 1 % of the swing of its
+low level), or at the run's end. At least two releases are expected.
+
+In each window, per output k:
+    final_k = time-weighted mean over the last 5 % of the window;
+    valid only if final_k >= 2 uA, max - min over that tail <= 0.2 % of
+    final_k, and |final_k - op_k| <= 1 % of op_k (settled where the DC
+    operating point says, not starved or hung).
+    An invalid window prints t_out_us = 999 and t_ready_us = 999.
+t_out_us: the last instant any output is outside +-1 % of its final, less
+    the reference instant, clamped at 0. The instant is the linearly
+    interpolated crossing of the +-1 % band between the last sample outside
+    it and the next sample (the latest such crossing over the outputs).
+t_ready_us: ready is high above vdd / 2. The last rising edge (linearly
+    interpolated crossing of vdd / 2) after which ready stays high to the
+    window's end, less the reference instant, clamped at 0. 999 if ready is
+    not high at the end, or if it is high at any sample where an output is
+    outside +-1 % of its final.
+
+Figures print as `t_out_us = X` then `t_ready_us = Y`, once per window in
+time order. A bench error (missing or bad table, bad supply, too few
+releases or samples) exits 1 with nothing on stdout.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from tools import wrdata  # noqa: E402
+from tools.wrdata import DataError  # noqa: E402
+
+V_SPEC = 1.62         # V, the supply level the start-up time is counted from
+V_TOL = 1e-6          # V, "at 0 V" and "at vdd" on the source's own ramp
+TAIL = 0.05           # final value: mean over the last 5 % of the window
+I_FLOOR = 2e-6        # A, a final below this is a hang, not a settled output
+FLAT = 0.002          # tail max - min within 0.2 % of final
+OP_TOL = 0.01         # final within 1 % of the operating point
+BAND = 0.01           # settled: within +-1 % of final
+PD_LOW = 0.01         # vpd still low: within 1 % of its swing of the low level
+FAIL = 999.0          # failing value: over the 5 us limit
+
+OUTS = ("i1", "i2", "i3", "i4")
+STARTUP_COLUMNS = ("time", "vsrc") + OUTS + ("ready",)
+RESTART_COLUMNS = ("time", "vdd", "vpd") + OUTS + ("ready",)
+
+
+def check_time(t, path):
+    """The scale must run forward and span some time."""
+    if len(t) < 2 or np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise DataError(f"{path}: time does not run forward")
+
+
+def ramp_t0(t, vsrc):
+    """(t0, vdd): the instant the source's ramp passes 1.62 V, and vdd."""
+    vdd = float(vsrc[-1])
+    if vdd < V_SPEC - V_TOL:
+        raise DataError(f"supply ends at {vdd:.6g} V, below {V_SPEC} V")
+    at_top = np.flatnonzero(vsrc >= vdd - V_TOL)
+    end = int(at_top[0])
+    at_zero = np.flatnonzero(np.abs(vsrc[:end]) <= V_TOL)
+    if len(at_zero) == 0:
+        raise DataError("supply source does not ramp from 0 V")
+    start = int(at_zero[-1])
+    fraction = min(V_SPEC / vdd, 1.0)
+    return float(t[start] + (t[end] - t[start]) * fraction), vdd
+
+
+def tail_stats(t, outs):
+    """Per output: (final, max - min) over the last 5 % of the window."""
+    tail = t >= t[-1] - TAIL * (t[-1] - t[0])
+    tt = t[tail]
+    if len(tt) < 2:
+        raise DataError("fewer than 2 samples in the last 5 % of a window")
+    stats = []
+    for x in outs:
+        xt = x[tail]
+        area = float(np.sum((xt[1:] + xt[:-1]) / 2 * np.diff(tt)))
+        final = area / (tt[-1] - tt[0]) if tt[-1] > tt[0] else float(xt.mean())
+        stats.append((final, float(xt.max() - xt.min())))
+    return stats
+
+
+def is_settled(stats, op):
+    """True if every output settled, flat, and where its operating point says."""
+    return all(final >= I_FLOOR and spread <= FLAT * final
+               and abs(final - op_k) <= OP_TOL * op_k
+               for (final, spread), op_k in zip(stats, op))
+
+
+def outside(outs, finals):
+    """Per sample: True where any output is outside +-1 % of its final."""
+    off = np.zeros(len(outs[0]), dtype=bool)
+    for x, final in zip(outs, finals):
+        off |= np.abs(x - final) > BAND * final
+    return off
+
+
+def settle_instant(t, outs, finals, off):
+    """Last instant any output is outside the band (interpolated crossing)."""
+    idx = np.flatnonzero(off)
+    if len(idx) == 0:
+        return float(t[0])
+    j = int(idx[-1])
+    if j == len(t) - 1:
+        return None
+    latest = float(t[j])
+    for x, final in zip(outs, finals):
+        if abs(x[j] - final) > BAND * final:
+            edge = final * (1 + BAND if x[j] > final else 1 - BAND)
+            frac = (x[j] - edge) / (x[j] - x[j + 1])
+            latest = max(latest, float(t[j] + (t[j + 1] - t[j]) * frac))
+    return latest
+
+
+def rise_instant(t, ready, v_half):
+    """Last rising edge of ready after which it stays high; None if low at end."""
+    low = np.flatnonzero(ready <= v_half)
+    if len(low) == 0:
+        return float(t[0])
+    k = int(low[-1])
+    if k == len(t) - 1:
+        return None
+    frac = (v_half - ready[k]) / (ready[k + 1] - ready[k])
+    return float(t[k] + (t[k + 1] - t[k]) * frac)
+
+
+def time_window(t, outs, ready, v_half, op, t_ref):
+    """(t_out_us, t_ready_us) for one window referred to t_ref."""
+    stats = tail_stats(t, outs)
+    if not is_settled(stats, op):
+        return FAIL, FAIL
+    finals = [final for final, _ in stats]
+    off = outside(outs, finals)
+    t_set = settle_instant(t, outs, finals, off)
+    t_out = FAIL if t_set is None else max(0.0, t_set - t_ref) * 1e6
+    t_rise = rise_instant(t, ready, v_half)
+    if t_rise is None or np.any(off & (ready > v_half)):
+        return t_out, FAIL
+    return t_out, max(0.0, t_rise - t_ref) * 1e6
+
+
+def crossings(t, v, thr):
+    """Interpolated instants where v falls, and where it rises, through thr."""
+    high = v > thr
+    falls, rises = [], []
+    for i in np.flatnonzero(high[1:] != high[:-1]) + 1:
+        at = float(t[i - 1] + (t[i] - t[i - 1]) * (thr - v[i - 1]) / (v[i] - v[i - 1]))
+        (falls if high[i - 1] else rises).append((at, int(i)))
+    return falls, rises
+
+
+def release_windows(t, vpd, vdd):
+    """[(t_release, t_end)] for each falling edge of the pd source, in order."""
+    v_min, v_max = float(vpd.min()), float(vpd.max())
+    swing = v_max - v_min
+    if swing < vdd / 2:
+        return []
+    falls, rises = crossings(t, vpd, (v_min + v_max) / 2)
+    windows = []
+    for t_rel, _ in falls:
+        later = [(at, i) for at, i in rises if at > t_rel]
+        if not later:
+            windows.append((t_rel, float(t[-1])))
+            continue
+        at, i = later[0]
+        still_low = np.flatnonzero(vpd[:i] <= v_min + PD_LOW * swing)
+        t_end = float(t[still_low[-1]]) if len(still_low) else at
+        windows.append((t_rel, t_end if t_end > t_rel else at))
+    return windows
+
+
+def measure_startup(folder):
+    data_path = os.path.join(folder, "startup.dat")
+    op_path = os.path.join(folder, "startup_op.dat")
+    tab = wrdata.read_table(data_path, STARTUP_COLUMNS)
+    op = wrdata.single_row(wrdata.read_table(op_path, OUTS), op_path, OUTS)
+    t = tab["time"]
+    check_time(t, data_path)
+    try:
+        t0, vdd = ramp_t0(t, tab["vsrc"])
+    except DataError as exc:
+        raise DataError(f"{data_path}: {exc}") from None
+    outs = [tab[name] for name in OUTS]
+    t_out, t_ready = time_window(t, outs, tab["ready"], vdd / 2, op, t0)
+    return [("t_out_us", t_out), ("t_ready_us", t_ready)]
+
+
+def measure_restart(folder):
+    data_path = os.path.join(folder, "restart.dat")
+    op_path = os.path.join(folder, "restart_op.dat")
+    tab = wrdata.read_table(data_path, RESTART_COLUMNS)
+    op = wrdata.single_row(wrdata.read_table(op_path, OUTS), op_path, OUTS)
+    t = tab["time"]
+    check_time(t, data_path)
+    vdd = float(tab["vdd"].mean())
+    if vdd <= 0:
+        raise DataError(f"{data_path}: supply at {vdd:.6g} V")
+    windows = release_windows(t, tab["vpd"], vdd)
+    if len(windows) < 2:
+        raise DataError(f"{data_path}: {len(windows)} pd release(s), expected 2")
+    figures = []
+    for t_rel, t_end in windows:
+        sel = (t >= t_rel) & (t <= t_end)
+        outs = [tab[name][sel] for name in OUTS]
+        t_out, t_ready = time_window(t[sel], outs, tab["ready"][sel], vdd / 2, op, t_rel)
+        figures += [("t_out_us", t_out), ("t_ready_us", t_ready)]
+    return figures
+
+
+MODES = {"startup": measure_startup, "restart": measure_restart}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+
+    def run(args):
+        if not args or args[0] not in MODES or len(args) > 2:
+            raise DataError("usage: startup_timing.py startup|restart [RUNDIR]")
+        return MODES[args[0]](wrdata.run_dir(args[1] if len(args) > 1 else None))
+
+    return wrdata.run_main("startup_timing", run, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
