@@ -1,7 +1,7 @@
 * tahgm bench compliance: each output stepped from 0.45 to 1.62 V, the others at 1.0 V
 * dev_pct = 100*max|I - I(1.0 V)|/I(1.0 V), one line per output, in order 1..4.
 * A transient staircase, not a .dc sweep: the circuit's DC solution needs
-* ngspice's transient fallback at most sweep points (docs/design-notes.md), so
+* ngspice's transient fallback at most sweep points (design notes, note 7), so
 * the sweep is made in time. The supply ramps from 0 V in 1 us (every node at
 * 0 V, uic) and the circuit settles until 15 us; then each output in turn
 * (windows of 8 us from 15 us) steps through 0.45, 0.50, ... 1.60 and 1.62 V,
@@ -57,6 +57,8 @@ cw4 iout4 0 0.5p
 .save i(v1) i(v2) i(v3) i(v4)
 
 .control
+* one thread a run (signoff's own init sets it too)
+set num_threads=1
 run
 * 5 ns steps: sample n of a level ends at index t/5ns; output k, level m
 * (m = 0 at 0.45 V, m = 11 at 1.00 V, m = 24 at 1.62 V) is sampled at index

@@ -35,6 +35,8 @@ cw4 iout4 0 0.5p
 .save i(vsup) i(vinj) i(v1) i(v2) i(v3) i(v4)
 
 .control
+* one thread a run (signoff's own init sets it too)
+set num_threads=1
 run
 * uniform 10 ns steps, so that means over the last 5 us are plain averages
 linearize i(vsup) i(vinj) i(v1) i(v2) i(v3) i(v4)

@@ -2,7 +2,7 @@
 * line_pct = 100*(max - min)/mean of each output over the sweep; the worst
 * output is printed. A sweep with an output below 2 uA prints a failing 999.
 * A transient staircase, not a .dc sweep: the circuit's DC solution needs
-* ngspice's transient fallback at most sweep points (docs/design-notes.md).
+* ngspice's transient fallback at most sweep points (design notes, note 7).
 * The supply source ramps from 0 V to the corner's vdd in 1 us (every node at
 * 0 V, uic) and holds it until 13 us; then it steps to 1.62 V and on by 40 mV
 * to 1.98 V, 2 us a level with 20 ns edges; each output is sampled 10 ns
@@ -35,6 +35,8 @@ cw4 iout4 0 0.5p
 .save i(v1) i(v2) i(v3) i(v4)
 
 .control
+* one thread a run (signoff's own init sets it too)
+set num_threads=1
 run
 * 5 ns steps: level j (0 at 1.62 V ... 9 at 1.98 V) ends at 15 us + j*2 us,
 * so it is sampled at index 2998 + 400*j

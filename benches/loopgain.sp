@@ -28,6 +28,8 @@ idel 0 vng dc 0
 .nodeset v(vpg)={vdd-1.23} v(vpc)={vdd-1.34} v(vng)=0.72 v(vnc)=0.97
 + v(iref)=0.75 v(vngf)=0.75 v(icas)=1.02 v(st)=0 v(std)=0
 .control
+* one thread a run (signoff's own init sets it too)
+set num_threads=1
 op
 let i0 = -i(v2)
 if i0 < 2e-6

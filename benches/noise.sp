@@ -31,6 +31,8 @@ h4 n4 0 v4 1
 .nodeset v(xdut.vpg)={vdd-1.23} v(xdut.vpc)={vdd-1.34} v(xdut.vng)=0.72 v(xdut.vnc)=0.97
 + v(xdut.iref)=0.75 v(xdut.vngf)=0.75 v(xdut.icas)=1.02 v(xdut.st)=0 v(xdut.std)=0
 .control
+* one thread a run (signoff's own init sets it too)
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op

@@ -13,14 +13,15 @@
 *   out      filtered output gate line (vngf)
 *   std      bypass control: 1 = Rf shorted
 *
-* tau = Rf (Cf + gates on vngf) = 36 kOhm x (8 pF + ~1.1 pF) = 0.33 us at tt;
-* at res/cap high and 125 C about 0.45 us.
+* tau = Rf (Cf + gates on vngf) = 33 kOhm x (8 pF + ~1.7 pF): 0.32 us at tt;
+* with res/cap high at 125 C, 0.42 us (ss) and 0.43 us (ff). From an ac deck
+* of the whole circuit (vngf/iref at -3 dB, schematic, outside CI).
 *
 .subckt tahgm_filter vdd vss pd in out std
-XRF1  in   f1  vss sky130_fd_pr__res_high_po w=0.69 l=37
-* ^ Rf segment 1 of 2: ~18 kOhm (407 ohm head + 325 ohm/sq x 54 sq)
-XRF2  f1   out vss sky130_fd_pr__res_high_po w=0.69 l=37
-* ^ Rf segment 2 of 2: Rf ~ 36 kOhm
+XRF1  in   f1  vss sky130_fd_pr__res_high_po w=0.69 l=34
+* ^ Rf segment 1 of 2: ~16.5 kOhm (407 ohm head + 325 ohm/sq x 50 sq)
+XRF2  f1   out vss sky130_fd_pr__res_high_po w=0.69 l=34
+* ^ Rf segment 2 of 2: Rf ~ 33 kOhm, so tau stays below 0.45 us at res/cap high, 125 C
 XCF   out  vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * ^ Cf ~ 8 pF (2 fF/um^2): sets tau and keeps kT/C noise on vngf low
 XMTN  in   std out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

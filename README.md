@@ -44,25 +44,25 @@ the project's own crossing ff_cold (ff, 1.98 V, −40 °C, res/cap high).
 |---|---|---|---|---|
 | gm·R of the replica | 0.9–1.1 | 0.996 | 0.980 (ff 125 °C) to 1.016 (ff_cold 125 °C) | gm |
 | gm·R spread against tt | ±10 % | | −1.6 % / +2.0 % | gm |
-| gm·R, 30 fixed-seed mismatch samples | 0.9–1.1 | | 0.963–1.039 | gm |
+| gm·R, 30 fixed-seed mismatch samples at tt | 0.9–1.1 | | 0.962–1.037 | gm |
 | output current | 9.5–10.5 µA | 10.08 µA | (tt only) | gm |
 | line, 1.62–1.98 V | < 1 % | 0.15 % | 0.38 % (ff_cold) | line |
-| start-up, 1 µs ramp: outputs / ready | < 5 µs | 0.49 / 1.81 µs | 0.90 / 2.41 µs (ss) | startup |
-| start-up, 100 µs ramp: outputs / ready | < 5 µs | 0 / 0 µs | 0 / 0 µs (settled before the supply passes 1.62 V) | startup |
-| restart from power-down, and after a 20 ns pd pulse: outputs / ready | < 5 µs | 1.02, 0.74 / 1.76, 1.79 µs | 1.73 / 2.39 µs (ss) | restart |
+| start-up, 1 µs ramp: outputs / ready | < 5 µs | 0.58 / 1.82 µs | 1.05 / 2.40 µs (ss) | startup |
+| start-up, 100 µs ramp: outputs / ready | < 5 µs | 0 / 0 µs | 0 / 0 µs at every corner (settled before the supply passes 1.62 V) | startup |
+| restart from power-down, then after a 20 ns pd pulse: outputs / ready | < 5 µs | 1.11, 0.81 / 1.76, 1.79 µs | 1.90 / 2.39 µs (ss) | restart |
 | released injection device at 125 °C | < 10 nA | 0.021 nA | 0.026 nA (ff_cold) | idle |
 | quiescent current, outputs excluded | < 70 µA | 46.8 µA | (tt only) | idle |
-| output noise 1 kHz–10 MHz | < 20 nA | 8.7 nA | 11.1 nA (ff) | noise |
-| output compliance 0.45–1.62 V at ss | < 1 % | | 0.039 % (ss) | compliance |
+| output noise 1 kHz–10 MHz | < 20 nA | 8.4 nA | 10.6 nA (ff) | noise |
+| output compliance 0.45–1.62 V | < 1 % | | 0.039 % (ss, the row's only corner) | compliance |
 | core loop gain | < 1 | 0.57 | 0.58 (ff) | loopgain |
 | model agreement | < 3 % | not built | | model (pending) |
-| mismatch, output 2 against 3, 3σ (stretch) | ±2 % | −2.01 % | missed | gm |
-| supply rejection at 1 MHz (stretch) | ≥ 30 dB | 25.3 dB | 23.1 dB (ff_cold), missed | psrr |
+| mismatch, output 2 against 3, 3σ of 30 samples (stretch) | ±2 % | 1.67 % | (tt only) | gm |
+| supply rejection at 1 MHz (stretch) | ≥ 30 dB | 25.3 dB | 23.0 dB (ff_cold): missed | psrr |
 
 What is still open, and why, is listed in `signoff/pending`, which CI
 prints: the Verilog-A model and its agreement row, the layouts of the
 core, start-up, filter and mirror, the datasheet, the model's and the
-layout's planted faults, and the two missed stretch rows. Design failures
+layout's planted faults, and the missed supply-rejection stretch row. Design failures
 met so far, with cause and fix: `docs/design-notes.md`. The design
 review's findings (R1–R11) and where each is shown: `docs/review.md`;
 the second review's cases: `doc/design_review.rst`.

@@ -42,7 +42,7 @@ the whole circuit at one corner.
   W = 40); narrow-width effects differ between n and p and with the corner.
 - Fix: both sides are built from units. The core's 10 µA PMOS legs are 10
   units of W = 4 L = 2; the ready copies are 2 and 3 of the same unit. The
-  mirror's reference and outputs are 4 units of W = 2.5 L = 5 each and
+  mirror's reference and outputs are 4 units of W = 2.5 µm each (L = 5, now 6: note 12) and
   each sense leg is 1 unit. The ratios (0.25 out / 0.2 core, 0.25 out /
   0.3 core) are unit counts: the window is 0.8 to 1.2 of the core current,
   measured 1.18 and 0.82 (with the keeper) at tt, ss −40 °C and ff 125 °C,
@@ -55,7 +55,7 @@ the whole circuit at one corner.
 - Cause: the window comparator is ratio-based and works at any current;
   the first keepers were off devices, leakage only.
 - Fix: a keeper of six W = 0.5 L = 20 PMOS in series (gates at vss, about
-  0.06 µA at tt) into isense1: the window needs isense1 to beat copy A by
+  0.10 µA at tt, schematic op) into isense1: the window needs isense1 to beat copy A by
   more than that, so near zero current ready stays low. The fault run then
   shows ready low.
 
@@ -137,10 +137,36 @@ the whole circuit at one corner.
 
 ## 11. Supply rejection at 1 MHz below the stretch row (open, attempt 1)
 
-- Seen: psrr 24.2 (ss), 25.7 (tt), 27.1 dB (ff) against 30 dB.
+- Seen: psrr 23.7 (ss), 25.3 (tt), 26.8 (ff), 23.0 dB (ff_cold) against 30 dB
+  (`signoff run`, schematic).
 - Analysis (ac run at tt): at 1 MHz the output current follows vngf
   (3.2 mV/V), which follows iref (7.2 mV/V) through the filter; iref moves
   because the core current itself moves (vng 6.4 mV/V, about 0.85 µA/V).
   At 1 kHz the figure is 43 dB.
 - Attempt 1: 1 pF to vss on vnc, icas, iref, vng or the start-up's sns,
-  one at a time: 25.0 to 25.4 dB, no gain. Open.
+  one at a time: 25.0 to 25.4 dB, no gain.
+- Attempt 2 (ac runs at tt, one change at a time): 2 pF from vpg to vdd,
+  25.7 dB; 2 pF from vpc to vdd, 25.1 dB; 2 pF more on vng, 25.6 dB; 4 pF
+  more on vngf, 28.0 dB, but that puts the filter's τ over its budget.
+  An ammeter in the iref leg shows 0.84 µA/V at 1 MHz against 38 nA/V at
+  1 kHz: the core's own current moves, so the fix belongs in the core's
+  loop, not in the filter. Open.
+
+## 12. Output mismatch 3σ just over the stretch row
+
+- Seen: `signoff run` (schematic, 30 fixed-seed samples at tt): output 2
+  against 3, 3σ = 2.01 % against 2 %, with output units of W = 2.5 L = 5
+  (50 µm² an output).
+- Fix: unit L = 6 (60 µm² an output, Vgs − Vth 0.23 V, gm/I 8.4 /V):
+  3σ = 1.67 % in the same 30-sample run (`signoff sim signoff/tahgm.toml gm
+  --corner tt --samples 30`). Restart, start-up, noise and compliance
+  were rerun at the corners after the change (see the README's table).
+
+## 13. Filter time constant above its budget at res/cap high, 125 °C
+
+- Seen: ac deck of the whole circuit (vngf/iref at −3 dB, outside CI,
+  schematic) with Rf = 36 kΩ: τ = 0.35 µs at tt, 0.45 µs at ss 125 °C and
+  0.47 µs at ff 125 °C with res/cap high, against the plan's 0.45 µs (the
+  specification's bound is 0.5 µs).
+- Cause: the output units grew (note 12), and with them the gates on vngf.
+- Fix: Rf = 33 kΩ: τ = 0.32, 0.42 and 0.43 µs at the same points.

@@ -14,8 +14,8 @@ schematic netlists (no layout exists yet).
 | R4 | bias-ready asserts falsely | ready is masked by std (st delayed by a kit RC into a Schmitt, and held by a headroom replica); the window comparator is built from unit counts (0.8 to 1.2 of the core current over corners); a keeper holds ready low at near-zero current; pd drops ready at once; t_ready is the last rising edge, and ready high while an output is off by > 1 % fails | `tests/test_startup_timing.py` (chattering ready, ready held through a glitch); bench `restart` (20 ns pulse); the planted fault run, in which ready stays low with the core stuck at 5 nA |
 | R5 | a hang reads as settled | final value must be ≥ 2 µA, flat within 0.2 % over the last 5 %, and within 1 % of the DC operating point of the same circuit | `tests/cases/startup_hang`, `tests/cases/startup_chatter`, `test_hung_start_up_fails`, `test_starved_core_fails` |
 | R6 | restart starts from the easy state | `benches/restart.sp` takes the DC point with pd = 1 (no .ic), releases pd at 1 µs, pulses it for 20 ns at 10 µs and times both releases | bench `restart` at every corner |
-| R7 | headroom budgeted at the wrong end | PMOS Vov 0.08 V, M1 Vov 0.14 V; the core's current reaches 99 % of final at 1.29–1.49 V over the corners and crossings run (schematic dc sweeps, see docs/design-notes.md) | bench `line` at every corner (1.62 to 1.98 V) |
-| R8 | filter τ ignores the gates it drives | Cf 8 pF, Rf 36 kΩ; the gates on vngf are 18 output units of 12.5 µm² | τ is not measured by a bench of its own yet: open as a figure; the start-up and restart rows include the filter's settling |
+| R7 | headroom budgeted at the wrong end | PMOS Vov 0.08 V, M1 Vov 0.14 V; the core's current reaches 99 % of final at 1.29–1.49 V over the corners and crossings run (schematic dc sweeps; design notes, note 2) | bench `line` at every corner (1.62 to 1.98 V) |
+| R8 | filter τ ignores the gates it drives | Cf 8 pF, Rf 33 kΩ (lowered from 36 kΩ once τ was measured); the gates on vngf are 18 output units of 15 µm² | an ac deck of the whole circuit outside CI (vngf/iref at −3 dB, schematic): τ = 0.32 µs at tt, 0.42 µs (ss) and 0.43 µs (ff) with res/cap high at 125 °C; no bench in CI measures τ yet |
 | R9 | noise budgeted at typical | output units at Vov 0.2 V, Cf 8 pF | bench `noise` at every corner |
 | R10 | output mismatch needs its own cascode bias | the mirror block has its own cascode bias leg (icas, 2 µA) at the output density; outputs of 4 units (50 µm²) at Vov ≈ 0.2 V | row mismatch (stretch, 30 fixed-seed samples) and gmr_mismatch |
 | R11 | start-up time budget did not add up | the outputs settle with the core while std closes the bypass; std falls ~1 µs after st | rows startup_fast_*, startup_slow_*, restart_* |
