@@ -28,6 +28,8 @@ from pathlib import Path
 
 import numpy as np
 
+from wrtable import write_table
+
 CASES = Path(__file__).resolve().parent / "cases"
 
 VDD = 1.8             # V, final supply
@@ -47,13 +49,6 @@ CASE_LIST = {
     "startup_hang": (False, (), ()),
     "startup_chatter": (True, (1.7e-6, 4.5e-6), (1.8e-6,)),
 }
-
-
-def write_table(path, names, columns):
-    """A table as ngspice's wrdata writes it (wr_singlescale, wr_vecnames)."""
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*columns)]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def step(t, t_on, v):

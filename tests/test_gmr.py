@@ -6,8 +6,6 @@ layout with known answers (gm = 133.3 uS against R = 7.5 kOhm gives 1.000).
 
 import cmath
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,18 +15,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from tools import gmr  # noqa: E402
 from tools.wrdata import DataError  # noqa: E402
+from wrtable import run_tool, write_rows  # noqa: E402
 
 R = 7.5e3             # ohm, the core resistor
 GM = 1 / R            # S, 133.3 uS: gm * R = 1
 I_R = 10e-6           # A through the resistor copy
 IOUT = (10e-6, 10.1e-6, 10.0e-6, 9.9e-6)
-
-
-def write_table(path, names, rows):
-    """A table as ngspice's wrdata writes it (wr_singlescale, wr_vecnames)."""
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def make_run(folder, gm=GM, phase_deg=0.0, vg=1.0 + 0j, rv=R * I_R, ri=I_R,
@@ -39,8 +31,8 @@ def make_run(folder, gm=GM, phase_deg=0.0, vg=1.0 + 0j, rv=R * I_R, ri=I_R,
         scale = 1.0 if abs(f - 10e3) <= 100 else 3.0
         i_d = scale * gm * vg * cmath.exp(1j * math.radians(phase_deg))
         rows.append((f, i_d.real, i_d.imag, vg.real, vg.imag))
-    write_table(folder / "gm_ac.dat", ("frequency", "idr", "idi", "vgr", "vgi"), rows)
-    write_table(folder / "gm_op.dat", ("v-sweep", "rv", "ri", "i1", "i2", "i3", "i4"),
+    write_rows(folder / "gm_ac.dat", ("frequency", "idr", "idi", "vgr", "vgi"), rows)
+    write_rows(folder / "gm_op.dat", ("v-sweep", "rv", "ri", "i1", "i2", "i3", "i4"),
                 [(0.0, rv, ri, *iout)])
     return folder
 
@@ -57,11 +49,7 @@ def dict_list(pairs):
 
 
 def run_cli(*args, env_dir=None):
-    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
-    if env_dir is not None:
-        env["SIGNOFF_DIR"] = str(env_dir)
-    return subprocess.run([sys.executable, "tools/gmr.py", *map(str, args)], cwd=ROOT,
-                          env=env, capture_output=True, text=True, check=False)
+    return run_tool("gmr.py", *args, env_dir=env_dir)
 
 
 def test_known_answer_is_one(tmp_path):

@@ -6,8 +6,6 @@ form: white (S * 9.999e6 Hz), 1/f (K * ln(1e4)), 1/f^2 (K * (1/1e3 - 1/1e7)).
 """
 
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,17 +15,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from tools import noise_int as ni  # noqa: E402
+from wrtable import printed_figures, run_tool, write_table  # noqa: E402
 
 WHITE = 10e-12                              # A/rtHz
 WHITE_NA = math.sqrt(9.999e6) * WHITE * 1e9  # nA over 1 kHz..10 MHz
 LOG_DECADES = np.logspace(3, 7, 41)          # 1 kHz..10 MHz, 10 points a decade
-
-
-def write_table(path, names, columns):
-    """A table as ngspice's wrdata writes it (wr_singlescale, wr_vecnames)."""
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*columns)]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def write_noise(folder, spectra):
@@ -56,17 +48,10 @@ def exact_power_law(a, s_1k=WHITE ** 2, f1=1e3, f2=1e7):
 
 
 def run_cli(*args, env_dir=None):
-    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
-    if env_dir is not None:
-        env["SIGNOFF_DIR"] = str(env_dir)
-    return subprocess.run([sys.executable, "tools/noise_int.py", *map(str, args)],
-                          cwd=ROOT, env=env, capture_output=True, text=True, check=False)
+    return run_tool("noise_int.py", *args, env_dir=env_dir)
 
 
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    pairs = [line.split(" = ") for line in result.stdout.splitlines()]
-    return [(name, float(value)) for name, value in pairs]
+figures = printed_figures
 
 
 def noise_na(freq, dens):

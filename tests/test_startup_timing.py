@@ -9,8 +9,6 @@ on a coarse 0.1 us grid.
 """
 
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,18 +19,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from tools import startup_timing as st  # noqa: E402
 from tools.wrdata import DataError  # noqa: E402
+from wrtable import printed_figures, run_tool, write_table  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 LN100 = math.log(100)
 F = 10e-6             # A, the nominal output
 OP4 = (F,) * 4
-
-
-def write_table(path, names, columns):
-    """A table as ngspice's wrdata writes it (wr_singlescale, wr_vecnames)."""
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*columns)]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def grid(t_end, breaks=(), dt=10e-9, seed=1):
@@ -85,17 +77,10 @@ def startup_case(folder, ramp=1e-6, vdd=1.8, delay=0.0, after=1e-6, taus=(0.5e-6
 
 
 def run_cli(*args, env_dir=None):
-    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
-    if env_dir is not None:
-        env["SIGNOFF_DIR"] = str(env_dir)
-    return subprocess.run([sys.executable, "tools/startup_timing.py", *map(str, args)],
-                          cwd=ROOT, env=env, capture_output=True, text=True, check=False)
+    return run_tool("startup_timing.py", *args, env_dir=env_dir)
 
 
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    pairs = [line.split(" = ") for line in result.stdout.splitlines()]
-    return [(name, float(value)) for name, value in pairs]
+figures = printed_figures
 
 
 def startup(folder):

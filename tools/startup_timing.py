@@ -193,13 +193,19 @@ def release_windows(t, vpd, vdd):
     return windows
 
 
-def measure_startup(folder):
-    data_path = os.path.join(folder, "startup.dat")
-    op_path = os.path.join(folder, "startup_op.dat")
-    tab = wrdata.read_table(data_path, STARTUP_COLUMNS)
+def read_run(folder, name, columns):
+    """The run's table NAME.dat, its operating point NAME_op.dat, and its time."""
+    data_path = os.path.join(folder, f"{name}.dat")
+    op_path = os.path.join(folder, f"{name}_op.dat")
+    tab = wrdata.read_table(data_path, columns)
     op = wrdata.single_row(wrdata.read_table(op_path, OUTS), op_path, OUTS)
     t = tab["time"]
     check_time(t, data_path)
+    return tab, op, t, data_path
+
+
+def measure_startup(folder):
+    tab, op, t, data_path = read_run(folder, "startup", STARTUP_COLUMNS)
     try:
         t0, vdd = ramp_t0(t, tab["vsrc"])
     except DataError as exc:
@@ -210,12 +216,7 @@ def measure_startup(folder):
 
 
 def measure_restart(folder):
-    data_path = os.path.join(folder, "restart.dat")
-    op_path = os.path.join(folder, "restart_op.dat")
-    tab = wrdata.read_table(data_path, RESTART_COLUMNS)
-    op = wrdata.single_row(wrdata.read_table(op_path, OUTS), op_path, OUTS)
-    t = tab["time"]
-    check_time(t, data_path)
+    tab, op, t, data_path = read_run(folder, "restart", RESTART_COLUMNS)
     vdd = float(tab["vdd"].mean())
     if vdd <= 0:
         raise DataError(f"{data_path}: supply at {vdd:.6g} V")
