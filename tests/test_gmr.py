@@ -33,7 +33,7 @@ def make_run(folder, gm=GM, phase_deg=0.0, vg=1.0 + 0j, rv=R * I_R, ri=I_R,
         rows.append((f, i_d.real, i_d.imag, vg.real, vg.imag))
     write_rows(folder / "gm_ac.dat", ("frequency", "idr", "idi", "vgr", "vgi"), rows)
     write_rows(folder / "gm_op.dat", ("v-sweep", "rv", "ri", "i1", "i2", "i3", "i4"),
-                [(0.0, rv, ri, *iout)])
+               [(0.0, rv, ri, *iout)])
     return folder
 
 
