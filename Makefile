@@ -10,8 +10,11 @@ CONFIG  = signoff/tahgm.toml
 JOBS   ?= 4
 SIM     = signoff sim $(CONFIG)
 PYTHON ?= python3
+# Python with the klayout module (the kit's flow sets PYTHON_EXE)
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+DRAWN   = tahgm_core tahgm_startup tahgm_filter tahgm_mirror
 
-.PHONY: sim startup restart noise mismatch test check clean
+.PHONY: sim startup restart brownout noise mismatch test check clean layout drc lvs pex
 
 # DC and AC benches at one corner and temperature (no mismatch samples)
 sim:
@@ -32,10 +35,18 @@ noise:
 mismatch:
 	$(SIM) gm --corner tt --samples 30 -j $(JOBS)
 
+# the drawn blocks: GDS into build/gds/ (never committed), then signoff's
+# checks on each block's own configuration (signoff/CELL.toml)
+layout:
+	$(KLAYOUT_PY) layout/tahgm_layout.py
+
+drc lvs pex: layout
+	@set -e; for c in $(DRAWN); do signoff run signoff/$$c.toml --only $@; done
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c -j $(JOBS); \

@@ -40,11 +40,11 @@ cw3 iout3 0 0.5p
 cw4 iout4 0 0.5p
 
 * bench copy of the core resistor, read at 70 mV (about its I*R in the core):
-* the four segments of XR1..XR4 in ip/tahgm_core.spice (w=1.41 l=6.45)
-xrc1 ra rc1 0 sky130_fd_pr__res_high_po w=1.41 l=6.45
-xrc2 rc1 rc2 0 sky130_fd_pr__res_high_po w=1.41 l=6.45
-xrc3 rc2 rc3 0 sky130_fd_pr__res_high_po w=1.41 l=6.45
-xrc4 rc3 0 0 sky130_fd_pr__res_high_po w=1.41 l=6.45
+* the four segments of XR1..XR4 in ip/tahgm_core.spice (res_high_po_1p41, l=6.45)
+xrc1 ra rc1 0 sky130_fd_pr__res_high_po_1p41 l=6.45
+xrc2 rc1 rc2 0 sky130_fd_pr__res_high_po_1p41 l=6.45
+xrc3 rc2 rc3 0 sky130_fd_pr__res_high_po_1p41 l=6.45
+xrc4 rc3 0 0 sky130_fd_pr__res_high_po_1p41 l=6.45
 vr ra 0 dc 0.07
 
 * initial guess for the operating point near the running state (the DC solver

@@ -17,4 +17,20 @@ xfil vdd vss pd iref vngf std tahgm_filter
 xmir vss iref icas vngf iout1 iout2 iout3 iout4 isense1 isense2 tahgm_mirror
 * bias-ready window comparator
 xrdy vdd vss pd std vpg vpc isense1 isense2 ready tahgm_ready
+* ---- estimated wire capacitance of the routes between the blocks (estimates,
+* not extracted: the blocks are drawn, the routes between them are not) ----
+CWPG  vpg  vss 40f
+* ^ vpg runs from the core to the start-up and the ready block, ~200 um
+CWPC  vpc  vss 40f
+* ^ vpc, same route as vpg
+CWNG  vng  vss 20f
+* ^ vng from the core to the start-up, ~100 um
+CWNC  vnc  vss 20f
+* ^ vnc, same route as vng
+CWSTD std  vss 30f
+* ^ std from the start-up to the filter and the ready block, ~150 um
+CWG   vngf vss 30f
+* ^ vngf from the filter along the mirror's array, ~150 um
+CWC   icas vss 30f
+* ^ icas from the core to the mirror, ~150 um
 .ends tahgm

@@ -118,14 +118,14 @@ XM2O  n2   vng rs  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 * ^ M2 unit 15 of 16
 XM2P  n2   vng rs  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ^ M2 unit 16 of 16
-XR1   rs   r1  vss sky130_fd_pr__res_high_po w=1.41 l=6.45
+XR1   rs   r1  vss sky130_fd_pr__res_high_po_1p41 l=6.45
 * ^ R segment 1 of 4: 221 ohm head + 325 ohm/sq body = 1.77 kOhm; R = 7.1 kOhm
 *   sets 10 uA at tt; w=1.41 for matching and low head share
-XR2   r1   r2  vss sky130_fd_pr__res_high_po w=1.41 l=6.45
+XR2   r1   r2  vss sky130_fd_pr__res_high_po_1p41 l=6.45
 * ^ R segment 2 of 4
-XR3   r2   r3  vss sky130_fd_pr__res_high_po w=1.41 l=6.45
+XR3   r2   r3  vss sky130_fd_pr__res_high_po_1p41 l=6.45
 * ^ R segment 3 of 4
-XR4   r3   vss vss sky130_fd_pr__res_high_po w=1.41 l=6.45
+XR4   r3   vss vss sky130_fd_pr__res_high_po_1p41 l=6.45
 * ^ R segment 4 of 4
 * ---- cascode bias legs ----
 XMP3A  a3   vpg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -182,13 +182,4 @@ XMSN1 vng  pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 * ^ pd: vng to vss (M1, M2 and the start-up's sense off)
 XMSN2 vnc  pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ^ pd: vnc to vss (every NMOS cascode off)
-* ---- estimated wire capacitance (not extracted) ----
-CWPG  vpg  vss 40f
-* ^ estimate: vpg runs to the start-up and the ready block, ~200 um
-CWPC  vpc  vss 40f
-* ^ estimate: vpc, same route as vpg
-CWNG  vng  vss 20f
-* ^ estimate: vng to the start-up, ~100 um
-CWNC  vnc  vss 20f
-* ^ estimate: vnc, same route as vng
 .ends tahgm_core

@@ -18,12 +18,16 @@
 * of the whole circuit (vngf/iref at -3 dB, schematic, outside CI).
 *
 .subckt tahgm_filter vdd vss pd in out std
-XRF1  in   f1  vss sky130_fd_pr__res_high_po w=0.69 l=34
+XRF1  in   f1  vss sky130_fd_pr__res_high_po_0p69 l=34
 * ^ Rf segment 1 of 2: ~16.5 kOhm (407 ohm head + 325 ohm/sq x 50 sq)
-XRF2  f1   out vss sky130_fd_pr__res_high_po w=0.69 l=34
+XRF2  f1   out vss sky130_fd_pr__res_high_po_0p69 l=34
 * ^ Rf segment 2 of 2: Rf ~ 33 kOhm, so tau stays below 0.45 us at res/cap high, 125 C
-XCF   out  vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-* ^ Cf ~ 8 pF (2 fF/um^2): sets tau and keeps kT/C noise on vngf low
+* Cf: 4 MIM units of 30 x 30 um (the kit generator's largest), 7.2 pF in all
+* (2 fF/um^2): sets tau and keeps the kT/C noise on vngf low; top plate on out
+XCF1  out  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2  out  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF3  out  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF4  out  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMTN  in   std out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ^ bypass NMOS: conducts at mid-rail even at ss (the PMOS does not);
 *   small W keeps the charge step on opening below 0.2 % of the output

@@ -37,7 +37,6 @@
 *     plus the cascodes' own; a two-device self-cascode stack here was
 *     dropped because every dc sweep point then fell back to gmin stepping
 *     (design notes, note 7).
-*   wire: estimated loads on the long nets (vngf runs along the array).
 *
 .subckt tahgm_mirror vss iref icas vngf iout1 iout2 iout3 iout4 isense1 isense2
 * ---- reference: 4 units, wide-swing cascoded, gate on iref ----
@@ -117,9 +116,4 @@ XMD3  vss   vss  vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=
 * ^ dummy unit, every terminal on vss
 XMD4  vss   vss  vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
 * ^ dummy unit, every terminal on vss
-* ---- estimated wire capacitance (not extracted) ----
-CWG   vngf  vss 30f
-* ^ estimate: vngf runs the length of the array, ~150 um of metal
-CWC   icas  vss 30f
-* ^ estimate: icas, same route
 .ends tahgm_mirror

@@ -93,13 +93,13 @@ XMDN  d    st  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * ^ clears Cd in < 20 ns (a 20 ns pd pulse re-arms std fully)
 XMDP  dr   st  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * ^ charges Cd through Rd once st = 0
-XRD1  dr   d1  vss sky130_fd_pr__res_high_po w=0.35 l=75
+XRD1  dr   d1  vss sky130_fd_pr__res_high_po_0p35 l=75
 * ^ Rd segment 1 of 4: narrow high-po, ~70 kOhm each, Rd ~ 0.28 MOhm
-XRD2  d1   d2  vss sky130_fd_pr__res_high_po w=0.35 l=75
+XRD2  d1   d2  vss sky130_fd_pr__res_high_po_0p35 l=75
 * ^ Rd segment 2 of 4
-XRD3  d2   d3  vss sky130_fd_pr__res_high_po w=0.35 l=75
+XRD3  d2   d3  vss sky130_fd_pr__res_high_po_0p35 l=75
 * ^ Rd segment 3 of 4
-XRD4  d3   d   vss sky130_fd_pr__res_high_po w=0.35 l=75
+XRD4  d3   d   vss sky130_fd_pr__res_high_po_0p35 l=75
 * ^ Rd segment 4 of 4
 XCD   d    vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 * ^ Cd ~ 5.4 pF: Rd Cd ~ 1.5 us; std falls ~1.6 us after st at tt and ~2.3 us at
@@ -123,7 +123,7 @@ XMEIP de   db  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2
 XMEIN de   db  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ^ de inverter
 * ---- headroom replica of the core's PMOS-diode leg ----
-XRH1  vdd  hs   vss sky130_fd_pr__res_high_po w=0.35 l=75
+XRH1  vdd  hs   vss sky130_fd_pr__res_high_po_0p35 l=75
 * ^ Rh ~ 71 kOhm: at 2.5 uA it adds ~0.18 V to the replica's supply need
 *   (~0.11 V above the core's, whose M2 has I*R = 0.07 V); it scales with
 *   the core current, so the margin is widest at ff where the core's
@@ -134,7 +134,7 @@ XMHC  hp   vnc  hn  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * ^ 1/4 of the core's NMOS cascode (same gate vnc, same L)
 XMHM  hn   vng  vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ^ one unit of M1 (same gate vng): 2.5 uA while the replica has headroom
-XRH2  vdd  hq   vss sky130_fd_pr__res_high_po w=0.35 l=75
+XRH2  vdd  hq   vss sky130_fd_pr__res_high_po_0p35 l=75
 * ^ as XRH1, so that XMHQ copies the replica's current exactly
 XMHQ  hd   hp   hq  vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ^ copy of the replica's current into hd
@@ -152,7 +152,4 @@ XMSN1 std  de  sn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 * ^ NAND pull-down, series
 XMSN2 sn   hd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ^ NAND pull-down, series
-* ---- estimated wire capacitance (not extracted) ----
-CWSTD std  vss 30f
-* ^ estimate: std runs to the filter and the ready block, ~150 um
 .ends tahgm_startup
