@@ -441,3 +441,124 @@ def test_restart_garbled_line_fails(tmp_path):
     result = run_cli("restart", tmp_path)
     assert result.returncode != 0 and "restart.dat:101:" in result.stderr
     assert result.stdout == ""
+
+
+# ---- brown-out -------------------------------------------------------------------
+
+def brownout_case(folder, vdd=1.8, dips=((1.1, 9e-6), (1.25, 3e-6)), edge=1e-6,
+                  tau=(0.4e-6, 0.2e-6), after=(0.2e-6, 0.1e-6), ready_after=(2.5e-6, 1.5e-6),
+                  ready_drops=True, revive=True, settle_run=12e-6):
+    """The source falls from vdd to each dip level in `edge`, holds, rises back in
+    `edge`, and stays at vdd for `settle_run`. The outputs are 0 from the start
+    of each fall and settle `after` the recovery's t0; ready falls with the
+    fall's start and rises `ready_after` t0. Returns the t0 of each recovery."""
+    knots_t, knots_v, t0s = [0.0, 2e-6], [vdd, vdd], []
+    for level, hold in dips:
+        t_fall = knots_t[-1]
+        knots_t += [t_fall + edge, t_fall + edge + hold, t_fall + 2 * edge + hold]
+        knots_v += [level, level, vdd]
+        t0s.append(t_fall + edge + hold + edge * (1.62 - level) / (vdd - level))
+        knots_t.append(knots_t[-1] + settle_run)
+        knots_v.append(vdd)
+    falls = knots_t[1:-1:4]
+    marks = [*knots_t, *(x + 0.1e-6 for x in falls), *t0s, *(x + a for x, a in zip(t0s, after)),
+             *(x + a for x, a in zip(t0s, ready_after))]
+    t = grid(knots_t[-1], marks, dt=10e-9, seed=3)
+    vsrc = np.interp(t, knots_t, knots_v)
+    outs, ready = np.full((4, len(t)), F), np.full(len(t), vdd)
+    for n, (t_fall, t0) in enumerate(zip(falls, t0s)):
+        later = t >= t_fall + 0.1e-6
+        outs[:, later] = 0.0 if revive or n == 0 else outs[:, later]
+        if ready_drops:
+            ready[later] = 0.0
+        if revive or n == 0:
+            on = t >= t0 + after[n]
+            outs[:, on] = settle(t[on], t0 + after[n], tau[n])
+        if ready_drops:
+            ready[t >= t0 + ready_after[n]] = vdd
+    if not revive:
+        outs[:, t >= falls[1] + 0.1e-6] = 0.0
+    write_table(folder / "brownout.dat", ("time", "vsrc", "i1", "i2", "i3", "i4", "ready"),
+                [t, vsrc, *outs, ready])
+    write_table(folder / "brownout_op.dat", ("v-sweep", "i1", "i2", "i3", "i4"),
+                [[0.0], *[[F]] * 4])
+    return t0s
+
+
+def test_brownout_two_recoveries_known_answer(tmp_path):
+    t0s = brownout_case(tmp_path)
+    assert t0s[0] == pytest.approx(2e-6 + 1e-6 + 9e-6 + 1e-6 * 0.52 / 0.7)
+    fig = figures(run_cli("brownout", tmp_path))
+    assert [name for name, _ in fig] == ["t_out_us", "t_ready_us"] * 2
+    values = [v for _, v in fig]
+    assert values[0] == pytest.approx(0.2 + 0.4 * LN100, rel=0.01)
+    assert values[1] == pytest.approx(2.5, rel=0.01)
+    assert values[2] == pytest.approx(0.1 + 0.2 * LN100, rel=0.01)
+    assert values[3] == pytest.approx(1.5, rel=0.01)
+
+
+def test_brownout_t0_from_the_source_at_the_range_ends(tmp_path):
+    """A supply of exactly 1.62 V is passed only at the top of its rise."""
+    t0s = brownout_case(tmp_path, vdd=1.62)
+    tab = np.loadtxt(tmp_path / "brownout.dat", skiprows=1)
+    windows, vdd = st.dip_windows(tab[:, 0], tab[:, 1])
+    assert vdd == pytest.approx(1.62)
+    assert [w[0] for w in windows] == [pytest.approx(x, abs=1e-12) for x in t0s]
+    assert t0s[0] == pytest.approx(13e-6)
+    assert windows[0][1] == pytest.approx(25e-6)
+
+
+def test_brownout_ready_held_through_dip_fails(tmp_path):
+    """Ready never drops: it is high while the outputs recover, which fails."""
+    brownout_case(tmp_path, ready_drops=False)
+    values = [v for _, v in figures(run_cli("brownout", tmp_path))]
+    assert values[0] == pytest.approx(0.2 + 0.4 * LN100, rel=0.01)
+    assert values[1] == 999 and values[3] == 999
+
+
+def test_brownout_ready_early_fails_only_that_window(tmp_path):
+    """Ready back 0.5 us after t0 of the second dip, outputs settle at ~1.0 us."""
+    brownout_case(tmp_path, ready_after=(2.5e-6, 0.5e-6))
+    values = [v for _, v in figures(run_cli("brownout", tmp_path))]
+    assert values[1] == pytest.approx(2.5, rel=0.01)
+    assert values[3] == 999
+
+
+def test_brownout_hang_after_second_dip_fails(tmp_path):
+    brownout_case(tmp_path, revive=False)
+    values = [v for _, v in figures(run_cli("brownout", tmp_path))]
+    assert values[0] == pytest.approx(0.2 + 0.4 * LN100, rel=0.01)
+    assert values[2:] == [999, 999]
+
+
+def test_brownout_dip_above_1v62_fails(tmp_path):
+    brownout_case(tmp_path, dips=((1.1, 9e-6), (1.7, 3e-6)))
+    result = run_cli("brownout", tmp_path)
+    assert result.returncode != 0 and "not below 1.62" in result.stderr
+    assert result.stdout == ""
+
+
+def test_brownout_no_dip_fails(tmp_path):
+    brownout_case(tmp_path)
+    tab = np.loadtxt(tmp_path / "brownout.dat", skiprows=1)
+    tab[:, 1] = 1.8
+    write_table(tmp_path / "brownout.dat", ("time", "vsrc", "i1", "i2", "i3", "i4", "ready"), tab.T)
+    result = run_cli("brownout", tmp_path)
+    assert result.returncode != 0 and "never dips" in result.stderr
+
+
+def test_brownout_supply_not_back_at_the_end_fails(tmp_path):
+    brownout_case(tmp_path)
+    tab = np.loadtxt(tmp_path / "brownout.dat", skiprows=1)
+    tab = tab[tab[:, 0] < 12.5e-6]
+    tab[-1, 1] = 1.8
+    write_table(tmp_path / "brownout.dat", ("time", "vsrc", "i1", "i2", "i3", "i4", "ready"), tab.T)
+    assert run_cli("brownout", tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("name", ["brownout.dat", "brownout_op.dat"])
+def test_brownout_missing_file_fails(tmp_path, name):
+    brownout_case(tmp_path)
+    (tmp_path / name).unlink()
+    result = run_cli("brownout", tmp_path)
+    assert result.returncode != 0 and name in result.stderr

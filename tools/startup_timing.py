@@ -1,8 +1,9 @@
-"""Start-up and restart timing of the outputs and of bias-ready (benches
-`startup` and `restart`).
+"""Start-up, restart and brown-out timing of the outputs and of bias-ready
+(benches `startup`, `restart` and `brownout`).
 
     python3 tools/startup_timing.py startup [RUNDIR]
     python3 tools/startup_timing.py restart [RUNDIR]     RUNDIR defaults to $SIGNOFF_DIR
+    python3 tools/startup_timing.py brownout [RUNDIR]
 
 startup reads RUNDIR/startup.dat (`time vsrc i1 i2 i3 i4 ready`) and
 RUNDIR/startup_op.dat (`<scale> i1 i2 i3 i4`, one row: the DC operating
@@ -22,6 +23,19 @@ RUNDIR/restart_op.dat. Each falling edge of vpd through half its swing is a
 release and the reference instant of its window; the window ends where vpd
 starts its next rise (the last sample still within 1 % of the swing of its
 low level), or at the run's end. At least two releases are expected.
+
+brownout reads RUNDIR/brownout.dat (`time vsrc i1 i2 i3 i4 ready`) and
+RUNDIR/brownout_op.dat. vsrc is the supply source's own waveform: at vdd
+(its last value), then dips, each a fall, a hold at its lowest level and
+a rise back to vdd. Each dip's recovery is a window whose reference instant
+is the instant its rise passes 1.62 V,
+
+    t0 = t_low + (t_top - t_low) * (1.62 - v_low) / (vdd - v_low)
+
+with t_low the last sample at the dip's lowest level (within 1 uV) and
+t_top the first sample back at vdd (within 1 uV); the window ends at the
+last sample at vdd before the next dip, or at the run's end. A dip that
+stays at or above 1.62 V, or a run with no dip, is a bench error.
 
 In each window, per output k:
     final_k = time-weighted mean over the last 5 % of the window;
@@ -232,7 +246,56 @@ def measure_restart(folder):
     return figures
 
 
-MODES = {"startup": measure_startup, "restart": measure_restart}
+def dip_windows(t, vsrc):
+    """[(t0, t_end)] for each dip of the source below 1.62 V and its recovery."""
+    vdd = float(vsrc[-1])
+    if vdd < V_SPEC - V_TOL:
+        raise DataError(f"supply ends at {vdd:.6g} V, below {V_SPEC} V")
+    top = np.abs(vsrc - vdd) <= V_TOL
+    windows = []
+    i, n = 0, len(t)
+    while i < n:
+        if top[i]:
+            i += 1
+            continue
+        j = i
+        while j < n and not top[j]:
+            j += 1
+        if j == n:
+            raise DataError(f"supply does not return to {vdd:.6g} V after {t[i]:.6g} s")
+        v_low = float(vsrc[i:j].min())
+        if v_low >= V_SPEC:
+            raise DataError(f"dip at {t[i]:.6g} s stays at {v_low:.6g} V, not below {V_SPEC} V")
+        low = i + int(np.flatnonzero(np.abs(vsrc[i:j] - v_low) <= V_TOL)[-1])
+        t0 = float(t[low] + (t[j] - t[low]) * (V_SPEC - v_low) / (vdd - v_low))
+        k = j
+        while k + 1 < n and top[k + 1]:
+            k += 1
+        windows.append((t0, float(t[k])))
+        i = k + 1
+    if not windows:
+        raise DataError("supply source never dips")
+    return windows, vdd
+
+
+def measure_brownout(folder):
+    tab, op, t, data_path = read_run(folder, "brownout", STARTUP_COLUMNS)
+    try:
+        windows, vdd = dip_windows(t, tab["vsrc"])
+    except DataError as exc:
+        raise DataError(f"{data_path}: {exc}") from None
+    figures = []
+    for t0, t_end in windows:
+        sel = (t >= t0) & (t <= t_end)
+        if np.count_nonzero(sel) < 2:
+            raise DataError(f"{data_path}: no samples after the recovery at {t0:.6g} s")
+        outs = [tab[name][sel] for name in OUTS]
+        t_out, t_ready = time_window(t[sel], outs, tab["ready"][sel], vdd / 2, op, t0)
+        figures += [("t_out_us", t_out), ("t_ready_us", t_ready)]
+    return figures
+
+
+MODES = {"startup": measure_startup, "restart": measure_restart, "brownout": measure_brownout}
 
 
 def main(argv=None):
@@ -240,7 +303,7 @@ def main(argv=None):
 
     def run(args):
         if not args or args[0] not in MODES or len(args) > 2:
-            raise DataError("usage: startup_timing.py startup|restart [RUNDIR]")
+            raise DataError("usage: startup_timing.py startup|restart|brownout [RUNDIR]")
         return MODES[args[0]](wrdata.run_dir(args[1] if len(args) > 1 else None))
 
     return wrdata.run_main("startup_timing", run, argv)

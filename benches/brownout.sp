@@ -1,0 +1,53 @@
+* tahgm bench brownout: supply dips below the core's headroom and back, pd low
+.param vdd=1.8
+.include ../ip/tahgm.spice
+
+* the source's own waveform (node vs) gives each recovery's t0 as the instant
+* its rise passes 1.62 V: a dip to 1.1 V held 9 us, then one to 1.25 V held
+* 3 us (the supply at which the core keeps part of its current, so st stays
+* low and only the headroom replica can re-arm std), 1 us edges
+vsup vs 0 dc {vdd} pwl(0 {vdd} 2u {vdd} 3u 1.1 12u 1.1 13u {vdd} 25u {vdd}
++ 26u 1.25 29u 1.25 30u {vdd} 42u {vdd})
+rsup vs vdd 1
+vpd pdin 0 dc 0
+rpd pdin pd 1k
+xdut vdd 0 pd iout1 iout2 iout3 iout4 ready tahgm
+xinvn rdyb ready 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xinvp rdyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+v1 iout1 0 dc 1.0
+v2 iout2 0 dc 1.0
+v3 iout3 0 dc 1.0
+v4 iout4 0 dc 1.0
+cw1 iout1 0 0.5p
+cw2 iout2 0 0.5p
+cw3 iout3 0 0.5p
+cw4 iout4 0 0.5p
+
+.option method=gear
+.tran 5n 42u
+.save v(vs) v(ready) i(v1) i(v2) i(v3) i(v4)
+
+* initial guess for the operating point near the running state (the DC solver
+* alone fails at some corners and then falls back to a meaningless point)
+.nodeset v(xdut.vpg)={vdd-1.23} v(xdut.vpc)={vdd-1.34} v(xdut.vng)=0.72 v(xdut.vnc)=0.97
++ v(xdut.iref)=0.75 v(xdut.vngf)=0.75 v(xdut.icas)=1.02 v(xdut.st)=0 v(xdut.std)=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let i1 = -i(v1)
+let i2 = -i(v2)
+let i3 = -i(v3)
+let i4 = -i(v4)
+wrdata brownout_op.dat i1 i2 i3 i4
+run
+let vsrc = v(vs)
+let i1 = -i(v1)
+let i2 = -i(v2)
+let i3 = -i(v3)
+let i4 = -i(v4)
+let ready = v(ready)
+wrdata brownout.dat vsrc i1 i2 i3 i4 ready
+.endc
+.end
