@@ -1,0 +1,77 @@
+* tahgm bench startup_leak: current of the released injection device
+* The start-up alone, its sense inputs held at the running core's levels by
+* bench stand-ins that track the corner: vng on a diode of M1's geometry
+* (4 units W=2 L=2) fed 10 uA, vnc on a weak diode (W=0.5 L=4) fed 2.5 uA,
+* vpc on a weak PMOS diode (W=1 L=2) from vdd sunk 2.5 uA; the injection
+* drain inj held at the running vpg level by a PMOS diode of 10 units W=4 L=2
+* from vdd sunk 10 uA, through a 0 V ammeter. The supply ramps from 0 V in
+* 1 us and the start-up releases by itself (st, then std, fall); the run
+* lasts 40 us. inj_na = mean ammeter current over the last 5 us. A run that
+* ends with st or std still high, or with vng below 0.3 V, prints 999.
+.param vdd=1.8
+
+vsup vs 0 dc {vdd} pwl(0 0 1u {vdd})
+rsup vs vdd 1
+vpd pdin 0 dc 0
+rpd pdin pd 1k
+xdut vdd 0 pd inj vpc vng vnc st std tahgm_startup
+
+* core stand-ins; bench currents ramp with the supply
+ing vdd vng dc 10u pwl(0 0 1u 10u)
+xng1 vng vng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xng2 vng vng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xng3 vng vng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xng4 vng vng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+inc vdd vnc dc 2.5u pwl(0 0 1u 2.5u)
+xnc vnc vnc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+ipc vpc 0 dc 2.5u pwl(0 0 1u 2.5u)
+xpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ipg vpg 0 dc 10u pwl(0 0 1u 10u)
+xpg vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+vinj vpg inj dc 0
+* estimated wire capacitance of the routes to the core, as in ip/tahgm.spice
+cwpg vpg 0 40f
+cwpc vpc 0 40f
+cwng vng 0 20f
+cwnc vnc 0 20f
+cwstd std 0 30f
+
+.option method=gear
+.tran 10n 40u uic
+.save i(vinj) v(st) v(std) v(vng)
+
+.control
+* one thread a run (signoff's own init sets it too)
+set num_threads=1
+run
+* sentinels: a failed meas keeps the value it had
+let iavg = 1
+let stend = 9
+let stdend = 9
+let vngend = 0
+meas tran iavg avg i(vinj) from=35u to=40u
+meas tran stend find v(st) at=40u
+meas tran stdend find v(std) at=40u
+meas tran vngend find v(vng) at=40u
+* half the lowest supply (1.62 V)
+let half = 0.81
+if stend > half
+  echo "inj_na = 999"
+else
+  if stdend > half
+    echo "inj_na = 999"
+  else
+    if vngend < 0.3
+      echo "inj_na = 999"
+    else
+      if abs(iavg) > 1e-3
+        echo "inj_na = 999"
+      else
+        let na = 1e9*iavg
+        echo "inj_na = $&na"
+      end
+    end
+  end
+end
+.endc
+.end

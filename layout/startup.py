@@ -1,0 +1,148 @@
+"""tahgm_startup: sense, Schmitt triggers, logic, Rd, Rh, the replica and Cd."""
+
+from wiring import Row, mim, stack
+
+PORTS = ("vdd", "vss", "pd", "inj", "vpc", "vng", "vnc", "st", "std")
+
+N, P = "nfet_01v8", "pfet_01v8"
+R35 = "res_high_po_0p35"
+
+# MOS in one row, left to right in the schematic's order: drain, gate,
+# source, body, W, L (um). Resistors, stacked on their sides: left end,
+# right end, body, L; Rd's segments alternate so that each joint is a strap.
+DEVICES = [
+    # current sense and threshold load
+    ("XMS",   N, "sa",   "vng", "vss", "vss", 2, 2),
+    ("XMSC",  N, "sns",  "vnc", "sa",  "vss", 2, 1),
+    ("XML1",  P, "lm",   "vss", "vdd", "vdd", 0.5, 20),
+    ("XML2",  P, "sns",  "vss", "lm",  "vdd", 0.5, 20),
+    # Schmitt inverter sns -> s1
+    ("XMQP1", P, "qp",   "sns", "vdd", "vdd", 0.84, 0.5),
+    ("XMQP2", P, "s1",   "sns", "qp",  "vdd", 0.84, 0.5),
+    ("XMQFP", P, "qp",   "s1",  "vss", "vdd", 0.42, 0.5),
+    ("XMQN2", N, "s1",   "sns", "qn",  "vss", 0.42, 0.5),
+    ("XMQN1", N, "qn",   "sns", "vss", "vss", 0.42, 0.5),
+    ("XMQFN", N, "qn",   "s1",  "vdd", "vss", 0.42, 0.5),
+    # pdl, en = NOR(s1, pd), enb
+    ("XMIP",  P, "pdl",  "pd",  "vdd", "vdd", 0.84, 0.5),
+    ("XMEP1", P, "ep",   "s1",  "vdd", "vdd", 0.84, 0.5),
+    ("XMEP2", P, "en",   "pd",  "ep",  "vdd", 0.84, 0.5),
+    ("XMBP",  P, "enb",  "en",  "vdd", "vdd", 0.84, 0.5),
+    ("XMHN",  P, "vnc",  "enb", "vdd", "vdd", 0.42, 1),
+    ("XMIN",  N, "pdl",  "pd",  "vss", "vss", 0.42, 0.5),
+    ("XMEN1", N, "en",   "s1",  "vss", "vss", 0.42, 0.5),
+    ("XMEN2", N, "en",   "pd",  "vss", "vss", 0.42, 0.5),
+    ("XMBN",  N, "enb",  "en",  "vss", "vss", 0.42, 0.5),
+    # injection and cascode hold
+    ("XMINJ", N, "inj",  "en",  "vss", "vss", 1, 2),
+    ("XMHV",  N, "vpc",  "en",  "vss", "vss", 0.42, 1),
+    # st = NAND(s1, pdl)
+    ("XMTP1", P, "st",   "s1",  "vdd", "vdd", 0.84, 0.5),
+    ("XMTP2", P, "st",   "pdl", "vdd", "vdd", 0.84, 0.5),
+    ("XMTN1", N, "st",   "s1",  "tn",  "vss", 0.42, 0.5),
+    ("XMTN2", N, "tn",   "pdl", "vss", "vss", 0.42, 0.5),
+    # delay: clear and charge of Cd
+    ("XMDN",  N, "d",    "st",  "vss", "vss", 2, 0.15),
+    ("XMDN2", N, "d",    "hdb", "vss", "vss", 2, 0.15),
+    ("XMDP",  P, "dq",   "st",  "vdd", "vdd", 0.84, 0.5),
+    ("XMDP2", P, "dr",   "hdb", "dq",  "vdd", 0.84, 0.5),
+    ("XRD1",  R35, "dr", "d1",  "vss", 75),
+    ("XRD2",  R35, "d2", "d1",  "vss", 75),
+    ("XRD3",  R35, "d2", "d3",  "vss", 75),
+    ("XRD4",  R35, "d",  "d3",  "vss", 75),
+    # Schmitt inverter d -> db, de = NOT db
+    ("XMRP1", P, "rp",   "d",   "vdd", "vdd", 0.84, 0.5),
+    ("XMRP2", P, "db",   "d",   "rp",  "vdd", 0.84, 0.5),
+    ("XMRFP", P, "rp",   "db",  "vss", "vdd", 0.42, 0.5),
+    ("XMEIP", P, "de",   "db",  "vdd", "vdd", 0.84, 0.5),
+    ("XMRN2", N, "db",   "d",   "rn",  "vss", 0.42, 0.5),
+    ("XMRN1", N, "rn",   "d",   "vss", "vss", 0.42, 0.5),
+    ("XMRFN", N, "rn",   "db",  "vdd", "vss", 0.42, 0.5),
+    ("XMEIN", N, "de",   "db",  "vss", "vss", 0.42, 0.5),
+    # headroom replica and its comparator
+    ("XRH1",  R35, "hs", "vdd", "vss", 65),
+    ("XMHP",  P, "hp",   "hp",  "hs",  "vdd", 10, 2),
+    ("XRH2",  R35, "hq", "vdd", "vss", 65),
+    ("XMHQ",  P, "hd",   "hp",  "hq",  "vdd", 10, 2),
+    ("XMHIP", P, "hdb",  "hd",  "vdd", "vdd", 0.84, 0.5),
+    ("XMHC",  N, "hp",   "vnc", "hn",  "vss", 2, 1),
+    ("XMHM",  N, "hn",   "vng", "vss", "vss", 2, 2),
+    ("XMHK",  N, "hd",   "vng", "vss", "vss", 1.72, 2),
+    ("XMHS",  N, "hk",   "vng", "vss", "vss", 0.42, 10),
+    ("XMHW",  N, "hd",   "hdb", "hk",  "vss", 0.42, 0.15),
+    ("XMHIN", N, "hdb",  "hd",  "vss", "vss", 0.42, 0.5),
+    # std = NAND(de, hd)
+    ("XMSP1", P, "std",  "de",  "vdd", "vdd", 0.84, 0.5),
+    ("XMSP2", P, "std",  "hd",  "vdd", "vdd", 0.84, 0.5),
+    ("XMSN1", N, "std",  "de",  "sn",  "vss", 0.42, 0.5),
+    ("XMSN2", N, "sn",   "hd",  "vss", "vss", 0.42, 0.5),
+]
+
+
+def draw(block):
+    row = Row(block)
+    resistors = []
+    for dev in DEVICES:
+        if dev[1] == R35:
+            resistors.append(dev)
+        else:
+            _, kind, d, g, s, b, w, l = dev
+            row.mos(kind, d, g, s, b, w=w, l=l)
+
+    # Rd and Rh lie on their sides in a stack right of the row's joins, the
+    # segments in the table's order from the bottom up
+    x = row.joins_end(extra=("d", "vss")) + 2000
+    y = -8000
+    ends = []
+    right_edge = x
+    for name, kind, left, right, body, l in resistors:
+        unit = block.unit(kind, l=l)
+        half = unit.bbox.height() // 2
+        trans = block.place(unit, x + half, y + unit.bbox.width() // 2, rot=270)
+        box = unit.bbox.transformed(trans)
+        row.extend(box)
+        right_edge = max(right_edge, box.right)
+        lo, hi = unit.terminals(trans, "ends")
+        ends.append(((left, lo), (right, hi)))
+        row.tie_ring(unit, trans, body)
+        y += unit.bbox.width() + 1000
+    # a net met only at resistor ends (Rd's joints) is a met1 strap between
+    # neighbours; every other end gets its own stub up, at its own place
+    # along the pad
+    mos_nets = {n for dev in DEVICES if dev[1] != R35 for n in dev[2:6]}
+    local = {net for pair in ends for net, _ in pair} - mos_nets - set(PORTS)
+    slot = [0, 0]
+    for i, pair in enumerate(ends):
+        for side, (net, pad) in enumerate(pair):
+            cy = pad.center().y
+            if net in local:
+                nxt = ends[i + 1][side] if i + 1 < len(ends) else (None, None)
+                if nxt[0] == net:
+                    cx = round(pad.center().x / 5) * 5
+                    block.rect("met1", cx - 125, cy, cx + 125, nxt[1].center().y)
+                continue
+            if side == 0:
+                x1 = pad.left + 100 + slot[0] * 500
+            else:
+                x1 = pad.right - 420 - slot[1] * 500
+            slot[side] += 1
+            m2 = block.via("via1", x1, cy - 130, x1 + 320, cy + 130)
+            row.pin(net, "up", m2.left, m2.right, cy)
+
+    # Cd: 2 x 2 MIM units right of the stack, top plates on d, centred on
+    # the bus field; both plates drop to the lower buses along its left side
+    x0 = right_edge + 6000
+    n_up = len(row.order["up"])
+    n_down = len(set(row.order["down"]) | {"d", "vss"})
+    mid = (row.top + 1200 + n_up * 700 + row.bottom - 1200 - n_down * 700) // 2
+    y0 = (mid - 31400) // 10 * 10
+    top, bot = mim(block, x0, y0, 2, 2)
+    block.rect("met4", x0 - 3000, top.bottom, top.left, top.top)
+    block.rect("met4", x0 - 1500, bot.bottom, bot.left, bot.top)
+    t = stack(block, x0 - 3000, top.bottom, x0 - 2000, top.top)
+    b = stack(block, x0 - 1500, bot.bottom, x0 - 500, bot.top)
+    row.pin("d", "down", t.left, t.left + 260, t.center().y)
+    row.pin("vss", "down", b.left, b.left + 260, b.center().y)
+    # the pd-pulse path to std (pdl, st, d, db, de) gets the shortest stubs:
+    # a 20 ns pd pulse must set std before pd falls
+    row.wire(labels=PORTS, near=("db", "de", "std", "st", "pdl", "d", "pd", "hd"))
