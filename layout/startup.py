@@ -42,7 +42,7 @@ DEVICES = [
     ("XMTN1", N, "st",   "s1",  "tn",  "vss", 0.42, 0.5),
     ("XMTN2", N, "tn",   "pdl", "vss", "vss", 0.42, 0.5),
     # delay: clear and charge of Cd
-    ("XMDN",  N, "d",    "st",  "vss", "vss", 2, 0.15),
+    ("XMDN",  N, "d",    "st",  "vss", "vss", 8, 0.15),
     ("XMDN2", N, "d",    "hdb", "vss", "vss", 2, 0.15),
     ("XMDP",  P, "dq",   "st",  "vdd", "vdd", 0.84, 0.5),
     ("XMDP2", P, "dr",   "hdb", "dq",  "vdd", 0.84, 0.5),
@@ -71,11 +71,13 @@ DEVICES = [
     ("XMHS",  N, "hk",   "vng", "vss", "vss", 0.42, 10),
     ("XMHW",  N, "hd",   "hdb", "hk",  "vss", 0.42, 0.15),
     ("XMHIN", N, "hdb",  "hd",  "vss", "vss", 0.42, 0.5),
-    # std = NAND(de, hd)
+    # std = NAND(de, hd, pdl)
     ("XMSP1", P, "std",  "de",  "vdd", "vdd", 0.84, 0.5),
     ("XMSP2", P, "std",  "hd",  "vdd", "vdd", 0.84, 0.5),
+    ("XMSP3", P, "std",  "pdl", "vdd", "vdd", 0.84, 0.5),
     ("XMSN1", N, "std",  "de",  "sn",  "vss", 0.42, 0.5),
-    ("XMSN2", N, "sn",   "hd",  "vss", "vss", 0.42, 0.5),
+    ("XMSN2", N, "sn",   "hd",  "sn2", "vss", 0.42, 0.5),
+    ("XMSN3", N, "sn2",  "pdl", "vss", "vss", 0.42, 0.5),
 ]
 
 
