@@ -14,7 +14,7 @@ PYTHON ?= python3
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 DRAWN   = tahgm_core tahgm_startup tahgm_filter tahgm_mirror
 
-.PHONY: sim startup restart brownout noise mismatch test check clean layout drc lvs pex
+.PHONY: sim startup restart brownout noise mismatch crossings test check clean layout drc lvs pex
 
 # DC and AC benches at one corner and temperature (no mismatch samples)
 sim:
@@ -31,6 +31,10 @@ restart:
 noise:
 	$(SIM) noise --corner $(CORNER) -j $(JOBS)
 
+# supply dips to 1.1 V and 1.25 V and back, pd low
+brownout:
+	$(SIM) brownout --corner $(CORNER) -j $(JOBS)
+
 # fixed-seed mismatch run of the gm bench at typical (30 samples)
 mismatch:
 	$(SIM) gm --corner tt --samples 30 -j $(JOBS)
@@ -42,6 +46,16 @@ layout:
 
 drc lvs pex: layout
 	@set -e; for c in $(DRAWN); do signoff run signoff/$$c.toml --only $@; done
+
+# the crossings of the specification's ranges, run outside CI: each block's
+# own bench and the whole circuit's benches at each crossing, on the drawn
+# blocks' extracted netlists; one table a crossing in build/crossings/
+CROSSINGS = ss ss_cold_low ss_hot_low ff ff_hot_high ff_hot_1v62 ff_cold ff_cold_low tt_cold tt_hot
+CROSS_BENCHES = core_loopgain startup_leak filter_tau mirror_compliance gm line startup restart brownout headroom idle loopgain noise
+crossings: layout
+	@mkdir -p build/crossings; set -e; for c in $(CROSSINGS); do \
+	  signoff sim crossings/tahgm_crossings.toml $(CROSS_BENCHES) --corner $$c --samples 0 -j $(JOBS) \
+	    | tee build/crossings/$$c.txt; done
 
 test:
 	$(PYTHON) -m pytest -q tests

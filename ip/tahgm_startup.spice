@@ -71,23 +71,26 @@ XMRFN rn   db  vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 XMEIP de   db  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMEIN de   db  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- headroom replica of the core's PMOS-diode leg: hd = 1 while it has headroom ----
-* Rh adds I*Rh (~0.13 V at 2.5 uA) to the replica's supply need, so hd trips
+* Rh adds I*Rh (~0.19 V at 2.5 uA) to the replica's supply need, so hd trips
 * above the supply at which the core reaches 99 % and below 1.62 V
-XRH1  vdd  hs   vss sky130_fd_pr__res_high_po_0p35 l=65
+XRH1  vdd  hs   vss sky130_fd_pr__res_high_po_0p35 l=88
 XMHP  hp   hp   hs  vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ^ PMOS diode at the core's density (1/4 of MP2)
 XMHC  hp   vnc  hn  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ^ 1/4 of the core's NMOS cascode
 XMHM  hn   vng  vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ^ one M1 unit: 2.5 uA while the replica has headroom
-XRH2  vdd  hq   vss sky130_fd_pr__res_high_po_0p35 l=65
+XRH2  vdd  hq   vss sky130_fd_pr__res_high_po_0p35 l=88
 XMHQ  hd   hp   hq  vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ^ with XRH2, an exact copy of the replica's current into hd
-XMHK  hd   vng  vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=2 ad=0.5 as=0.5 pd=4.02 ps=4.02
+XMHKC hd   vnc  hkc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ^ cascode as XMHC: the threshold devices see the replica unit's Vds, so the
+*   comparison is a ratio of units, not of drain voltages
+XMHK  hkc  vng  vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=2 ad=0.5 as=0.5 pd=4.02 ps=4.02
 * ^ 0.86 of an M1 unit: the threshold while hd = 1
-XMHS  hk   vng  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMHW  hd   hdb  hk  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* ^ ~0.04 of a unit more while hd = 0: about 30 mV of supply hysteresis, so a
+XMHS  hk   vng  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHW  hkc  hdb  hk  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ^ ~0.03 of a unit more while hd = 0: about 30 mV of supply hysteresis, so a
 *   supply resting near the trip, or ripple on it, cannot hold std high
 XMHIP hdb  hd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMHIN hdb  hd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
