@@ -118,6 +118,11 @@ XM2O  n2   vng rs  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 * ^ M2 unit 15 of 16
 XM2P  n2   vng rs  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ^ M2 unit 16 of 16
+XCN2  n2   vdd sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+* ^ supply rejection: a rising supply pushes C dV/dt into n2, which MNC2
+*   passes on as less M2 current at vpg, cancelling the current that vpg's
+*   capacitance to ground (its route, estimated in the top) takes from the
+*   PMOS gate line; sized on the extracted core for the best worst corner
 XR1   rs   r1  vss sky130_fd_pr__res_high_po_1p41 l=6.45
 * ^ R segment 1 of 4: 221 ohm head + 325 ohm/sq body = 1.77 kOhm; R = 7.1 kOhm
 *   sets 10 uA at tt; w=1.41 for matching and low head share

@@ -124,6 +124,40 @@ class Core:
         return bar, gs
 
 
+# XCN2 (n2 to vdd, w = l = CN2 um): one MIM unit left of the trunk channel
+CN2 = 6.7
+
+
+def supply_cap(b, c):
+    """The MIM from vdd to n2 that cancels the supply current lost from vpg to
+    ground: its plate's met4 goes over the top of the unit to the n2 trunk,
+    its bottom plate's met4 strip straight across to the vdd trunk."""
+    span = {}
+    for net, y1, y2, _, _ in c.stripes:
+        if net in ("vdd", "n2"):
+            lo, hi = span.get(net, (y1, y2))
+            span[net] = (min(lo, y1), max(hi, y2))
+    unit = b.unit("cap_mim_m3_1", w=CN2, l=CN2)
+    bb = unit.bbox
+    y_bot = (max(span["vdd"][0], span["n2"][0]) + min(span["vdd"][1], span["n2"][1])) // 2
+    t = b.place(unit, -1500 - bb.right, y_bot - bb.bottom - bb.height() // 2)
+    top, bot = unit.terminals(t, "top")[0], unit.terminals(t, "bot")[0]
+    yc = (bot.bottom + bot.top) // 2
+    xv = c.trunk_x["vdd"]
+    b.rect("met4", bot.left, yc - 300, xv + 200, yc + 300)
+    b.via("via3", xv - 200, yc - 300, xv + 200, yc + 300)
+    xn = c.trunk_x["n2"]
+    yt = max(top.top, bb.transformed(t).top) + 1000
+    b.rect("met4", top.left + 500, top.top - 500, top.left + 1100, yt + 600)
+    b.rect("met4", top.left + 500, yt, xn + 200, yt + 600)
+    b.via("via3", xn - 200, yt, xn + 200, yt + 600)
+    for net, y in (("vdd", yc), ("n2", yt + 300)):
+        lo, hi = span[net]
+        if not lo <= y <= hi:
+            x = c.trunk_x[net]
+            b.rect("met3", x - 200, min(lo, y - 400), x + 200, max(hi, y + 400))
+
+
 def draw(block):
     b = block
     c = Core(b)
@@ -303,6 +337,7 @@ def draw(block):
     b.rect("nwell", XT - 500, yb_tap - 500, xr_ntap + 1000, ytop_a + 1500)
 
     c.finish()
+    supply_cap(b, c)
 
     # ---- ports, on the met2 stripes of the fields ----
     xl = c.trunk_x["vss"] + 600
