@@ -14,7 +14,7 @@ PYTHON ?= python3
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 DRAWN   = tahgm_core tahgm_startup tahgm_filter tahgm_mirror
 
-.PHONY: sim startup restart brownout noise mismatch crossings test check clean layout drc lvs pex
+.PHONY: sim startup restart brownout noise mismatch crossings test check clean layout layout-png drc lvs pex
 
 # DC and AC benches at one corner and temperature (no mismatch samples)
 sim:
@@ -43,6 +43,10 @@ mismatch:
 # checks on each block's own configuration (signoff/CELL.toml)
 layout:
 	$(KLAYOUT_PY) layout/tahgm_layout.py
+
+# the committed pictures of the drawn blocks, doc/CELL.png
+layout-png:
+	$(KLAYOUT_PY) layout/tahgm_layout.py --png
 
 drc lvs pex: layout
 	@set -e; for c in $(DRAWN); do signoff run signoff/$$c.toml --only $@; done

@@ -82,12 +82,6 @@ class Core:
         yc = (gbar.bottom + gbar.top) // 2
         self.stripe(net, yc - STRIPE_H // 2, yc + STRIPE_H // 2, x + 200)
 
-    def tap(self, kind, x1, y1, x2, y2):
-        """block.tap on a 10 nm grid: the base centres its cuts between the
-        ends, which would put them off the 5 nm grid otherwise."""
-        g = lambda v: v - v % 10
-        self.b.tap(kind, g(x1), g(y1), g(x2), g(y2))
-
     def tap_to(self, net, x, y):
         """A horizontal tap strip (500 nm, left end at x, bottom at y) to its
         trunk: via1 at its left end and a met2 stripe along it."""
@@ -167,7 +161,7 @@ def draw(block):
 
     # ---- band E: R, four segments in series, a dummy strip at each end ----
     pitch_r = 2700                     # the strips' rpm implants (1.81 um wide) 0.89 um apart
-    c.tap("p", XT, 0, X0 + 6 * pitch_r + 500, 500)
+    b.tap("p", XT, 0, X0 + 6 * pitch_r + 500, 500)
     c.tap_to("vss", XT, 0)
     ye = 6800
     rx = [X0 + 905 + i * pitch_r for i in range(6)]
@@ -192,7 +186,7 @@ def draw(block):
     b.rect("nsdm", xd0 + nmos2.bbox.left, yd0 - 970,
            xd0 + (NCOL_D - 1) * pitch_x + nmos2.bbox.right, yd0 + (NROW_D - 1) * pitch_y + nmos2.bbox.top)
     xl_tap, xr_tap = XT, xd0 + (NCOL_D - 1) * pitch_x + 1900
-    c.tap("p", xr_tap, yd0 - 1500, xr_tap + 500, yd0 + (NROW_D - 1) * pitch_y + 1100)
+    b.tap("p", xr_tap, yd0 - 1500, xr_tap + 500, yd0 + (NROW_D - 1) * pitch_y + 1100)
     for r in range(NROW_D):
         y = yd0 + r * pitch_y
         dummy_row = r in (0, NROW_D - 1)
@@ -254,9 +248,9 @@ def draw(block):
         placed.append((u, t, nets, gnet))
         x = x_next + GAP
     xc_end = x
-    c.tap("p", XT, yc_tap, xc_end, yc_tap + 500)
+    b.tap("p", XT, yc_tap, xc_end, yc_tap + 500)
     c.tap_to("vss", XT, yc_tap)
-    c.tap("p", XT, 1200, XT + 500, ytop_d - 100)            # left side tap of bands E and D
+    b.tap("p", XT, 1200, XT + 500, ytop_d - 100)            # left side tap of bands E and D
     top_c = max(t.disp.y + u.bbox.top for u, t, _, _ in placed)
     fc = c.field(["n4", "n1", "n2", "vss", "vng", "vnc", "vpc", "vpg", "pd", "pdb"], top_c + 600)
     for u, t, nets, gnet in placed:
@@ -328,11 +322,11 @@ def draw(block):
 
     # n-taps: round the mirror array and under band B, all on vdd; one n-well
     # (separate strips, 0.8 um apart: closer, their li1 and implants would break spacing rules)
-    c.tap("n", XT, ytop_a + 700, xr_ntap + 500, ytop_a + 1200)
+    b.tap("n", XT, ytop_a + 700, xr_ntap + 500, ytop_a + 1200)
     c.tap_to("vdd", XT, ytop_a + 700)
-    c.tap("n", XT, ya0 - 2500, XT + 500, ytop_a - 100)
-    c.tap("n", xr_ntap, ya0 - 2500, xr_ntap + 500, ytop_a - 100)
-    c.tap("n", XT, yb_tap, xb_end, yb_tap + 500)
+    b.tap("n", XT, ya0 - 2500, XT + 500, ytop_a - 100)
+    b.tap("n", xr_ntap, ya0 - 2500, xr_ntap + 500, ytop_a - 100)
+    b.tap("n", XT, yb_tap, xb_end, yb_tap + 500)
     c.tap_to("vdd", XT, yb_tap)
     b.rect("nwell", XT - 500, yb_tap - 500, xr_ntap + 1000, ytop_a + 1500)
 

@@ -1,8 +1,9 @@
 """Draw tahgm_core, tahgm_startup, tahgm_filter and tahgm_mirror with klayout.db.
 
-    $PYTHON_EXE layout/tahgm_layout.py [CELL ...]     (default: all four)
+    $PYTHON_EXE layout/tahgm_layout.py [--png] [CELL ...]     (default: all four)
 
-writes build/gds/CELL.gds. Unit devices come from the kit's own Magic
+writes build/gds/CELL.gds, and with --png the picture doc/CELL.png (800 x
+600, the kit's layer colours) that the documents show. Unit devices come from the kit's own Magic
 generator, run headless once per size (build/layout/units/); this script
 places, orients and wires them with straight met1/met2 stripes and vias,
 draws the substrate and well taps, and labels every port on metal in the
@@ -88,8 +89,8 @@ class Block:
         ny = max(1, (y2 - y1 - 2 * ey + space) // (size + space))
         span_x = nx * size + (nx - 1) * space
         span_y = ny * size + (ny - 1) * space
-        cx0 = (x1 + x2 - span_x) // 2
-        cy0 = (y1 + y2 - span_y) // 2
+        cx0 = on_grid((x1 + x2 - span_x) // 2)
+        cy0 = on_grid((y1 + y2 - span_y) // 2)
         for i in range(nx):
             for j in range(ny):
                 x = cx0 + i * (size + space)
@@ -128,8 +129,8 @@ class Block:
         x1, y1, x2, y2 = box
         nx = max(1, (x2 - x1 + space) // (size + space))
         ny = max(1, (y2 - y1 + space) // (size + space))
-        sx = (x1 + x2 - (nx * size + (nx - 1) * space)) // 2
-        sy = (y1 + y2 - (ny * size + (ny - 1) * space)) // 2
+        sx = inside_on_grid(x1, x2, nx * size + (nx - 1) * space)
+        sy = inside_on_grid(y1, y2, ny * size + (ny - 1) * space)
         for i in range(nx):
             for j in range(ny):
                 self.rect(key, sx + i * (size + space), sy + j * (size + space),
@@ -168,6 +169,25 @@ class Block:
         path = GDS_DIR / f"{self.name}.gds"
         self.layout.write(str(path))
         return path
+
+
+GRID = 5   # nm, the kit's manufacturing grid
+
+
+def on_grid(v):
+    """v rounded to the manufacturing grid."""
+    return int(round(v / GRID)) * GRID
+
+
+def inside_on_grid(lo, hi, span):
+    """Start of a run of cuts `span` long, centred between lo and hi, on the
+    grid and never outside [lo, hi] where the room allows it."""
+    start = on_grid((lo + hi - span) / 2)
+    if start < lo:
+        start += GRID
+    elif start + span > hi:
+        start -= GRID
+    return start
 
 
 class Unit:
@@ -249,14 +269,19 @@ def drawers():
 
 def main(argv):
     found = drawers()
-    cells = argv or list(found)
+    png = "--png" in argv
+    cells = [a for a in argv if a != "--png"] or list(found)
     for cell in cells:
         if cell not in found:
             print(f"tahgm_layout: no drawing for {cell}", file=sys.stderr)
             return 1
         block = Block(cell)
         found[cell](block)
-        print(f"tahgm_layout: wrote {block.write().relative_to(ROOT)}")
+        gds = block.write()
+        print(f"tahgm_layout: wrote {gds.relative_to(ROOT)}")
+        if png:
+            render(gds, ROOT / "doc" / f"{cell}.png")
+            print(f"tahgm_layout: wrote doc/{cell}.png")
     return 0
 
 
