@@ -1,52 +1,171 @@
-tahgm: cases from the second review of the plan
-===============================================
+tahgm: review table
+===================
 
-Cases found by reading the plan and the specification, entered here where
-they held for the plan. Each names what the design does about it and the
-run or test that shows it. Figures are from the schematic netlists.
+The project's one table of what its design reviews found: the plan's
+review (R1 to R11), the review of the first circuit before drawing (R12 to
+R16), and three cases found by reading the plan and the specification
+(C1 to C3). Each row gives the failing case, its severity (high: a binding
+row fails or the circuit does not work; medium: a row fails at a crossing
+or a check stops working; low: a budget or a figure is off), what the
+design does about it, and the bench, run or test that shows it. "Run"
+means ``signoff run`` or ``signoff sim`` of ``signoff/tahgm.toml``; its
+rows run on the extracted netlists of the four drawn blocks (core,
+start-up, filter, mirror) and the schematic of tahgm_ready. Figures and
+the runs that made them are in the README's results table and in the
+design notes (*tahgm: design notes*).
 
-1. Start-up threshold at fast transistors, cold, high supply, high R
---------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 35 30
 
-The plan checked the start-up threshold only where the core current is
-highest (ff, 125 C, R low). The ratio of the threshold to the final sense
-current is highest where the core current is lowest relative to the
-threshold load's own current: ff transistors, -40 C, 1.98 V, R high. A
-threshold above the final sense current would leave the start-up
-injecting for ever.
-
-Here the threshold load is two long PMOS in series with their gates at
-vss, and the sense copy is 1/4 of M1. An operating-point deck with probe
-copies of both (outside CI) gives the threshold as a fraction of the
-final sense current: 0.31 at ff, -40 C, 1.98 V, R and C high (the highest
-of the nine points run); 0.12 at tt; 0.13 at ff, 125 C, 1.98 V; 0.10 at ss,
--40 C, 1.62 V; 0.064 at the lowest (ss, -40 C, 1.62 V, R low), where it
-is still passed. The project's configuration adds the corner ``ff_cold``
-(ff, 1.98 V, -40 C, res and cap high), so every row without a corner list
-(start-up, restart, gm times R, line, noise, injection, loop gain) also
-runs there.
-
-2. Ready asserting on a slow ramp before the outputs are final
---------------------------------------------------------------
-
-Below its minimum supply the core conducts a reduced current that rises
-with VDD; the outputs and the ready comparator's copies rise together, so
-the window alone cannot see it. This was seen: at tt on the 100 us ramp
-the first design raised ready at VDD = 1.37 V with the outputs 3.4 % low.
-The start-up block now holds std high until a replica of the core's
-PMOS-diode leg, needing about 0.1 V more supply than the core, carries
-its full current; dc supply sweeps put its trip at 1.46 to 1.58 V over
-the corners and crossings run, above the core's 99 % point at each and
-below 1.62 V. The rows startup_slow_out and startup_slow_ready keep the
-case.
-
-3. A start-up run that settles at the wrong current
----------------------------------------------------
-
-Taking "final" only from the end of the same run lets a core settled with
-starved cascodes pass. The start-up and restart benches write the DC
-operating point of the same circuit at the same corner, supply and
-temperature (``startup_op.dat``, ``restart_op.dat``), and
-``tools/startup_timing.py`` fails a window whose final value is more than
-1 % from it. Tests: ``test_starved_core_fails`` and
-``test_final_against_operating_point`` in ``tests/test_startup_timing.py``.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - shown by
+   * - R1
+     - the start-up senses the node it drives: on release from pd the
+       Schmitt lets go in ~10 ns with every cascode off, and the core
+       creeps on leakage
+     - high
+     - ``tahgm_startup`` senses an NMOS copy on vng behind a cascode on
+       vnc (current that has passed the loop); while it injects it holds
+       vpc low and vnc high; pd arms st and gates off injection and hold
+     - benches ``restart`` (release from the real pd state, then a 20 ns
+       pd pulse) and ``startup`` at both ramps, every corner
+   * - R2
+     - ``inj`` listed as a core port that is also vpg
+     - high
+     - the core has no inj port; the top joins the start-up's inj to vpg;
+       the idle bench wires the leaf blocks with a 0 V ammeter there
+     - ``benches/idle.sp``, row injection_leak; ``benches/startup_leak.sp``,
+       row startup_injection_leak of ``signoff/tahgm_startup.toml``
+   * - R3
+     - t0 never occurs at ss: the pin behind 1 ohm never reaches 1.62 V
+     - high
+     - t0 from the source's own waveform (ramp, or each brown-out rise)
+     - ``tests/test_startup_timing.py``: ``test_t0_from_the_source_ramp``
+       (supplies ending at exactly 1.62 and 1.98 V),
+       ``test_brownout_t0_from_the_source_at_the_range_ends``
+   * - R4
+     - bias-ready asserts falsely (bypass met at once; pd glitch leaves
+       copy = 0 and isense > 0)
+     - high
+     - ready masked by std; window comparator from unit counts (0.8 to 1.2
+       of the core current); keeper for near-zero current; pd drops ready
+       at once and, since the start-up was drawn, sets std two gates after
+       it rises (note 17); t_ready is the last rising edge, and ready high
+       while an output is off by more than 1 % fails
+     - tests with chattering and held ready in
+       ``tests/test_startup_timing.py``; bench ``restart`` (20 ns pulse)
+       at every corner; the planted start-up fault
+   * - R5
+     - a hang reads as settled
+     - high
+     - final value at least 2 uA, flat within 0.2 %, within 1 % of the
+       same circuit's DC operating point
+     - ``tests/cases/startup_hang``, ``tests/cases/startup_chatter``,
+       ``test_hung_start_up_fails``, ``test_starved_core_fails``
+   * - R6
+     - restart starts from the easy state
+     - high
+     - ``benches/restart.sp`` starts from the DC point with pd = 1, no
+       .ic; releases, then a 20 ns pd pulse and release
+     - bench ``restart`` at every corner
+   * - R7
+     - headroom budgeted at the wrong end, with the wrong abs(Vtp)
+     - high
+     - PMOS Vov 0.08 V, M1 Vov 0.14 V; the core's outputs reach 99 % of
+       final at 1.30 to 1.50 V over the corners and crossings
+     - bench ``line`` at every corner; ``headroom`` (v99_v) at every
+       corner and crossing
+   * - R8
+     - filter tau ignores the gates it drives
+     - medium
+     - tau = Rf (Cf + gates on vngf); Rf 33 kOhm, Cf 7.2 pF in four MIM
+       units
+     - ``benches/filter_tau.sp`` (the filter alone, loaded with the 18
+       gates it drives), row filter_tau of ``signoff/tahgm_filter.toml``
+       at -40 and 125 C, and at every crossing
+   * - R9
+     - noise budgeted at typical, bound at every corner
+     - medium
+     - output units at Vov ~0.2 V, Cf 7.2 pF
+     - bench ``noise`` at every corner
+   * - R10
+     - output mismatch needs more overdrive than a shared cascode bias
+       allows
+     - low (stretch)
+     - the mirror has its own cascode-bias leg (icas); outputs of 4 units
+       of 15 um^2 at Vov ~0.23 V; one common-centroid array with dummies
+     - rows mismatch (stretch) and gmr_mismatch, 30 fixed-seed samples
+       on the extracted core and mirror
+   * - R11
+     - start-up time budget did not add up
+     - high
+     - the outputs settle with the core while the bypass is closed; std
+       falls one RC delay after st
+     - rows startup_fast_*, startup_slow_*, restart_*
+   * - R12
+     - ready re-asserts early after a brown-out: st stays 0, std fell the
+       instant the headroom replica tripped
+     - high
+     - the delay capacitor is cleared while st = 1 or the replica lacks
+       headroom, and charges only once both have released (note 14)
+     - bench ``brownout`` (dips to 1.1 V and to 1.25 V with 1 us edges),
+       the project's rows brownout_out and brownout_ready at every corner
+   * - R13
+     - ss, -40 C, 1.62 V, passives low: restart's ready with the outputs
+       1 % low; the gm bench's .op falls back
+     - medium
+     - Cd 7.2 pF (four units): std falls ~0.8 us after the slowest
+       settling; the .op converges there (note 16)
+     - the project corner ``ss_cold_low``: every row without a corner
+       list runs there (gm, restart, start-up, brown-out, ...)
+   * - R14
+     - extraction gives width-specific resistor devices; Cf and Cd larger
+       than the kit generator's 30 x 30 um MIM unit
+     - medium
+     - every schematic and the gm bench's copy of R use
+       res_high_po_0p35 / _0p69 / _1p41; Cf and Cd are four 30 x 30 um
+       units each, their own instances; Rh, Rd, Rf re-derived (note 15)
+     - lvs of the four drawn blocks; rows on the extracted netlists
+   * - R15
+     - the headroom replica trips inside the supply range, with no
+       hysteresis
+     - high
+     - Rh re-derived, a switched threshold device gives ~30 to 45 mV of
+       hysteresis, and the threshold devices sit behind a cascode like
+       the replica's (notes 15 and 18)
+     - bench ``headroom`` (slow sweep up and down), the project's rows
+       headroom_trip, headroom_margin and headroom_hysteresis at every
+       corner; the corners ``ss_cold_low`` and ``ss_hot_low``
+   * - R16
+     - planted faults stop working once the blocks are drawn
+     - medium
+     - each circuit fault patches the schematic and the layout script and
+       sets ``build = "make layout"``; the layout fault patches the layout
+       script
+     - faults check of ``signoff/tahgm.toml`` (schmitt_feedback_to_input)
+       and of ``signoff/tahgm_core.toml`` (core_dummy_on_gate, caught by
+       lvs)
+   * - C1
+     - start-up threshold at fast transistors, cold, high supply, R high
+       (threshold near the final sense current)
+     - high
+     - threshold 0.31 of the final sense current there, the highest of
+       nine points; kept as the project corner ``ff_cold``
+     - every row without a corner list at ``ff_cold``
+   * - C2
+     - ready asserting on a slow ramp before the outputs are final
+     - high
+     - std held until a replica of the core's PMOS-diode leg, which needs
+       more supply than the core, carries its full current
+     - rows startup_slow_out and startup_slow_ready at every corner;
+       bench ``headroom``
+   * - C3
+     - a start-up run that settles at the wrong current passes
+     - high
+     - the start-up, restart and brown-out benches write the DC operating
+       point of the same circuit; a window more than 1 % from it fails
+     - ``test_starved_core_fails``, ``test_final_against_operating_point``

@@ -1,9 +1,12 @@
 # tahgm: design notes
 
-Each design failure met so far, with its cause and its fix. Figures come
-from the schematic netlists (no block is drawn yet), from the runs named.
-"dc sweep" means a plain ngspice deck outside CI that sweeps the supply of
-the whole circuit at one corner.
+Each design failure met so far, with its cause and its fix, and the table of
+the crossings run outside CI. Notes 1 to 13 come from the schematic netlists,
+before any block was drawn; from note 14 on, each figure says whether it
+comes from the schematic or from the extracted netlists of the four drawn
+blocks (tahgm_ready stays a schematic), and names its run. "dc sweep" means
+a plain ngspice deck outside CI that sweeps the supply of the whole circuit
+at one corner.
 
 ## 1. std never held: the delay capacitor could not charge during the ramp
 
@@ -135,7 +138,7 @@ the whole circuit at one corner.
   about 2.3 µs after st at ss (1.6 µs at tt). Restart at ss: t_out 1.73 and
   1.22 µs, t_ready 2.33 and 2.39 µs.
 
-## 11. Supply rejection at 1 MHz below the stretch row (open, attempt 1)
+## 11. Supply rejection at 1 MHz below the stretch row (attempts 1 and 2; attempt 3 in note 21)
 
 - Seen: psrr 23.7 (ss), 25.3 (tt), 26.8 (ff), 23.0 dB (ff_cold) against 30 dB
   (`signoff run`, schematic).
@@ -150,7 +153,7 @@ the whole circuit at one corner.
   more on vngf, 28.0 dB, but that puts the filter's τ over its budget.
   An ammeter in the iref leg shows 0.84 µA/V at 1 MHz against 38 nA/V at
   1 kHz: the core's own current moves, so the fix belongs in the core's
-  loop, not in the filter. Open.
+  loop, not in the filter. See note 21 for the third attempt.
 
 ## 12. Output mismatch 3σ just over the stretch row
 
@@ -170,3 +173,202 @@ the whole circuit at one corner.
   specification's bound is 0.5 µs).
 - Cause: the output units grew (note 12), and with them the gates on vngf.
 - Fix: Rf = 33 kΩ: τ = 0.32, 0.42 and 0.43 µs at the same points.
+
+## 14. Ready re-asserted after a brown-out with the outputs still low (design review R12)
+
+- Seen: the `brownout` bench (supply from vdd to 1.1 V for 9 µs and to
+  1.25 V for 3 µs, 1 µs edges, pd low) on the start-up as it stood before
+  this fix, schematic, `signoff sim signoff/tahgm.toml brownout --corner tt`
+  and `--corner ss`: t_ready_us = 999 at both (ready high while an output
+  was more than 1 % off).
+- Cause: during the dip the core keeps part of its current, so st stays 0;
+  std was NAND(de, hd) with de from the delay capacitor, which nothing had
+  cleared, so std fell the instant the headroom replica tripped on the way
+  back up.
+- Fix: Cd is cleared while st = 1 or the replica lacks headroom (XMDN2 on
+  hdb), and charged through Rd only once both have released (XMDP2 in
+  series). Same runs, extracted: t_ready 2.60–2.63 µs at tt; every corner
+  and crossing in the table below (worst 3.53 µs at ss).
+
+## 15. Extraction's resistor devices and MIM units; Rh, Rd, Rf re-derived (design review R14)
+
+- Seen: Magic extracts res_high_po as the width-specific devices, and the
+  kit generator's MIM unit is at most 30 × 30 µm, so the 63 × 63 µm Cf and
+  52 × 52 µm Cd could not be drawn as one device each.
+- Fix: every schematic and the gm bench's copy of R write
+  res_high_po_0p35 / _0p69 / _1p41; under the models that signoff loads
+  these are the kit's wrappers of the generic device, so the figures did
+  not move (gm at tt, schematic: 10.082 µA before, 10.083 µA after).
+  Cf is four 30 × 30 µm units (7.2 pF, from 7.9 pF) and Rf stays 33 kΩ:
+  filter_tau on the extracted filter is 0.30–0.40 µs over tt, ss, ff at
+  −40 and 125 °C (`signoff run signoff/tahgm_filter.toml`) and 0.41 µs at
+  the worst crossing (ff, 125 °C, passives high). Cd became four units
+  (note 16); Rd stays 4 × 75 µm; Rh was re-derived twice (notes 23 and 18).
+
+## 16. Slow transistors with fast passives: the shortest delay against the slowest settling (design review R13)
+
+- Seen: on the start-up before these fixes, schematic, `signoff sim
+  signoff/tahgm.toml restart gm --corner ss_cold_low` (ss, −40 °C, 1.62 V,
+  passives low): ready rose 1.45–1.50 µs after release, 0.1 µs after the
+  outputs settled (1.34 µs); the gm bench's .op fell back at −40 °C
+  (gmr 999, iout1 255 µA).
+- Cause: with passives low Rd·Cd is shortest while ss transistors slew the
+  reference line slowest.
+- Fix: Cd from three to four 30 × 30 µm units (7.2 pF): restart at
+  ss_cold_low, extracted, t_out 1.33–1.38 µs and t_ready 2.51–2.73 µs; the
+  gm .op converges there at −40, 27 and 125 °C (gmr 0.965–0.991,
+  `make crossings`). ss with passives low at −40 and 125 °C are corners of
+  signoff/tahgm.toml.
+
+## 17. A 20 ns pd pulse left ready high for 7 ns on the drawn start-up at ss
+
+- Seen: with the start-up drawn, `signoff sim signoff/tahgm.toml restart
+  --corner ss` (extracted): t_ready_us = 999 on the release after the
+  pulse. pd fell 21.6 ns after it rose; std rose only at 26 ns (20.4 ns on
+  the schematic), and in between the window comparator, with both of its
+  currents collapsing together, let ready rise.
+- Cause: pd reached std only through st, the clear of Cd (7.6 pF with its
+  extracted plate capacitance, by a W = 2 µm NMOS) and the Schmitt; the
+  drawn wires added 10–40 fF to each of those nets.
+- Fix: std = NAND(de, hd, pdl), so pd sets std two gates after it rises,
+  and the clear device is W = 8 µm, so d passes the Schmitt within the
+  pulse and de is low when pd falls. Same run: std high 7 ns after pd
+  rose; t_ready 3.77 and 4.00 µs.
+
+## 18. The operating point rested in the no-headroom state at ff, −40 °C
+
+- Seen: `signoff sim ... psrr --corner ff_cold` printed 14.3 dB
+  (schematic) and 12.3 dB (extracted): its .op had hd = 0.76 V, hdb = 1,
+  so std = 1 and the filter was bypassed. A transient from that point kept
+  it for 20 µs: a stable state at 1.98 V, not a numerical one.
+- Cause: the comparator's threshold devices (XMHK, and XMHS through its
+  switch) had hd as drain voltage while the replica's unit sat behind a
+  cascode: at ff, −40 °C XMHK carried 0.93 of the replica's current
+  instead of 0.86, and XMHS another 0.07, so with hdb = 1 the two sides
+  balanced.
+- Fix: the threshold devices sit behind a cascode on vnc (XMHKC) like the
+  replica's unit, and the hysteresis device is W = 0.5 L = 20 (≈ 0.03 of a
+  unit); Rh from 65 to 88 µm puts the trip back above the core's 99 %
+  point. The .op at ff_cold now has hd = 1.79 V, std = 0, and psrr there
+  reads 19.6 dB before note 21's change.
+
+## 19. Drawing: implants, grid and metal rules
+
+- nsdm.1/psdm.1: tap strips 0.5 µm apart, and the generator's own n-implant
+  on units at a 7 µm pitch, put implants 0.17–0.25 µm apart (rule 0.38 µm).
+  Fix: strips 0.8 µm apart; one implant rectangle over each array row.
+- Cuts off the 5 nm grid where a strip's ends did not add up to a multiple
+  of 10 nm. Fix: the drawing base snaps every via and contact run to the
+  grid inside its box.
+- met1 minimum area on the generator's unused top gate contacts. Fix:
+  topc = 0 where the gate is contacted at the bottom only.
+- The base's via enclosure is the larger of the two metals' on every side,
+  so met2 stripes under a via2 are at least 340 nm tall (kept: never
+  illegal).
+
+## 20. The mirror-alone compliance sweep stepped gmin at every point
+
+- Seen: `signoff sim signoff/tahgm_mirror.toml mirror_compliance` with
+  100 MΩ across the bench's current sources: every .dc point logged
+  "Starting dynamic gmin stepping … completed" (none failed, no transient
+  operating point) under signoff's ngspice settings.
+- Cause: not found; a 10 µA source into the cascoded reference diode alone
+  shows it, and small netlist changes turn it on and off. The results are
+  solutions: dev_pct moves smoothly with the source resistance (0.0344 to
+  0.0353 % from 10 MΩ to 1 GΩ).
+- Fix: 1 GΩ across each bench source (about the output resistance of a
+  cascoded PMOS leg); the logs at tt, ss −40 °C and ff are then clean.
+
+## 21. Supply rejection at 1 MHz, attempt 3: the PMOS gate line's capacitance to ground
+
+- Analysis (ac runs at tt, schematic, 0 V ammeters in the core's legs):
+  at 1 MHz vpg − vdd moves 5.25 mV/V (0.20 mV/V at 1 kHz) and vpc − vdd
+  40 mV/V; the ten-unit PMOS bank's gm × 5.25 mV/V and gds × 28 mV/V add up
+  to the 0.78–0.84 µA/V measured in the PMOS legs, while M2's leg carries
+  0.52 µA/V: the difference is the current that vpg's capacitance to
+  ground (its 40 fF route estimate and junctions) takes. Taking the route
+  capacitor out gave 33.9 dB; holding vpc on vdd, or taking the route
+  capacitors off vng or icas, changed nothing. 2 pF from vpg to vdd (note
+  11) barely helps because vpg sees gm·(1 − loop gain) ≈ 55 µS.
+- Change: one MIM unit, XCN2, from vdd to n2 (M2's cascode source): a
+  rising supply pushes C·dV/dt into n2, which MNC2 passes on as less M2
+  current at vpg, cancelling the current lost to ground. Sized on the
+  extracted core (`signoff sim signoff/tahgm.toml psrr --corner C`, w = l
+  swept 5 to 7.5 µm): 6.7 µm gives the best worst corner.
+- Result, extracted: 37.4 (tt), 34.2 (ss), 46.3 (ff), 30.1 (ff_cold), 30.5
+  (ss_cold_low) and 29.9 dB (ss_hot_low); before the change 22.3 dB at tt.
+  The stretch row stays missed by 0.1 dB at ss_hot_low: it is a
+  cancellation, and the MIM follows the cap corner while the route
+  estimate does not. Start-up, restart and loop gain at tt did not move
+  (t_ready 2.88/2.85 µs, lg 0.568). It has to be re-tuned once the route
+  of vpg between the blocks is drawn.
+
+## 22. Mismatch on the drawn core and mirror
+
+- `signoff sim signoff/tahgm.toml gm --corner tt` (30 fixed-seed samples):
+  output 2 against 3, 3σ = 1.78 % extracted against 1.67 % on the
+  schematic (note 12); gm·R over the samples 0.957–1.039 extracted against
+  0.962–1.037. The extracted core draws its wide cascodes as several
+  fingers, each its own mismatch draw, and the wiring adds capacitance
+  only; the spread grew by about a tenth and stays within both rows.
+
+## 23. The headroom replica tripped inside the supply range, with no hysteresis (design review R15)
+
+- Seen: the `headroom` bench (supply 1.2 → 1.98 → 1.2 V at 13 mV/µs) on
+  the start-up before this fix, schematic, `signoff sim signoff/tahgm.toml
+  headroom --corner ss_cold_low`: the replica reported headroom at
+  1.583 V on the way up and lost it at 1.581 V on the way down (1.4 mV of
+  hysteresis; 1.7 mV at tt). Once the replica re-arms the delay (note 14),
+  a supply resting near 1.58 V, or ripple on it, could hold std high.
+- Fix: a switched threshold device adds a little more pull-down while hd
+  = 0 (hysteresis), and Rh went from 75 to 65 µm; after note 18 the
+  threshold devices sit behind a cascode and Rh is 88 µm. Extracted, same
+  bench, every corner and crossing (`make crossings`): rising trip
+  1.46–1.57 V, falling trip 29–138 mV above the supply at which the
+  outputs reach 99 %, hysteresis 39–48 mV. The rows headroom_trip,
+  headroom_margin and headroom_hysteresis hold it in CI.
+
+## Crossings outside CI
+
+`make crossings` runs, at each crossing of the specification's ranges,
+every drawn block's own bench on that block alone (core_loopgain,
+startup_leak, filter_tau, mirror_compliance) and the whole circuit's
+benches (gm, line, startup at both ramps, restart, brownout, headroom,
+idle, loopgain, noise), on the extracted netlists of the four drawn
+blocks, and writes build/crossings/CROSSING.txt. Each column below is one
+crossing: `signoff sim crossings/tahgm_crossings.toml BENCHES --corner
+CROSSING --samples 0`. The gm bench runs at −40, 27 and 125 °C and the idle
+bench at 125 °C at every crossing (their rows' own temperatures), so those
+two cells give the range over those temperatures with the crossing's
+process, supply and passives. Startup is the worse of its two ramps (the
+100 µs ramp gives 0 µs everywhere). Every figure passes its limit at every
+crossing; "pass" is not repeated in the cells.
+
+Crossings: ss = ss −40 °C 1.62 V passives high; ss_cold_low = ss −40 °C
+1.62 V passives low; ss_hot_low = ss 125 °C 1.62 V passives low; ff = ff
+125 °C 1.98 V passives low; ff_hot_high = ff 125 °C 1.98 V passives high;
+ff_hot_1v62 = ff 125 °C 1.62 V passives low; ff_cold = ff −40 °C 1.98 V
+passives high; ff_cold_low = ff −40 °C 1.98 V passives low; tt_cold and
+tt_hot = tt 1.8 V at −40 and 125 °C. ss, ss_cold_low, ss_hot_low, ff and
+ff_cold are corners of signoff/tahgm.toml, so CI runs every row there too.
+
+| bench, figure | limit | ss | ss_cold_low | ss_hot_low | ff | ff_hot_high | ff_hot_1v62 | ff_cold | ff_cold_low | tt_cold | tt_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| core_loopgain, lg | < 1 | 0.553 | 0.578 | 0.593 | 0.584 | 0.552 | 0.585 | 0.549 | 0.573 | 0.562 | 0.569 |
+| startup_leak, inj_na | < 10 nA | 0.000394 | 0.000394 | 0.0181 | 0.0262 | 0.0262 | 0.0252 | 0.000778 | 0.000778 | 0.000586 | 0.0212 |
+| filter_tau, tau_us | < 0.5 µs | 0.366 | 0.227 | 0.248 | 0.256 | 0.412 | 0.256 | 0.377 | 0.235 | 0.298 | 0.325 |
+| mirror_compliance, dev_pct | < 1 % | 0.0352 | 0.0352 | 0.269 | 0.167 | 0.167 | 0.167 | 0.0622 | 0.0622 | 0.045 | 0.203 |
+| gm, gmr | 0.9–1.1 | 1.002–1.009 | 0.965–0.991 | 0.965–0.991 | 0.980–0.999 | 1.012–1.016 | 0.980–0.998 | 1.012–1.016 | 0.980–0.999 | 0.994–1.005 | 0.994–1.005 |
+| line, line_pct | < 1 % | 0.193 | 0.162 | 0.107 | 0.11 | 0.134 | 0.109 | 0.367 | 0.247 | 0.212 | 0.0969 |
+| startup, t_out_us | < 5 µs | 1.16 | 1.19 | 0.933 | 0.669 | 0.86 | 0.703 | 0.699 | 0.497 | 0.5 | 0.826 |
+| startup, t_ready_us | < 5 µs | 4 | 2.74 | 2.67 | 2.32 | 3.62 | 2.51 | 3.42 | 2.2 | 2.94 | 2.97 |
+| restart, t_out_us | < 5 µs | 1.78 | 1.38 | 0.936 | 0.767 | 1.21 | 0.833 | 1.32 | 0.786 | 1.1 | 1.01 |
+| restart, t_ready_us | < 5 µs | 4 | 2.73 | 2.68 | 2.25 | 3.55 | 2.56 | 3.33 | 2.11 | 2.88 | 2.96 |
+| brownout, t_out_us | < 5 µs | 0.794 | 0.688 | 0 | 0.00214 | 0.299 | 0 | 0.566 | 0.31 | 0.424 | 0.00262 |
+| brownout, t_ready_us | < 5 µs | 3.53 | 2.31 | 2.22 | 2.15 | 3.38 | 2.18 | 3.25 | 2.06 | 2.69 | 2.69 |
+| headroom, hd_up_v | < 1.62 V | 1.51 | 1.57 | 1.57 | 1.56 | 1.46 | 1.56 | 1.5 | 1.56 | 1.53 | 1.51 |
+| headroom, margin_mv | > 0 mV | 29.4 | 38.7 | 99.7 | 138 | 120 | 138 | 30.4 | 57.4 | 42.9 | 115 |
+| headroom, hyst_mv | ≥ 15 mV | 42.3 | 39.3 | 41 | 47.2 | 48.1 | 47.2 | 46 | 42.9 | 42.5 | 44.2 |
+| idle, inj_na | < 10 nA | 0.0181 | 0.0181 | 0.0181 | 0.0261 | 0.0262 | 0.0251 | 0.0262 | 0.0261 | 0.0212 | 0.0212 |
+| loopgain, lg | < 1 | 0.553 | 0.578 | 0.593 | 0.584 | 0.553 | 0.585 | 0.549 | 0.573 | 0.561 | 0.569 |
+| noise, noise_na | < 20 nA | 6.86 | 9.26 | 11.2 | 10.7 | 8.11 | 10.7 | 6.6 | 8.85 | 7.65 | 9.3 |
