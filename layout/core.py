@@ -110,6 +110,26 @@ class Core:
         t = self.b.place(unit, x - unit.bbox.left, ygate - g.bottom)
         return t, x + unit.bbox.width()
 
+    def small_row(self, kind, devices, ygate):
+        """Small devices (name, generator parameters, S/D nets in x order, gate
+        net) left to right from X0, gate strips' bottoms at ygate. Returns the
+        placed (unit, trans, nets, gate net), the row's right end and top."""
+        placed, x = [], X0
+        for _, p, nets, gnet in devices:
+            u = self.b.unit(kind, guard=0, topc=0, **p)
+            t, x_next = self.place_on_gate(u, x, ygate)
+            placed.append((u, t, nets, gnet))
+            x = x_next + GAP
+        return placed, x, max(t.disp.y + u.bbox.top for u, t, _, _ in placed)
+
+    def wire_small(self, placed, fld):
+        """Each small device's S/D strips and gate bar to its nets' stripes."""
+        for u, t, nets, gnet in placed:
+            for box, net in zip(u.terminals(t, "sd"), nets):
+                self.sd(box, fld[net])
+            bar, gs = self.gate_bar(u, t)
+            self.jumper(bar, (gs[0].left + gs[0].right) // 2, fld[gnet])
+
     def gate_bar(self, unit, t):
         """The gate strips of a (multi-finger) device joined into one met1 bar."""
         gs = unit.terminals(t, "g")
@@ -240,24 +260,12 @@ def draw(block):
         ("MSN2", dict(w=1, l=0.5), ["vss", "vnc"], "pd"),
         ("MNI", dict(w=0.5, l=0.5), ["vss", "pdb"], "pd"),
     ]
-    x = X0
-    placed = []
-    for name, p, nets, gnet in small_n:
-        u = b.unit("nfet_01v8", guard=0, topc=0, **p)
-        t, x_next = c.place_on_gate(u, x, yg_c)
-        placed.append((u, t, nets, gnet))
-        x = x_next + GAP
-    xc_end = x
+    placed, xc_end, top_c = c.small_row("nfet_01v8", small_n, yg_c)
     b.tap("p", XT, yc_tap, xc_end, yc_tap + 500)
     c.tap_to("vss", XT, yc_tap)
     b.tap("p", XT, 1200, XT + 500, ytop_d - 100)            # left side tap of bands E and D
-    top_c = max(t.disp.y + u.bbox.top for u, t, _, _ in placed)
     fc = c.field(["n4", "n1", "n2", "vss", "vng", "vnc", "vpc", "vpg", "pd", "pdb"], top_c + 600)
-    for u, t, nets, gnet in placed:
-        for box, net in zip(u.terminals(t, "sd"), nets):
-            c.sd(box, fc[net])
-        bar, gs = c.gate_bar(u, t)
-        c.jumper(bar, (gs[0].left + gs[0].right) // 2, fc[gnet])
+    c.wire_small(placed, fc)
     top_fc = fc["pdb"][2]
 
     # ---- band B: the small PMOS, in the n-well ----
@@ -275,22 +283,10 @@ def draw(block):
         ("MPI", dict(w=1, l=0.5), ["vdd", "pdb"], "pd"),
         ("MSP", dict(w=1, l=0.5), ["vdd", "vpg"], "pdb"),
     ]
-    x = X0
-    placed = []
-    for name, p, nets, gnet in small_p:
-        u = b.unit("pfet_01v8", guard=0, topc=0, **p)
-        t, x_next = c.place_on_gate(u, x, yg_b)
-        placed.append((u, t, nets, gnet))
-        x = x_next + GAP
-    xb_end = x
-    top_b = max(t.disp.y + u.bbox.top for u, t, _, _ in placed)
+    placed, xb_end, top_b = c.small_row("pfet_01v8", small_p, yg_b)
     fb = c.field(["a1", "a2", "a5", "a3", "a6", "vdd", "vng", "vpg", "iref", "vnc",
                   "icas", "vpc", "pd", "pdb"], top_b + 600)
-    for u, t, nets, gnet in placed:
-        for box, net in zip(u.terminals(t, "sd"), nets):
-            c.sd(box, fb[net])
-        bar, gs = c.gate_bar(u, t)
-        c.jumper(bar, (gs[0].left + gs[0].right) // 2, fb[gnet])
+    c.wire_small(placed, fb)
     top_fb = fb["pdb"][2]
 
     # ---- band A: the PMOS mirror, legs interdigitated, dummies at the row ends ----

@@ -1,6 +1,6 @@
 """tahgm_filter: Rf, the bypass gate with its inverter, the pd pull-down, Cf."""
 
-from wiring import Row, mim, stack
+from wiring import Row, mim_on_buses
 
 PORTS = ("vdd", "vss", "pd", "in", "out", "std")
 
@@ -22,12 +22,5 @@ def draw(block):
     y_top_edge = row.top + 1200 + len(row.order["up"]) * 700
     x0 = row.joins_end(extra=("out", "vss")) + 4000
     y0 = y_top_edge - 2 * 30400 - 2000
-    top, bot = mim(block, x0, y0, 2, 2)
-    # plates' met4 strips run on to the left of the array, past its edge
-    block.rect("met4", x0 - 3000, top.bottom, top.left, top.top)
-    block.rect("met4", x0 - 1500, bot.bottom, bot.left, bot.top)
-    t = stack(block, x0 - 3000, top.bottom, x0 - 2000, top.top)
-    b = stack(block, x0 - 1500, bot.bottom, x0 - 500, bot.top)
-    row.pin("out", "up", t.left, t.left + 260, t.center().y)
-    row.pin("vss", "down", b.left, b.left + 260, b.center().y)
+    mim_on_buses(block, row, x0, y0, "out", "up")
     row.wire(labels=PORTS)

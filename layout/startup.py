@@ -1,6 +1,6 @@
 """tahgm_startup: sense, Schmitt triggers, logic, Rd, Rh, the replica and Cd."""
 
-from wiring import Row, mim, stack
+from wiring import Row, mim_on_buses
 
 PORTS = ("vdd", "vss", "pd", "inj", "vpc", "vng", "vnc", "st", "std")
 
@@ -139,13 +139,7 @@ def draw(block):
     n_down = len(set(row.order["down"]) | {"d", "vss"})
     mid = (row.top + 1200 + n_up * 700 + row.bottom - 1200 - n_down * 700) // 2
     y0 = (mid - 31400) // 10 * 10
-    top, bot = mim(block, x0, y0, 2, 2)
-    block.rect("met4", x0 - 3000, top.bottom, top.left, top.top)
-    block.rect("met4", x0 - 1500, bot.bottom, bot.left, bot.top)
-    t = stack(block, x0 - 3000, top.bottom, x0 - 2000, top.top)
-    b = stack(block, x0 - 1500, bot.bottom, x0 - 500, bot.top)
-    row.pin("d", "down", t.left, t.left + 260, t.center().y)
-    row.pin("vss", "down", b.left, b.left + 260, b.center().y)
+    mim_on_buses(block, row, x0, y0, "d", "down")
     # the pd-pulse path to std (pdl, st, d, db, de) gets the shortest stubs:
     # a 20 ns pd pulse must set std before pd falls
     row.wire(labels=PORTS, near=("db", "de", "std", "st", "pdl", "d", "pd", "hd"))

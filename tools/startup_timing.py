@@ -237,11 +237,18 @@ def measure_restart(folder):
     windows = release_windows(t, tab["vpd"], vdd)
     if len(windows) < 2:
         raise DataError(f"{data_path}: {len(windows)} pd release(s), expected 2")
+    return time_windows(t, tab, op, windows, vdd, data_path)
+
+
+def time_windows(t, tab, op, windows, vdd, data_path):
+    """(t_out_us, t_ready_us) of each window (t_ref, t_end), in order."""
     figures = []
-    for t_rel, t_end in windows:
-        sel = (t >= t_rel) & (t <= t_end)
+    for t_ref, t_end in windows:
+        sel = (t >= t_ref) & (t <= t_end)
+        if np.count_nonzero(sel) < 2:
+            raise DataError(f"{data_path}: no samples in the window from {t_ref:.6g} s")
         outs = [tab[name][sel] for name in OUTS]
-        t_out, t_ready = time_window(t[sel], outs, tab["ready"][sel], vdd / 2, op, t_rel)
+        t_out, t_ready = time_window(t[sel], outs, tab["ready"][sel], vdd / 2, op, t_ref)
         figures += [("t_out_us", t_out), ("t_ready_us", t_ready)]
     return figures
 
@@ -284,15 +291,7 @@ def measure_brownout(folder):
         windows, vdd = dip_windows(t, tab["vsrc"])
     except DataError as exc:
         raise DataError(f"{data_path}: {exc}") from None
-    figures = []
-    for t0, t_end in windows:
-        sel = (t >= t0) & (t <= t_end)
-        if np.count_nonzero(sel) < 2:
-            raise DataError(f"{data_path}: no samples after the recovery at {t0:.6g} s")
-        outs = [tab[name][sel] for name in OUTS]
-        t_out, t_ready = time_window(t[sel], outs, tab["ready"][sel], vdd / 2, op, t0)
-        figures += [("t_out_us", t_out), ("t_ready_us", t_ready)]
-    return figures
+    return time_windows(t, tab, op, windows, vdd, data_path)
 
 
 MODES = {"startup": measure_startup, "restart": measure_restart, "brownout": measure_brownout}
