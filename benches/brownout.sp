@@ -27,10 +27,7 @@ cw4 iout4 0 0.5p
 .tran 5n 42u
 .save v(vs) v(ready) i(v1) i(v2) i(v3) i(v4)
 
-* initial guess for the operating point near the running state (the DC solver
-* alone fails at some corners and then falls back to a meaningless point)
-.nodeset v(xdut.vpg)={vdd-1.23} v(xdut.vpc)={vdd-1.34} v(xdut.vng)=0.72 v(xdut.vnc)=0.97
-+ v(xdut.iref)=0.75 v(xdut.vngf)=0.75 v(xdut.icas)=1.02 v(xdut.st)=0 v(xdut.std)=0
+.include running_state.inc
 .control
 set num_threads=1
 set wr_singlescale

@@ -47,10 +47,7 @@ xrc3 rc2 rc3 0 sky130_fd_pr__res_high_po_1p41 l=6.45
 xrc4 rc3 0 0 sky130_fd_pr__res_high_po_1p41 l=6.45
 vr ra 0 dc 0.07
 
-* initial guess for the operating point near the running state (the DC solver
-* alone fails at some corners and then falls back to a meaningless point)
-.nodeset v(xdut.vpg)={vdd-1.23} v(xdut.vpc)={vdd-1.34} v(xdut.vng)=0.72 v(xdut.vnc)=0.97
-+ v(xdut.iref)=0.75 v(xdut.vngf)=0.75 v(xdut.icas)=1.02 v(xdut.st)=0 v(xdut.std)=0
+.include running_state.inc
 .control
 * one thread a run (signoff's own init sets it too)
 set num_threads=1

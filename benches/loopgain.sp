@@ -36,6 +36,8 @@ idel 0 vng dc 0
 * alone fails at some corners and then falls back to a meaningless point)
 .nodeset v(vpg)={vdd-1.23} v(vpc)={vdd-1.34} v(vng)=0.72 v(vnc)=0.97
 + v(iref)=0.75 v(vngf)=0.75 v(icas)=1.02 v(st)=0 v(std)=0
++ v(xsu.s1)={vdd} v(xsu.sns)=0.1 v(xsu.en)=0 v(xsu.enb)={vdd} v(xsu.pdl)={vdd}
++ v(xsu.hd)={vdd} v(xsu.hdb)=0 v(xsu.d)={vdd} v(xsu.db)=0 v(xsu.de)={vdd}
 .control
 * one thread a run (signoff's own init sets it too)
 set num_threads=1

@@ -305,12 +305,19 @@ at one corner.
 
 ## 22. Mismatch on the drawn core and mirror
 
-- `signoff sim signoff/tahgm.toml gm --corner tt` (30 fixed-seed samples):
-  output 2 against 3, 3σ = 1.78 % extracted against 1.67 % on the
-  schematic (note 12); gm·R over the samples 0.957–1.039 extracted against
-  0.962–1.037. The extracted core draws its wide cascodes as several
-  fingers, each its own mismatch draw, and the wiring adds capacitance
-  only; the spread grew by about a tenth and stays within both rows.
+- `signoff sim signoff/tahgm.toml gm --corner tt` (30 fixed-seed samples)
+  with the core and mirror drawn, before note 21's capacitor: output 2
+  against 3, 3σ = 1.78 % extracted against 1.67 % on the schematic (note
+  12); gm·R over the samples 0.957–1.039 against 0.962–1.037.
+- With every change up to note 24, `signoff run signoff/tahgm.toml --only
+  spec`: 3σ = 1.84 % extracted and 1.41 % on the schematic (`signoff sim
+  ... gm --schematic`); gm·R 0.919–1.032 extracted (sample 9 low, output
+  8.93 µA) and 0.966–1.027 on the schematic. Each added instance draws
+  its own mismatch, so the samples' draws change with the netlist: the two
+  views, and the runs before and after a change, are different sets of
+  30. The extracted core draws its wide cascodes as several fingers, each
+  its own draw. Both rows stay within their limits; gm·R's lowest sample
+  has 2 % of margin.
 
 ## 23. The headroom replica tripped inside the supply range, with no hysteresis (design review R15)
 
@@ -327,6 +334,24 @@ at one corner.
   1.46–1.57 V, falling trip 29–138 mV above the supply at which the
   outputs reach 99 %, hysteresis 39–48 mV. The rows headroom_trip,
   headroom_margin and headroom_hysteresis hold it in CI.
+
+## 24. The start-up benches' reference operating point fell to zero current at ss with passives low (schematic)
+
+- Seen: `signoff sim signoff/tahgm.toml startup restart --schematic` after
+  notes 17 and 18: t_out and t_ready 999 at ss_cold_low on both ramps and
+  on restart, while the same runs on the extracted netlists passed. The
+  run's .op had failed (gmin and source stepping) and ngspice's transient
+  operating point had settled at 0.18 nA, so no output was within 1 % of
+  the "operating point".
+- Cause: the .nodeset guessed only the core's and filter's lines; the
+  start-up's latches (two Schmitt triggers, the headroom comparator, the
+  delay) were left for the solver to find.
+- Fix: one nodeset file, `benches/running_state.inc`, included by every
+  .op-based bench on the top (gm, noise, psrr, startup, restart,
+  brownout), guesses the start-up's logic nodes at their running levels
+  too; loopgain's own nodeset does the same. No run log of those benches
+  at any corner, schematic or extracted, shows a transient operating
+  point since.
 
 ## Crossings outside CI
 
