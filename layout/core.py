@@ -89,8 +89,9 @@ class Core:
         self.stripe(net, y + 80, y + 420, x + 560)
 
     def finish(self):
-        """Draw the stripes, join each trunk net's stripes to its trunk."""
-        span = {}
+        """Draw the stripes, join each trunk net's stripes to its trunk;
+        self.span keeps each trunk's extent (lowest, highest stripe)."""
+        self.span = span = {}
         for net, y1, y2, x1, x2 in self.stripes:
             if net in self.trunk_x:
                 tx = self.trunk_x[net]
@@ -145,12 +146,9 @@ CN2 = 6.7
 def supply_cap(b, c):
     """The MIM from vdd to n2 that cancels the supply current lost from vpg to
     ground: its plate's met4 goes over the top of the unit to the n2 trunk,
-    its bottom plate's met4 strip straight across to the vdd trunk."""
-    span = {}
-    for net, y1, y2, _, _ in c.stripes:
-        if net in ("vdd", "n2"):
-            lo, hi = span.get(net, (y1, y2))
-            span[net] = (min(lo, y1), max(hi, y2))
+    its bottom plate's met4 strip straight across to the vdd trunk. Runs
+    after c.finish(), whose trunk extents it reads."""
+    span = c.span
     unit = b.unit("cap_mim_m3_1", w=CN2, l=CN2)
     bb = unit.bbox
     y_bot = (max(span["vdd"][0], span["n2"][0]) + min(span["vdd"][1], span["n2"][1])) // 2

@@ -121,7 +121,7 @@ class Block:
         inner = (x1 + 120, y1 + 120, x2 - 120, y2 - 120)
         self._cuts("licon", inner, 170, 170)
         self.rect("li", x1 + 40, y1 + 40, x2 - 40, y2 - 40)
-        self._cuts("mcon", (x1 + 120, y1 + 120, x2 - 120, y2 - 120), 170, 190)
+        self._cuts("mcon", inner, 170, 190)
         self.rect("met1", x1 + 60, y1 + 60, x2 - 60, y2 - 60)
         return db.Box(x1, y1, x2, y2)
 

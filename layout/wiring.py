@@ -10,6 +10,8 @@ capacitor from the kit generator's 30 x 30 um units.
 All coordinates in nm, as in tahgm_layout.
 """
 
+from tahgm_layout import on_grid
+
 GAP = 1500          # between device boxes: an nwell to the next device or well
 BUS_W = 400         # met1 bus: a via1 with its 85 nm end enclosure fits across it
 BUS_PITCH = 700
@@ -83,7 +85,7 @@ class Row:
         trans, _ = self._put(unit, gap)
         lo, hi = unit.terminals(trans, "ends")
         for end, net, side in ((lo, bottom, "down"), (hi, top, "up")):
-            cy = round(end.center().y / 5) * 5
+            cy = on_grid(end.center().y)
             self.block.via("via1", end.left, cy - 400, end.right, cy + 400)
             cx = end.center().x
             self.pin(net, side, cx - STUB // 2, cx + STUB // 2, cy)
@@ -106,10 +108,10 @@ class Row:
         spill = max(0, len(self._both(extra)) - len(self.gaps))
         return self.x + 500 + spill * JOIN_PITCH
 
-    def wire(self, labels=(), margin=1200, joins_x=None, near=()):
+    def wire(self, labels=(), margin=1200, near=()):
         """Draw the buses, stubs and joins; label the nets in `labels` on
         their buses; the nets in `near` get the buses nearest the row (the
-        shortest stubs). Returns {(net, side): bus box}."""
+        shortest stubs)."""
         blk = self.block
         for side in ("up", "down"):
             first = [n for n in near if n in self.order[side]]
@@ -133,12 +135,11 @@ class Row:
         # each join crosses the row in the free gap between two devices
         # nearest the middle of its net's pins, so the buses stay short
         free = list(self.gaps)
-        spill = self.x + 500 if joins_x is None else joins_x
+        spill = self.x + 500
         centre = {}
         for net in both:
             xs = [(p[2] + p[3]) / 2 for p in self.pins if p[0] == net]
             centre[net] = sum(xs) / len(xs)
-        self.joins = {}
         for net in sorted(both, key=lambda n: centre[n]):
             if free:
                 g = min(free, key=lambda g: abs((g[0] + g[1]) / 2 - centre[net]))
@@ -156,7 +157,6 @@ class Row:
                 blk.via("via1", x1, yb, x2, yb + BUS_W)
                 lo, hi = span[(net, side)]
                 span[(net, side)] = (min(lo, x1), max(hi, x2))
-            self.joins[net] = (x1, x2)
         buses = {}
         for (net, side), (lo, hi) in span.items():
             yb = ybus[(net, side)]
@@ -165,8 +165,6 @@ class Row:
             key = (net, "up") if (net, "up") in buses else (net, "down")
             box = buses[key]
             blk.label("met1", box.left + 150, box.center().y, net)
-        self.buses = buses
-        return buses
 
 
 # ---- MIM capacitor from generator units ----

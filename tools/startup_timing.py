@@ -265,11 +265,9 @@ def dip_windows(t, vsrc):
         if top[i]:
             i += 1
             continue
-        j = i
-        while j < n and not top[j]:
+        j = i              # the last sample is at vdd, so every dip ends within the run
+        while not top[j]:
             j += 1
-        if j == n:
-            raise DataError(f"supply does not return to {vdd:.6g} V after {t[i]:.6g} s")
         v_low = float(vsrc[i:j].min())
         if v_low >= V_SPEC:
             raise DataError(f"dip at {t[i]:.6g} s stays at {v_low:.6g} V, not below {V_SPEC} V")
