@@ -2,10 +2,9 @@
 .param vdd=1.8
 .include ../ip/tahgm.spice
 
-* the source's own waveform (node vs) gives each recovery's t0 as the instant
-* its rise passes 1.62 V: a dip to 1.1 V held 9 us, then one to 1.25 V held
-* 3 us (the supply at which the core keeps part of its current, so st stays
-* low and only the headroom replica can re-arm std), 1 us edges
+* each recovery's t0 comes from the source's own waveform (node vs), where its
+* rise passes 1.62 V. At the second dip's 1.25 V the core keeps part of its
+* current, so st stays low and only the headroom replica can re-arm std.
 vsup vs 0 dc {vdd} pwl(0 {vdd} 2u {vdd} 3u 1.1 12u 1.1 13u {vdd} 25u {vdd}
 + 26u 1.25 29u 1.25 30u {vdd} 42u {vdd})
 rsup vs vdd 1

@@ -1,13 +1,9 @@
 * tahgm bench compliance: each output stepped from 0.45 to 1.62 V, the others at 1.0 V
-* dev_pct = 100*max|I - I(1.0 V)|/I(1.0 V), one line per output, in order 1..4.
 * A transient staircase, not a .dc sweep: the circuit's DC solution needs
-* ngspice's transient fallback at most sweep points (design notes, note 7), so
-* the sweep is made in time. The supply ramps from 0 V in 1 us (every node at
-* 0 V, uic) and the circuit settles until 15 us; then each output in turn
-* (windows of 8 us from 15 us) steps through 0.45, 0.50, ... 1.60 and 1.62 V,
-* 0.3 us a level with 10 ns edges, and is sampled 10 ns before each level
-* ends; I(1.0 V) is the 1.00 V level of the same staircase.
-* A run whose outputs are below 2 uA at 1.0 V prints a failing 999.
+* ngspice's transient fallback at most sweep points (design notes, note 7).
+* From 15 us each output in turn (8 us windows) steps through 0.45, 0.50, ...
+* 1.60 and 1.62 V, 0.3 us a level, sampled 10 ns before each level ends;
+* I(1.0 V) is the 1.00 V level of the same staircase.
 .param vdd=1.8
 .include ../ip/tahgm.spice
 
@@ -18,7 +14,6 @@ rpd pdin pd 1k
 xdut vdd 0 pd iout1 iout2 iout3 iout4 ready tahgm
 xinvn rdyb ready 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xinvp rdyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* output staircases (levels typed in from the rule above)
 v1 iout1 0 dc 1.0 pwl(0 1 15u 1 15.01u 0.45 15.3u 0.45 15.31u 0.5 15.6u 0.5 15.61u 0.55
 + 15.9u 0.55 15.91u 0.6 16.2u 0.6 16.21u 0.65 16.5u 0.65 16.51u 0.7 16.8u 0.7 16.81u 0.75
 + 17.1u 0.75 17.11u 0.8 17.4u 0.8 17.41u 0.85 17.7u 0.85 17.71u 0.9 18u 0.9 18.01u 0.95
@@ -57,7 +52,6 @@ cw4 iout4 0 0.5p
 .save i(v1) i(v2) i(v3) i(v4)
 
 .control
-* one thread a run (signoff's own init sets it too)
 set num_threads=1
 run
 * 5 ns steps: sample n of a level ends at index t/5ns; output k, level m

@@ -3,8 +3,8 @@
 * output is its iref leg, read on a 0 V ammeter in front of a stand-in for
 * the mirror's reference diode. S = (dI/I)/(delta/I), lg = S/(1 + S): for a
 * current injected into the loop's diode node, S = L/(1 - L), so lg = L.
-* With no start-up block the zero-current state is also a solution: a run
-* whose iref is below 2 uA prints a failing 999.
+* With no start-up block the zero-current state is also a solution, hence
+* the 2 uA floor on iref.
 .param vdd=1.8
 
 vsup vs 0 dc {vdd}
@@ -20,22 +20,18 @@ xmr2 irefd irefd 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58
 xmr3 irefd irefd 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
 xmr4 irefd irefd 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
 xmb icas icas 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* estimated wire capacitance of the core's lines, as in ip/tahgm.spice
-* (estimates, not extracted)
+* the top's route estimates on the core's lines (ip/tahgm.spice)
 cwpg vpg 0 40f
 cwpc vpc 0 40f
 cwng vng 0 20f
 cwnc vnc 0 20f
 cwc icas 0 30f
-* the delta: a bench current source into vng
 idel 0 vng dc 0
 
-* initial guess for the operating point near the running state (as in the
-* loopgain bench): without it the solver may settle at zero current
+* without a guess near the running state the solver may settle at zero current
 .nodeset v(vpg)={vdd-1.23} v(vpc)={vdd-1.34} v(vng)=0.72 v(vnc)=0.97
 + v(iref)=0.75 v(icas)=1.02
 .control
-* one thread a run (signoff's own init sets it too)
 set num_threads=1
 op
 let i0 = i(viref)

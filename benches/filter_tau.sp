@@ -1,13 +1,10 @@
 * tahgm bench filter_tau: time constant of the gate filter, bypass open
-* The filter alone (std = 0, pd = 0) between bench copies of the mirror's
-* parts: its input is the mirror's reference (4 units W=2.5 L=6 behind the
-* W=10 L=1 cascode, the cascode gate on the weak W=0.42 L=5 diode fed 2 uA,
-* the reference fed 10 uA), so the input sees the reference's own output
-* impedance; its output drives the gates of the mirror's 16 output units and
-* 2 sense units (W=2.5 L=6), sources at vss, drains held at 0.3 V as their
+* The filter alone between bench copies of the mirror's parts: its input is
+* the mirror's cascoded reference, fed 10 uA, so the input sees the
+* reference's own output impedance; its output drives the gates of the
+* mirror's 16 output units and 2 sense units, drains held at 0.3 V as their
 * cascodes hold them. An ac current into the reference node; tau_us =
-* 1/(2 pi f3dB) of v(out)/v(in). A run whose reference is not conducting,
-* or whose -3 dB point is not found, prints a failing 999.
+* 1/(2 pi f3dB) of v(out)/v(in).
 .param vdd=1.8
 
 vsup vs 0 dc {vdd}
@@ -16,10 +13,10 @@ vpd pdin 0 dc 0
 rpd pdin pd 1k
 vstd std 0 dc 0
 xdut vdd 0 pd in out std tahgm_filter
-* estimated wire of the route from the filter to the mirror, as in ip/tahgm.spice
+* the top's route estimate on vngf (ip/tahgm.spice)
 cwg out 0 30f
 
-* the mirror's reference: 10 uA into its cascode, the ac stimulus on top
+* the mirror's reference and its cascode bias
 iref vdd in dc 10u ac 1u
 xr1 xr in 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
 xr2 xr in 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
@@ -29,14 +26,12 @@ xrc in icas xr 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.5
 icas vdd icas dc 2u
 xb icas icas 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* the gates that out drives: 16 output units and 2 sense units (each unit's
-* gate area and overlap, so m copies load as the 18 instances do)
+* the 18 unit gates that out drives: m=18 loads as 18 instances do
 vdl dl 0 dc 0.3
 xload dl out 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58 m=18
 
 
 .control
-* one thread a run (signoff's own init sets it too)
 set num_threads=1
 op
 let iload = i(vdl)

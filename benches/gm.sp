@@ -1,27 +1,23 @@
 * tahgm bench gm: replica gm times R, the four output currents, and the pair 2:3
-* The replica is the consumer's device: 5 units of the core's M1 unit
-* geometry, its source on iout1 (held at AC ground by a bench capacitor), its
-* gate and drain at bench sources; gm = i_d/v_g at 10 kHz. R is a bench copy
-* of the core resistor (same device, same segments) at the same corner.
-* Post script: tools/gmr.py reads gm_op.dat and gm_ac.dat.
+* The replica is the consumer's device, its source on iout1 (held at AC ground
+* by a bench capacitor), its gate and drain at bench sources; gm = i_d/v_g at
+* 10 kHz. R is a bench copy of the core resistor at the same corner.
+* tools/gmr.py computes the figures from gm_op.dat and gm_ac.dat.
 .param vdd=1.8
 .include ../ip/tahgm.spice
 
-* supply through 1 ohm; pd low through 1 kOhm
 vsup vs 0 dc {vdd}
 rsup vs vdd 1
 vpd pdin 0 dc 0
 rpd pdin pd 1k
 xdut vdd 0 pd iout1 iout2 iout3 iout4 ready tahgm
 
-* ready drives a kit inverter of inv_1 size
 xinvn rdyb ready 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xinvp rdyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* replica: 5 units of M1's unit geometry (nfet W=2 L=2, as XM1A..XM1D in
-* ip/tahgm_core.spice; M1 has 4), each its own instance. The 5 : 4 ratio
-* centres gm*R at 1.0 at tt against the body effect of M2 (architecture,
-* design equations).
+* replica: 5 units of M1's unit (M1 has 4), each its own instance. The 5 : 4
+* ratio centres gm*R at 1.0 at tt against the body effect of M2 (tahgm:
+* architecture, Design equations).
 xrep1 rd rg iout1 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrep2 rd rg iout1 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrep3 rd rg iout1 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -30,7 +26,6 @@ xrep5 rd rg iout1 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 vrd rd 0 dc 1.8
 vrg rg 0 dc 1.8 ac 1
 crs iout1 0 1u
-* outputs 2..4 sink from 1.0 V bench sources (ammeters), 0.5 pF of wire each
 v2 iout2 0 dc 1.0
 v3 iout3 0 dc 1.0
 v4 iout4 0 dc 1.0
@@ -39,8 +34,7 @@ cw2 iout2 0 0.5p
 cw3 iout3 0 0.5p
 cw4 iout4 0 0.5p
 
-* bench copy of the core resistor, read at 70 mV (about its I*R in the core):
-* the four segments of XR1..XR4 in ip/tahgm_core.spice (res_high_po_1p41, l=6.45)
+* the core resistor's four segments, read at 70 mV (about its I*R in the core)
 xrc1 ra rc1 0 sky130_fd_pr__res_high_po_1p41 l=6.45
 xrc2 rc1 rc2 0 sky130_fd_pr__res_high_po_1p41 l=6.45
 xrc3 rc2 rc3 0 sky130_fd_pr__res_high_po_1p41 l=6.45
@@ -49,7 +43,6 @@ vr ra 0 dc 0.07
 
 .include running_state.inc
 .control
-* one thread a run (signoff's own init sets it too)
 set num_threads=1
 op
 let rv = v(ra)

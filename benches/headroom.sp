@@ -1,7 +1,6 @@
 * tahgm bench headroom: trip of the start-up's headroom replica on a slow supply sweep up and down
 .param vdd=1.8
 .include ../ip/tahgm.spice
-* 0 -> 1.2 V in 1 us, then 13 mV/us up to 1.98 V and back down to 1.2 V
 vsup vs 0 dc 0 pwl(0 0 1u 1.2 61u 1.98 121u 1.2)
 rsup vs vdd 1
 vpd pdin 0 dc 0
@@ -19,12 +18,7 @@ xinvp rdyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 .control
 set num_threads=1
 run
-* hd_up_v: supply at the replica's last rising trip (hd through 0.8 V) on the
-* way up; hd_dn_v: at its first falling trip on the way down; v99_v: supply
-* at which output 2 first reaches 99 % of its value at the top of the sweep.
-* hyst_mv = hd_up_v - hd_dn_v; margin_mv = hd_dn_v - v99_v (the replica must
-* re-arm before the core loses 1 %). A trip or crossing not found prints 999
-* (or -999 for the margin and hysteresis).
+* margin_mv = hd_dn_v - v99_v: the replica must re-arm before the core loses 1 %
 let i2 = -i(v2)
 let hup = 999
 let hdn = 999

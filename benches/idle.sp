@@ -1,12 +1,8 @@
 * tahgm bench idle: quiescent supply current and the released injection device
 * The leaf blocks are wired here as in ip/tahgm.spice, except for a 0 V
 * ammeter between tahgm_startup's inj and the core's vpg. The run is a
-* transient: a 1 us supply ramp from the zero-current state, then 29 us
-* steady; both figures are means over the last 5 us (a failed operating point
-* cannot stand in for the running state).
-* iq_ua: supply current, outputs excluded (they sink from bench sources).
-* inj_na: current of the released injection device (vpg into inj).
-* A run whose outputs are below 2 uA prints failing values.
+* transient from the zero-current state, both figures means over its last
+* 5 us: a failed operating point cannot stand in for the running state.
 .param vdd=1.8
 
 vsup vs 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -19,8 +15,7 @@ xsu vdd 0 pd inj vpc vng vnc st std tahgm_startup
 xfil vdd 0 pd iref vngf std tahgm_filter
 xmir 0 iref icas vngf iout1 iout2 iout3 iout4 isense1 isense2 tahgm_mirror
 xrdy vdd 0 pd std vpg vpc isense1 isense2 ready tahgm_ready
-* estimated wire capacitance of the routes between the blocks, as in
-* ip/tahgm.spice (estimates, not extracted)
+* the top's route estimates (ip/tahgm.spice)
 cwpg vpg 0 40f
 cwpc vpc 0 40f
 cwng vng 0 20f
@@ -44,7 +39,6 @@ cw4 iout4 0 0.5p
 .save i(vsup) i(vinj) i(v1) i(v2) i(v3) i(v4)
 
 .control
-* one thread a run (signoff's own init sets it too)
 set num_threads=1
 run
 * uniform 10 ns steps, so that means over the last 5 us are plain averages

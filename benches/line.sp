@@ -1,16 +1,11 @@
 * tahgm bench line: output current over a 1.62 to 1.98 V supply sweep
-* line_pct = 100*(max - min)/mean of each output over the sweep; the worst
-* output is printed. A sweep with an output below 2 uA prints a failing 999.
 * A transient staircase, not a .dc sweep: the circuit's DC solution needs
 * ngspice's transient fallback at most sweep points (design notes, note 7).
-* The supply source ramps from 0 V to the corner's vdd in 1 us (every node at
-* 0 V, uic) and holds it until 13 us; then it steps to 1.62 V and on by 40 mV
-* to 1.98 V, 2 us a level with 20 ns edges; each output is sampled 10 ns
-* before each level ends (10 levels, 1.62 V ending at 15 us).
+* From 13 us the supply steps from 1.62 V by 40 mV to 1.98 V, 2 us a level;
+* each output is sampled 10 ns before each level ends.
 .param vdd=1.8
 .include ../ip/tahgm.spice
 
-* supply staircase (levels typed in from the rule above), through 1 ohm
 vsup vs 0 dc {vdd} pwl(0 0 1u {vdd} 13u {vdd} 13.02u 1.62 15u 1.62 15.02u 1.66 17u 1.66 17.02u 1.7 19u 1.7
 + 19.02u 1.74 21u 1.74 21.02u 1.78 23u 1.78 23.02u 1.82 25u 1.82 25.02u 1.86 27u 1.86
 + 27.02u 1.9 29u 1.9 29.02u 1.94 31u 1.94 31.02u 1.98 33u 1.98)
@@ -20,7 +15,6 @@ rpd pdin pd 1k
 xdut vdd 0 pd iout1 iout2 iout3 iout4 ready tahgm
 xinvn rdyb ready 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xinvp rdyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* every output sinks from a 1.0 V bench source (ammeter) with 0.5 pF of wire
 v1 iout1 0 dc 1.0
 v2 iout2 0 dc 1.0
 v3 iout3 0 dc 1.0
@@ -35,7 +29,6 @@ cw4 iout4 0 0.5p
 .save i(v1) i(v2) i(v3) i(v4)
 
 .control
-* one thread a run (signoff's own init sets it too)
 set num_threads=1
 run
 * 5 ns steps: level j (0 at 1.62 V ... 9 at 1.98 V) ends at 15 us + j*2 us,

@@ -1,8 +1,7 @@
 * tahgm bench loopgain: positive-feedback loop gain of the core at its operating point
-* A small current delta into vng (+-1 % of Iref), leaf blocks wired here as in
-* ip/tahgm.spice. S = (dIout/Iout)/(delta/I1) with I1 = Iref, lg = S/(1 + S):
+* A small current delta into vng (+-1 % of Iref), the leaf blocks wired here as
+* in ip/tahgm.spice. S = (dIout/Iout)/(delta/I1) with I1 = Iref, lg = S/(1 + S):
 * for a current injected into the loop's diode node, S = L/(1 - L), so lg = L.
-* A run near zero current prints a failing 999.
 .param vdd=1.8
 
 vsup vs 0 dc {vdd}
@@ -14,8 +13,7 @@ xsu vdd 0 pd vpg vpc vng vnc st std tahgm_startup
 xfil vdd 0 pd iref vngf std tahgm_filter
 xmir 0 iref icas vngf iout1 iout2 iout3 iout4 isense1 isense2 tahgm_mirror
 xrdy vdd 0 pd std vpg vpc isense1 isense2 ready tahgm_ready
-* estimated wire capacitance of the routes between the blocks, as in
-* ip/tahgm.spice (estimates, not extracted)
+* the top's route estimates (ip/tahgm.spice)
 cwpg vpg 0 40f
 cwpc vpc 0 40f
 cwng vng 0 20f
@@ -29,17 +27,15 @@ v1 iout1 0 dc 1.0
 v2 iout2 0 dc 1.0
 v3 iout3 0 dc 1.0
 v4 iout4 0 dc 1.0
-* the delta: a bench current source into vng
 idel 0 vng dc 0
 
-* initial guess for the operating point near the running state (the DC solver
-* alone fails at some corners and then falls back to a meaningless point)
+* a guess near the running state: alone, the DC solver fails at some corners
+* and falls back to a meaningless point
 .nodeset v(vpg)={vdd-1.23} v(vpc)={vdd-1.34} v(vng)=0.72 v(vnc)=0.97
 + v(iref)=0.75 v(vngf)=0.75 v(icas)=1.02 v(st)=0 v(std)=0
 + v(xsu.s1)={vdd} v(xsu.sns)=0.1 v(xsu.en)=0 v(xsu.enb)={vdd} v(xsu.pdl)={vdd}
 + v(xsu.hd)={vdd} v(xsu.hdb)=0 v(xsu.d)={vdd} v(xsu.db)=0 v(xsu.de)={vdd}
 .control
-* one thread a run (signoff's own init sets it too)
 set num_threads=1
 op
 let i0 = -i(v2)
@@ -47,7 +43,7 @@ if i0 < 2e-6
   echo "lg = 999"
 else
   * each .op makes a new plot: values are carried as variables
-  * Iref is the reference current, which the outputs copy 1:1, at delta = 0
+  * the outputs copy Iref 1:1, so output 2 at delta = 0 stands for Iref
   set i0v = "$&i0"
   let d = 0.01*i0
   set dv = "$&d"

@@ -1,13 +1,9 @@
 * tahgm bench mirror_compliance: output compliance of the mirror alone
-* Bench sources stand in for the core and the filter: 10 uA into iref and
-* 2 uA into icas, each a current source from the supply with 1 GOhm across
-* it (about a cascoded PMOS leg's output resistance); vngf joined to iref
-* through the filter's 33 kOhm, as the filter joins them in DC. The sense legs
-* sink from 0.9 V bench sources. Each output in turn is swept 0.45 -> 1.62 V
-* (.dc, 10 mV steps) while the others sit at 1.0 V; dev_pct =
-* 100*max|I - I(1.0 V)|/I(1.0 V), one line per output, in order 1..4.
-* A sweep whose output is below 2 uA at 1.0 V (the zero-current solution, or
-* a failed sweep) prints a failing 999.
+* Bench sources stand in for the core and the filter. Each current source has
+* 1 GOhm across it, about a cascoded PMOS leg's output resistance (design
+* notes, note 20); vngf is joined to iref through the filter's 33 kOhm, as
+* the filter joins them in DC. Each output in turn is swept while the others
+* sit at 1.0 V.
 .param vdd=1.8
 
 vsup vdd 0 dc {vdd}
@@ -19,7 +15,6 @@ rfil iref vngf 33k
 xdut 0 iref icas vngf iout1 iout2 iout3 iout4 isense1 isense2 tahgm_mirror
 vs1 isense1 0 dc 0.9
 vs2 isense2 0 dc 0.9
-* output ammeters with 0.5 pF of wire each
 v1 iout1 0 dc 1.0
 v2 iout2 0 dc 1.0
 v3 iout3 0 dc 1.0
@@ -30,7 +25,6 @@ cw3 iout3 0 0.5p
 cw4 iout4 0 0.5p
 
 .control
-* one thread a run (signoff's own init sets it too)
 set num_threads=1
 foreach k 1 2 3 4
   dc v$k 0.45 1.62 0.01

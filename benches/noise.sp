@@ -1,8 +1,7 @@
 * tahgm bench noise: integrated output current noise, 1 kHz to 10 MHz, by .noise
-* Each output sinks from a 1.0 V bench source; a CCVS of 1 ohm on each ammeter
-* turns its current into a voltage for .noise. Four .noise runs write the
-* output density of each output (A/rtHz); tools/noise_int.py integrates.
-* A run at the zero-current solution writes nothing, and the post script fails.
+* A CCVS of 1 ohm on each output's ammeter turns its current into a voltage
+* for .noise; tools/noise_int.py integrates the four densities. A run at the
+* zero-current solution writes nothing, so the post script fails.
 .param vdd=1.8
 .include ../ip/tahgm.spice
 
@@ -28,7 +27,6 @@ h4 n4 0 v4 1
 
 .include running_state.inc
 .control
-* one thread a run (signoff's own init sets it too)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

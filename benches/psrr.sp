@@ -1,7 +1,5 @@
 * tahgm bench psrr: supply rejection at 1 MHz
-* psrr_db = 20*log10((dV/V)/(dI/I)) with an AC source on the supply,
-* dV at the supply pin, dI of output 2 into its 1.0 V ammeter.
-* A run near zero current prints a failing -999.
+* dV is taken at the supply pin, behind the source's 1 ohm; dI of output 2.
 .param vdd=1.8
 .include ../ip/tahgm.spice
 
@@ -23,7 +21,6 @@ cw4 iout4 0 0.5p
 
 .include running_state.inc
 .control
-* one thread a run (signoff's own init sets it too)
 set num_threads=1
 op
 let i0 = -i(v2)

@@ -1,10 +1,8 @@
 * tahgm bench restart: release of power-down, twice
-* Supply steady at vdd through 1 ohm. The run starts from the DC point with
-* pd high (no .ic: the real power-down state, review R6); pd falls at 1 us;
-* at 10 us, with the circuit settled, a 20 ns pd pulse, then release again.
-* The DC operating point with pd low is written first, as the value each
-* release must settle at.
-* Post script: tools/startup_timing.py restart reads restart.dat, restart_op.dat.
+* The run starts from the DC point with pd high (no .ic: the real power-down
+* state, review table, R6); pd falls at 1 us, and at 10 us a 20 ns pd pulse
+* follows. The DC operating point with pd low is written first, as the value
+* each release must settle at; tools/startup_timing.py restart times both.
 .param vdd=1.8
 .include ../ip/tahgm.spice
 
@@ -31,7 +29,6 @@ cw4 iout4 0 0.5p
 
 .include running_state.inc
 .control
-* one thread a run (signoff's own init sets it too)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

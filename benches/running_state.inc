@@ -1,9 +1,8 @@
 * tahgm benches: initial guess for the operating point near the running state
-* (the top instance is xdut). Without it the DC solver fails at some corners
-* and falls back to ngspice's transient operating point, which rests at zero
-* current; the start-up's logic nodes are guessed too, since their latches
-* (Schmitt triggers, the headroom comparator) otherwise leave the solver
-* between states (design notes, notes 9 and 24).
+* Without it the DC solver fails at some corners and falls back to ngspice's
+* transient operating point, which rests at zero current; the start-up's
+* latches are guessed too, or the solver is left between their states
+* (design notes, notes 9 and 24).
 .nodeset v(xdut.vpg)={vdd-1.23} v(xdut.vpc)={vdd-1.34} v(xdut.vng)=0.72 v(xdut.vnc)=0.97
 + v(xdut.iref)=0.75 v(xdut.vngf)=0.75 v(xdut.icas)=1.02 v(xdut.st)=0 v(xdut.std)=0
 + v(xdut.xsu.s1)={vdd} v(xdut.xsu.sns)=0.1 v(xdut.xsu.en)=0 v(xdut.xsu.enb)={vdd} v(xdut.xsu.pdl)={vdd}

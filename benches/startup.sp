@@ -1,16 +1,14 @@
 * tahgm bench startup: start-up from the zero-current state on a supply ramp
-* The supply ramps from 0 to vdd in `ramp` seconds (1u and 100u), after 0.1 us
-* at 0 V (so that the table holds samples at 0 V before the ramp), through 1 ohm;
-* every node starts at 0 V (tran ... uic). The DC operating point of the same
-* circuit at the full supply (pd low) is written first, as the value the run
-* must settle at (review R5 and the second review's case 3).
-* Post script: tools/startup_timing.py startup reads startup.dat, startup_op.dat.
+* The supply holds 0 V for 0.1 us before its ramp, so that the table holds
+* samples at 0 V. The DC operating point of the same circuit at the full
+* supply is written first, as the value the run must settle at (review table,
+* R5 and C3); tools/startup_timing.py startup times the run.
 .param vdd=1.8
 .param ramp=1u
 .param tstop={ramp + 8.1u}
 .include ../ip/tahgm.spice
 
-* the source's own waveform (node vs) gives t0 = ramp*1.62/vdd (review R3)
+* t0 comes from the source's own waveform (node vs), not the pin (review table, R3)
 vsup vs 0 dc {vdd} pwl(0 0 0.1u 0 {0.1u+ramp} {vdd})
 rsup vs vdd 1
 vpd pdin 0 dc 0
@@ -33,7 +31,6 @@ cw4 iout4 0 0.5p
 
 .include running_state.inc
 .control
-* one thread a run (signoff's own init sets it too)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

@@ -1,13 +1,8 @@
 * tahgm bench startup_leak: current of the released injection device
-* The start-up alone, its sense inputs held at the running core's levels by
-* bench stand-ins that track the corner: vng on a diode of M1's geometry
-* (4 units W=2 L=2) fed 10 uA, vnc on a weak diode (W=0.5 L=4) fed 2.5 uA,
-* vpc on a weak PMOS diode (W=1 L=2) from vdd sunk 2.5 uA; the injection
-* drain inj held at the running vpg level by a PMOS diode of 10 units W=4 L=2
-* from vdd sunk 10 uA, through a 0 V ammeter. The supply ramps from 0 V in
-* 1 us and the start-up releases by itself (st, then std, fall); the run
-* lasts 40 us. inj_na = mean ammeter current over the last 5 us. A run that
-* ends with st or std still high, or with vng below 0.3 V, prints 999.
+* The start-up alone, its sense inputs and its injection drain held at the
+* running core's levels by bench copies of the core's diodes, which track the
+* corner; the injection current is read on a 0 V ammeter. The start-up
+* releases by itself (st, then std, fall) before the last 5 us are averaged.
 .param vdd=1.8
 
 vsup vs 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -29,7 +24,7 @@ xpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 ipg vpg 0 dc 10u pwl(0 0 1u 10u)
 xpg vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
 vinj vpg inj dc 0
-* estimated wire capacitance of the routes to the core, as in ip/tahgm.spice
+* the top's route estimates (ip/tahgm.spice)
 cwpg vpg 0 40f
 cwpc vpc 0 40f
 cwng vng 0 20f
@@ -41,7 +36,6 @@ cwstd std 0 30f
 .save i(vinj) v(st) v(std) v(vng)
 
 .control
-* one thread a run (signoff's own init sets it too)
 set num_threads=1
 run
 * sentinels: a failed meas keeps the value it had

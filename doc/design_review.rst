@@ -10,9 +10,9 @@ or a check stops working; low: a budget or a figure is off), what the
 design does about it, and the bench, run or test that shows it. "Run"
 means ``signoff run`` or ``signoff sim`` of ``signoff/tahgm.toml``; its
 rows run on the extracted netlists of the four drawn blocks (core,
-start-up, filter, mirror) and the schematic of tahgm_ready. Figures and
-the runs that made them are in the README's results table and in the
-design notes (*tahgm: design notes*).
+start-up, filter, mirror) and the schematic of tahgm_ready. You find the
+figures, and the runs that made them, in the README's results table and in
+the design notes (*tahgm: design notes*).
 
 .. list-table::
    :header-rows: 1

@@ -117,6 +117,7 @@ def test_zero_current_gives_failing_value(tmp_path, kwargs):
     assert lines[-1] == "pair_pct = 999"
     iout = kwargs.get("iout", IOUT)
     assert lines[1:5] == [f"iout_ua = {i * 1e6:.6g}" for i in iout]
+    assert "gmr: nothing to measure (" in result.stderr
 
 
 def test_cli_prints_all_figures(tmp_path):
@@ -126,6 +127,9 @@ def test_cli_prints_all_figures(tmp_path):
     assert result.stdout.splitlines() == [
         "gmr = 1", "iout_ua = 10", "iout_ua = 10.1", "iout_ua = 10", "iout_ua = 9.9",
         "pair_pct = 1"]
+    assert result.stderr.splitlines() == [
+        f"gmr: read gm_op.dat (1 row), gm_ac.dat (3 rows, 10000 Hz used) in {tmp_path}",
+        "gmr: 6 figures printed"]
     assert run_cli(env_dir=tmp_path).stdout == result.stdout
 
 

@@ -69,11 +69,15 @@ def fails(result, text=""):
 
 def test_white_known_answer(tmp_path):
     write_noise(tmp_path, [white()] * 4)
-    fig = figures(run_cli(tmp_path))
+    result = run_cli(tmp_path)
+    fig = figures(result)
     assert [name for name, _ in fig] == ["noise_na"] * 4
     for _, value in fig:
         assert value == pytest.approx(WHITE_NA, rel=1e-5)
     assert WHITE_NA == pytest.approx(31.6212, rel=1e-5)
+    assert result.stderr.splitlines() == [
+        f"noise_int: read noise{k}.dat (41 points, 1000..1e+07 Hz)" for k in (1, 2, 3, 4)
+    ] + ["noise_int: 4 figures printed"]
 
 
 @pytest.mark.parametrize("a", [-2, -1, 1])

@@ -248,18 +248,25 @@ def test_ready_below_half_supply_is_low(tmp_path):
 # ---- start-up: committed cases -------------------------------------------------
 
 def test_case_good():
-    fig = figures(run_cli("startup", CASES / "startup_good"))
+    result = run_cli("startup", CASES / "startup_good")
+    fig = figures(result)
     assert fig[0] == ("t_out_us", pytest.approx(1 + 0.5 * LN100, rel=0.02))
     assert fig[1] == ("t_ready_us", pytest.approx(4.5, rel=0.02))
+    assert "startup_timing: the source's ramp to 1.8 V passes 1.62 V at t0 = 0.9 us" \
+        in result.stderr.splitlines()
 
 
-@pytest.mark.parametrize("case, expected", [
-    ("startup_hang", [("t_out_us", 999), ("t_ready_us", 999)]),
+@pytest.mark.parametrize("case, expected, why", [
+    ("startup_hang", [("t_out_us", 999), ("t_ready_us", 999)],
+     "output 1 ends at 0 uA, below 2 uA: t_out_us and t_ready_us print 999"),
     ("startup_chatter", [("t_out_us", pytest.approx(1 + 0.5 * LN100, rel=0.02)),
-                         ("t_ready_us", 999)]),
+                         ("t_ready_us", 999)],
+     "ready is high while an output is outside +-1 %: t_ready_us prints 999"),
 ])
-def test_case_fails(case, expected):
-    assert figures(run_cli("startup", CASES / case)) == expected
+def test_case_fails(case, expected, why):
+    result = run_cli("startup", CASES / case)
+    assert figures(result) == expected
+    assert f"startup_timing: window from 0.9 us: {why}" in result.stderr.splitlines()
 
 
 # ---- start-up: bad data --------------------------------------------------------

@@ -104,6 +104,8 @@ def test_run_dir(tmp_path, monkeypatch):
     assert wrdata.run_dir(str(CASES)) == str(CASES)
 
 
-def test_figure_line():
+def test_figure_line(capsys):
     assert wrdata.figure_line("gmr", 999.0) == "gmr = 999"
     assert wrdata.figure_line("t_out_us", 3.302585093) == "t_out_us = 3.30259"
+    wrdata.progress("gmr", "read gm_op.dat (1 row)")
+    assert capsys.readouterr() == ("", "gmr: read gm_op.dat (1 row)\n")

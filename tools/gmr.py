@@ -18,6 +18,7 @@ smallest by more than 10 % (a failed .op that ngspice replaced with another
 point), both gmr and pair_pct print the failing value 999 and the output
 currents print as measured. A bench error (missing or
 bad table, no row within 1 % of 10 kHz) exits 1 with nothing on stdout.
+Progress (the tables read, the reason for a 999) goes to stderr.
 """
 
 import os
@@ -38,7 +39,7 @@ OP_COLUMNS = ("rv", "ri", "i1", "i2", "i3", "i4")
 
 
 def ac_point(table, path="gm_ac.dat"):
-    """(id, vg) as complex numbers at the row nearest 10 kHz."""
+    """(id, vg, f) at the row nearest 10 kHz: id and vg complex, f its frequency."""
     freq = table["frequency"]
     k = int(abs(freq - F_MEAS).argmin())
     if abs(freq[k] - F_MEAS) > F_TOL * F_MEAS:
@@ -46,15 +47,23 @@ def ac_point(table, path="gm_ac.dat"):
                         f"(nearest {freq[k]:.6g} Hz)")
     i_d = complex(table["idr"][k], table["idi"][k])
     v_g = complex(table["vgr"][k], table["vgi"][k])
-    return i_d, v_g
+    return i_d, v_g, float(freq[k])
 
 
-def dead(v_g, rv, ri, iouts):
-    """True when there is nothing to measure: an output off, no R, no signal,
-    or outputs so far apart (> 10 %) that the DC solution is not the
-    circuit's operating point (ngspice falls back silently when .op fails)."""
-    return (min(iouts) < I_MIN or ri <= 0 or rv <= 0 or abs(v_g) == 0
-            or max(iouts) > (1 + SPREAD) * min(iouts))
+def dead_reason(v_g, rv, ri, iouts):
+    """Why there is nothing to measure, or "" when there is something: an
+    output off, no R, no signal, or outputs so far apart (> 10 %) that the DC
+    solution is not the circuit's operating point (ngspice falls back silently
+    when .op fails)."""
+    if min(iouts) < I_MIN:
+        return f"an output below {I_MIN * 1e6:g} uA"
+    if ri <= 0 or rv <= 0:
+        return "the resistor copy's rv or ri not positive"
+    if abs(v_g) == 0:
+        return "no AC signal on the replica's gate"
+    if max(iouts) > (1 + SPREAD) * min(iouts):
+        return "outputs more than 10 % apart, not the circuit's operating point"
+    return ""
 
 
 def gm_times_r(i_d, v_g, rv, ri):
@@ -71,10 +80,17 @@ def measure(folder):
     """Read both tables in `folder` and return the figures as (name, value)."""
     ac_path = os.path.join(folder, "gm_ac.dat")
     op_path = os.path.join(folder, "gm_op.dat")
-    i_d, v_g = ac_point(wrdata.read_table(ac_path, AC_COLUMNS), ac_path)
+    ac_table = wrdata.read_table(ac_path, AC_COLUMNS)
+    i_d, v_g, f_used = ac_point(ac_table, ac_path)
     rv, ri, *iouts = wrdata.single_row(wrdata.read_table(op_path, OP_COLUMNS),
                                        op_path, OP_COLUMNS)
-    failed = dead(v_g, rv, ri, iouts)
+    rows = wrdata.count(len(ac_table["frequency"]), "row")
+    wrdata.progress("gmr", f"read gm_op.dat (1 row), gm_ac.dat ({rows}, {f_used:.6g} Hz used) "
+                           f"in {folder}")
+    reason = dead_reason(v_g, rv, ri, iouts)
+    failed = bool(reason)
+    if failed:
+        wrdata.progress("gmr", f"nothing to measure ({reason}): gmr and pair_pct print {FAIL:g}")
     figures = [("gmr", FAIL if failed else gm_times_r(i_d, v_g, rv, ri))]
     figures += [("iout_ua", i * 1e6) for i in iouts]
     figures.append(("pair_pct", FAIL if failed else pair_pct(iouts)))

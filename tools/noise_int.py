@@ -16,7 +16,8 @@ The data must cover 1 kHz..10 MHz within 1 % (first point <= 1.01 kHz,
 last >= 9.9 MHz); the integral runs over the part of the data inside
 1 kHz..10 MHz, with the end intervals cut at the band edges. A table that
 does not cover the band, or has frequencies out of order or a negative
-density, is a bench error: exit 1, nothing on stdout.
+density, is a bench error: exit 1, nothing on stdout. Progress (each table
+read, its points and band) goes to stderr.
 """
 
 import math
@@ -77,6 +78,8 @@ def measure(folder):
         tab = wrdata.read_table(path, ("frequency", "onoise"))
         freq, dens = tab["frequency"], tab["onoise"]
         check_spectrum(freq, dens, path)
+        wrdata.progress("noise_int", f"read noise{k}.dat ({wrdata.count(len(freq), 'point')}, "
+                                     f"{freq[0]:.6g}..{freq[-1]:.6g} Hz)")
         figures.append(("noise_na", math.sqrt(band_power(freq, dens)) * 1e9))
     return figures
 

@@ -55,7 +55,9 @@ t_ready_us: ready is high above vdd / 2. The last rising edge (linearly
 
 Figures print as `t_out_us = X` then `t_ready_us = Y`, once per window in
 time order. A bench error (missing or bad table, bad supply, too few
-releases or samples) exits 1 with nothing on stdout.
+releases or samples) exits 1 with nothing on stdout. Progress (the tables
+read, each window's reference instant, and the reason for each 999) goes to
+stderr.
 """
 
 import os
@@ -67,6 +69,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tools import wrdata  # noqa: E402
 from tools.wrdata import DataError  # noqa: E402
 
+TOOL = "startup_timing"
 V_SPEC = 1.62         # V, the supply level the start-up time is counted from
 V_TOL = 1e-6          # V, "at 0 V" and "at vdd" on the source's own ramp
 TAIL = 0.05           # final value: mean over the last 5 % of the window
@@ -118,11 +121,17 @@ def tail_stats(t, outs):
     return stats
 
 
-def is_settled(stats, op):
-    """True if every output settled, flat, and where its operating point says."""
-    return all(final >= I_FLOOR and spread <= FLAT * final
-               and abs(final - op_k) <= OP_TOL * op_k
-               for (final, spread), op_k in zip(stats, op))
+def unsettled(stats, op):
+    """Why an output has not settled (flat, and where its operating point
+    says), or "" when every output has."""
+    for k, ((final, spread), op_k) in enumerate(zip(stats, op), 1):
+        if final < I_FLOOR:
+            return f"output {k} ends at {final * 1e6:.4g} uA, below {I_FLOOR * 1e6:g} uA"
+        if spread > FLAT * final:
+            return f"output {k} moves {100 * spread / final:.3g} % over the last 5 %"
+        if abs(final - op_k) > OP_TOL * op_k:
+            return f"output {k} ends {100 * (final - op_k) / op_k:+.3g} % from its operating point"
+    return ""
 
 
 def outside(outs, finals):
@@ -164,16 +173,28 @@ def rise_instant(t, ready, v_half):
 
 def time_window(t, outs, ready, v_half, op, t_ref):
     """(t_out_us, t_ready_us) for one window referred to t_ref."""
+    where = f"window from {t_ref * 1e6:.6g} us"
     stats = tail_stats(t, outs)
-    if not is_settled(stats, op):
+    reason = unsettled(stats, op)
+    if reason:
+        wrdata.progress(TOOL, f"{where}: {reason}: t_out_us and t_ready_us print {FAIL:g}")
         return FAIL, FAIL
     finals = [final for final, _ in stats]
     off = outside(outs, finals)
     t_set = settle_instant(t, outs, finals, off)
+    if t_set is None:
+        wrdata.progress(TOOL, f"{where}: an output is outside +-1 % at the last sample: "
+                              f"t_out_us prints {FAIL:g}")
     t_out = FAIL if t_set is None else max(0.0, t_set - t_ref) * 1e6
     t_rise = rise_instant(t, ready, v_half)
-    if t_rise is None or np.any(off & (ready > v_half)):
+    if t_rise is None:
+        wrdata.progress(TOOL, f"{where}: ready is low at the end: t_ready_us prints {FAIL:g}")
         return t_out, FAIL
+    if np.any(off & (ready > v_half)):
+        wrdata.progress(TOOL, f"{where}: ready is high while an output is outside +-1 %: "
+                              f"t_ready_us prints {FAIL:g}")
+        return t_out, FAIL
+    wrdata.progress(TOOL, f"{where}: outputs settled, ready high to the end")
     return t_out, max(0.0, t_rise - t_ref) * 1e6
 
 
@@ -215,6 +236,8 @@ def read_run(folder, name, columns):
     op = wrdata.single_row(wrdata.read_table(op_path, OUTS), op_path, OUTS)
     t = tab["time"]
     check_time(t, data_path)
+    wrdata.progress(TOOL, f"read {name}.dat ({wrdata.count(len(t), 'row')}, {t[0] * 1e6:.6g}..{t[-1] * 1e6:.6g} us), "
+                          f"{name}_op.dat (1 row) in {folder}")
     return tab, op, t, data_path
 
 
@@ -224,6 +247,8 @@ def measure_startup(folder):
         t0, vdd = ramp_t0(t, tab["vsrc"])
     except DataError as exc:
         raise DataError(f"{data_path}: {exc}") from None
+    wrdata.progress(TOOL, f"the source's ramp to {vdd:.6g} V passes {V_SPEC} V at "
+                          f"t0 = {t0 * 1e6:.6g} us")
     outs = [tab[name] for name in OUTS]
     t_out, t_ready = time_window(t, outs, tab["ready"], vdd / 2, op, t0)
     return [("t_out_us", t_out), ("t_ready_us", t_ready)]
@@ -237,6 +262,8 @@ def measure_restart(folder):
     windows = release_windows(t, tab["vpd"], vdd)
     if len(windows) < 2:
         raise DataError(f"{data_path}: {len(windows)} pd release(s), expected 2")
+    wrdata.progress(TOOL, f"{len(windows)} pd releases, at "
+                          + ", ".join(f"{t_ref * 1e6:.6g}" for t_ref, _ in windows) + " us")
     return time_windows(t, tab, op, windows, vdd, data_path)
 
 
@@ -289,6 +316,8 @@ def measure_brownout(folder):
         windows, vdd = dip_windows(t, tab["vsrc"])
     except DataError as exc:
         raise DataError(f"{data_path}: {exc}") from None
+    wrdata.progress(TOOL, f"{len(windows)} dips; the supply passes {V_SPEC} V again at "
+                          + ", ".join(f"{t_ref * 1e6:.6g}" for t_ref, _ in windows) + " us")
     return time_windows(t, tab, op, windows, vdd, data_path)
 
 

@@ -14,8 +14,9 @@ or empty file, a missing or doubled column, a line that is not numbers, a
 row of the wrong length, NaN or infinity.
 
 The post scripts share the few helpers here: where the run folder is, how a
-figure is printed, and how a bench error ends a script (message on stderr,
-exit status 1, nothing on stdout).
+figure is printed, how a script reports its progress (on stderr: stdout
+carries only the figures that signoff reads), and how a bench error ends a
+script (message on stderr, exit status 1, nothing on stdout).
 """
 
 import math
@@ -111,6 +112,16 @@ def figure_line(name, value):
     return f"{name} = {value:.6g}"
 
 
+def count(n, noun):
+    """'1 row', '3 rows': a count for a progress line."""
+    return f"{n} {noun}" if n == 1 else f"{n} {noun}s"
+
+
+def progress(tool, text):
+    """One `tool: text` progress line on stderr, never on stdout."""
+    print(f"{tool}: {text}", file=sys.stderr, flush=True)
+
+
 def run_main(tool, measure, argv):
     """Call measure(argv) -> list of (name, value); print them, or fail.
 
@@ -124,4 +135,5 @@ def run_main(tool, measure, argv):
         return 1
     for name, value in figures:
         print(figure_line(name, value))
+    progress(tool, f"{len(figures)} figures printed")
     return 0

@@ -101,10 +101,126 @@ What is still open, and why, is listed in `signoff/pending`, which CI
 prints: the Verilog-A model, its agreement row and its planted fault, the
 datasheet, and the supply-rejection stretch row, missed by 0.1 dB after
 three recorded attempts. The crossings of the specification's ranges
-(`make crossings`, outside CI) all pass; their table, and every design
-failure met so far with its cause and fix, are in `doc/design-notes.md`.
-The review findings (R1–R16 and the review cases) with the test or run
-that shows each: `doc/design_review.rst`.
+(`make crossings`, outside CI) all pass. You find their table, and every
+design failure met so far with its cause and fix, in *tahgm: design
+notes*, and the review findings (R1–R16 and the review cases), each with
+the test or run that shows it, in *tahgm: review table* (both in `doc/`).
+
+## Blocks
+
+Each leaf block is one subcircuit in `ip/`, one file a block. A bench
+includes the top, `ip/tahgm.spice`, and signoff supplies the leaf blocks
+(the drawn ones from their extracted layouts). The sizes, and the reason
+for each, stand beside the devices in each file; what follows is what you
+need in order to use a block, and the reasons that a device line cannot
+carry. Currents are at tt; "logic" swings from vss to vdd.
+
+**tahgm_core**, the k = 4 beta multiplier. M1 (4 units) runs at the current
+density at which gm1 = 1/R; M2 (16 units, k = 4) has R in its source; the
+PMOS mirror on top forces equal currents in both legs, so
+I = 2/(β1 R²)·(1 − 1/√k)² and gm1 = 2/R·(1 − 1/√k) = 1/R in the square law.
+Every mirror is a wide-swing cascode (M1 is diode-connected at the top of its
+cascode, the PMOS side at the bottom of its own) whose cascode gates vnc and
+vpc come from the core's own bias legs, never from the supply, so the leg
+currents do not follow VDD. The PMOS-diode leg needs VDD ≥ V_SG,p +
+V_DS(MNC2) + V_DS(M2) + I·R; the outputs reach 99 % of final at 1.30 to
+1.50 V over the corners and crossings (bench headroom, v99_v; *tahgm: review
+table*, R7).
+
+| port | direction | what it is | level |
+|---|---|---|---|
+| vdd, vss | supply | supply and ground | 1.62 to 1.98 V |
+| pd | in | power-down, active high: vpg to vdd, vng and vnc to vss | logic |
+| pdb | out | pd inverted (used inside the core only) | logic |
+| vpg | out | PMOS mirror gate line, to the start-up (its inj) and the ready block | analog bias |
+| vpc | out | PMOS cascode gate line, to the start-up and the ready block | analog bias |
+| vng | out | NMOS mirror gate line (M1's gate), to the start-up | analog bias |
+| vnc | out | NMOS cascode gate line, to the start-up | analog bias |
+| iref | out | source into the mirror block's reference diode | 10 µA |
+| icas | out | source into the mirror block's cascode-bias diode | 2 µA |
+
+**tahgm_startup**, the start-up. It senses an NMOS copy of the core current
+on vng behind a cascode on vnc, so only current that has passed the whole
+loop counts, against a weak PMOS load. While that current is below the
+threshold a Schmitt trigger holds st = 1: the injection device pulls vpg down
+through inj, and small devices hold vpc low and vnc high so that every
+cascode conducts. std is st delayed by Rd·Cd into a second Schmitt trigger;
+Cd is also cleared while the headroom replica (a copy of the core's
+PMOS-diode leg with Rh added to its supply need) lacks headroom, so a
+brown-out re-arms std. pd arms st and std and gates off the injection and
+the hold, so nothing fights the core's pd switches.
+
+| port | direction | what it is | level |
+|---|---|---|---|
+| vdd, vss | supply | supply and ground | 1.62 to 1.98 V |
+| pd | in | power-down, active high: st and std high, injection and hold off | logic |
+| inj | out | injection drain, joined to vpg in the top; pulls vpg down while st = 1 | below 10 nA once released (row injection_leak) |
+| vpc | out | hold of the core's PMOS cascode line: pulled low while st = 1, open otherwise | analog bias |
+| vng | in | core's NMOS mirror gate: the sense copy and the replica's unit | analog bias |
+| vnc | in, out | core's NMOS cascode gate: the sense and replica cascodes; pulled high while st = 1 | analog bias |
+| st | out | start-up active: high while the sensed current is below the threshold, or pd | logic |
+| std | out | st delayed, also high while the replica lacks headroom, or pd: the filter's bypass and the ready block's mask | logic |
+
+**tahgm_filter**, the gate filter. Rf from in to out and Cf from out to vss
+keep the core's noise above the filter corner off the outputs; while std = 1
+a transmission gate shorts Rf, so the outputs settle with the core; pd pulls
+out to vss. τ = Rf·(Cf + the gates on vngf); its row (filter_tau, < 0.5 µs)
+is in the drawn blocks' table above.
+
+| port | direction | what it is | level |
+|---|---|---|---|
+| vdd, vss | supply | supply and ground (vdd also the transmission gate PMOS's well) | 1.62 to 1.98 V |
+| pd | in | power-down, active high: out to vss | logic |
+| in | in | filter input: the mirror block's reference gate (node iref in the top) | analog bias |
+| out | out | filtered output gate line (vngf in the top) | analog bias |
+| std | in | bypass control: 1 = Rf shorted | logic |
+
+**tahgm_mirror**, the output mirror. A wide-swing cascoded reference diode
+takes the core current (10 µA into iref) and copies it to four cascoded
+10 µA sinks and two cascoded 2.5 µA sense legs for the ready comparator; the
+outputs and sense legs sit on vngf, the filtered copy of the reference gate.
+The cascode gate line is icas itself: 2 µA from the core into a weak diode,
+a bias of the mirror's own, apart from the core's. Every current-setting
+device is one unit of W = 2.5 L = 6 (15 µm²), its own instance, so ratios
+are unit counts at every corner. An output is 4 units (60 µm²): with
+gm/I = 8.4 /V at tt (*tahgm: design notes*, note 12),
+σ(ΔI/I) = (gm/I)·A_VT/√(W·L) = 8.4 /V × 3.4 mV·µm / 7.75 µm = 0.37 % an output,
+0.52 % between two, 3σ 1.6 % against the 2 % stretch row; units of L = 5
+(50 µm² an output) gave 3σ 2.01 % in note 12's 30-sample run. The output
+cascode, W = 10 L = 1 at 10 µA, is sized for V_DS,sat(out) + V_DS,sat(cas)
+≤ 0.45 V, the bottom of the compliance row's range.
+
+| port | direction | what it is | level |
+|---|---|---|---|
+| vss | supply | ground and body of every device | 0 V |
+| iref | in | reference input: drain of the reference cascode and gate of the reference units (the filter's input) | 10 µA in |
+| icas | in | cascode bias input; the node is the cascode gate line | 2 µA in |
+| vngf | in | filtered gate line of the outputs and sense legs | analog bias |
+| iout1..iout4 | out | output sinks, the drains of the output cascodes | 10 µA each, 0.45 to 1.62 V |
+| isense1 | out | sense sink, 1 unit = 0.25 × an output: the ready window's low side | 2.5 µA |
+| isense2 | out | sense sink, 1 unit = 0.25 × an output: the ready window's high side | 2.5 µA |
+
+**tahgm_ready**, the bias-ready comparator. Two PMOS copies of the core
+current, on the core's own PMOS unit (copy A 2 units = 0.2 ×, copy B
+3 units = 0.3 × the core leg), are set against the mirror block's two sense
+legs (one output unit each, 0.25 × an output): ok1 (outputs ≥ 0.8 × the core
+current) and ok2 (outputs ≤ 1.2 × the core current) make the window, and
+both ratios are unit counts, so they hold over corners. ready = window AND
+NOT std AND NOT pd, buffered. A collapse of either current, or a pd pulse,
+drops ready at once; a keeper on isense1 keeps ready low when every current
+is near zero (*tahgm: design notes*, note 4); std holds it low through
+start-up, since the outputs and the core rise together and the window alone
+cannot tell a settled output. It draws the copies' 2 + 3 µA and the keeper's
+current; the logic draws nothing static.
+
+| port | direction | what it is | level |
+|---|---|---|---|
+| vdd, vss | supply | supply and ground | 1.62 to 1.98 V |
+| pd | in | power-down, active high: ready = 0 | logic |
+| std | in | start-up mask: ready = 0 while std = 1 | logic |
+| vpg, vpc | in | the core's PMOS mirror gate and cascode gate | analog bias |
+| isense1, isense2 | in, out | comparator nodes: the copies source and the mirror's sense legs sink here | near vss or vdd |
+| ready | out | bias-ready, drives the consumer's inverter input and wire | logic |
 
 ## Set-up
 
@@ -119,7 +235,7 @@ SIGNOFF OPEN at best, as it does now.
     make sim        # the main job at typical: gm, line, idle, loopgain, compliance, psrr (CORNER=tt)
     make check      # the tests (pytest), the layout, then signoff run on each configuration in signoff/
 
-More: `make sim CORNER=ss TEMP=-40`, `make startup RAMP=1u` and
+You can also run `make sim CORNER=ss TEMP=-40`, `make startup RAMP=1u` and
 `make startup RAMP=100u`, `make restart`, `make brownout`, `make noise`,
 `make mismatch`, `make test`; `make layout` (GDS into `build/gds/`),
 `make drc`, `make lvs`, `make pex` (signoff's checks on the four drawn

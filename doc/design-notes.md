@@ -153,7 +153,7 @@ at one corner.
   more on vngf, 28.0 dB, but that puts the filter's τ over its budget.
   An ammeter in the iref leg shows 0.84 µA/V at 1 MHz against 38 nA/V at
   1 kHz: the core's own current moves, so the fix belongs in the core's
-  loop, not in the filter. See note 21 for the third attempt.
+  loop, not in the filter. You find the third attempt in note 21.
 
 ## 12. Output mismatch 3σ just over the stretch row
 
@@ -163,7 +163,8 @@ at one corner.
 - Fix: unit L = 6 (60 µm² an output, Vgs − Vth 0.23 V, gm/I 8.4 /V):
   3σ = 1.67 % in the same 30-sample run (`signoff sim signoff/tahgm.toml gm
   --corner tt --samples 30`). Restart, start-up, noise and compliance
-  were rerun at the corners after the change (see the README's table).
+  were rerun at the corners after the change (you find them in the
+  README's table).
 
 ## 13. Filter time constant above its budget at res/cap high, 125 °C
 
@@ -361,11 +362,11 @@ startup_leak, filter_tau, mirror_compliance) and the whole circuit's
 benches (gm, line, startup at both ramps, restart, brownout, headroom,
 idle, loopgain, noise), on the extracted netlists of the four drawn
 blocks, and writes build/crossings/CROSSING.txt. Each column below is one
-crossing: `signoff sim crossings/tahgm_crossings.toml BENCHES --corner
-CROSSING --samples 0`. The gm bench runs at −40, 27 and 125 °C and the idle
-bench at 125 °C at every crossing (their rows' own temperatures), so those
-two cells give the range over those temperatures with the crossing's
-process, supply and passives. Startup is the worse of its two ramps (the
+crossing, and you get it with `signoff sim crossings/tahgm_crossings.toml
+BENCHES --corner CROSSING --samples 0`. The gm bench runs at −40, 27 and
+125 °C and the idle bench at 125 °C at every crossing (their rows' own
+temperatures), so those two cells give the range over those temperatures
+with the crossing's process, supply and passives. Startup is the worse of its two ramps (the
 100 µs ramp gives 0 µs everywhere). Every figure passes its limit at every
 crossing; "pass" is not repeated in the cells.
 
