@@ -14,7 +14,7 @@ PYTHON ?= python3
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 DRAWN   = tahgm_core tahgm_startup tahgm_filter tahgm_mirror
 
-.PHONY: sim startup restart brownout noise mismatch crossings test check clean layout layout-png drc lvs pex
+.PHONY: sim startup restart brownout noise mismatch model longrun crossings test check clean layout layout-png drc lvs pex datasheet
 
 # DC and AC benches at one corner and temperature (no mismatch samples)
 sim:
@@ -39,6 +39,35 @@ brownout:
 mismatch:
 	$(SIM) gm --corner tt --samples 30 -j $(JOBS)
 
+# the Verilog-A model, compiled by OpenVAF (the model bench compiles its own
+# copy into each run folder, so that a run always reads model/tahgm.va)
+model: build/model/tahgm.osdi
+build/model/tahgm.osdi: model/tahgm.va
+	@mkdir -p build/model
+	openvaf model/tahgm.va -o $@
+
+# records too long for CI, on the model fitted by the model bench at each of
+# LONG_CORNERS: a 1 ms supply ramp (timed by tools/startup_timing.py) and the
+# output current from -40 to 125 C at 1.62, 1.8 and 1.98 V. Results, failures
+# too, in build/longrun/results.txt; exits 1 if any step failed.
+LONG_CORNERS = tt ss ff
+longrun: model
+	@mkdir -p build/longrun; out=build/longrun/results.txt; : > $$out; fail=0; \
+	for c in $(LONG_CORNERS); do \
+	  d=build/longrun/$$c; mkdir -p $$d; cp benches/longrun_ramp.sp benches/longrun_temp.sp $$d/; \
+	  echo "== $$c: model fitted by $(SIM) model --corner $$c" | tee -a $$out; \
+	  if $(SIM) model --corner $$c --samples 0 >> $$out 2>&1 \
+	     && cp build/signoff/tahgm.sim.model/spec/model/$$c/tahgm_model.sp $$d/ \
+	     && sed -n 's/.* vdd0=\([^ ]*\).*/.param vdd=\1/p' $$d/tahgm_model.sp > $$d/corner.inc \
+	     && echo "-- 1 ms supply ramp (longrun_ramp.sp), timed from the supply passing 1.62 V" >> $$out \
+	     && (cd $$d && ngspice -b longrun_ramp.sp > ramp.log 2>&1) \
+	     && $(PYTHON) tools/startup_timing.py startup $$d >> $$out 2>&1 \
+	     && echo "-- -40..125 C at three supplies (longrun_temp.sp)" >> $$out \
+	     && (cd $$d && ngspice -b longrun_temp.sp > temp.log 2>&1) \
+	     && grep "^vdd" $$d/temp.log >> $$out; then :; \
+	  else echo "FAILED at $$c (logs in $$d)" | tee -a $$out; fail=1; fi; \
+	done; echo "longrun finished $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $$out; cat $$out; exit $$fail
+
 # the drawn blocks: GDS into build/gds/ (never committed), then signoff's
 # checks on each block's own configuration (signoff/CELL.toml)
 layout:
@@ -61,8 +90,21 @@ crossings: layout
 	  signoff sim crossings/tahgm_crossings.toml $(CROSS_BENCHES) --corner $$c --samples 0 -j $(JOBS) \
 	    | tee build/crossings/$$c.txt; done
 
+# doc/datasheet.md and its plots (DOC=build/datasheet writes elsewhere): the
+# datasheet's own runs through datasheet/tahgm_datasheet.toml, on the GDS that
+# `make layout` left in build/gds, then the generator, which also reads the
+# last signoff run of each configuration
+DOC ?= doc
+DS   = signoff sim datasheet/tahgm_datasheet.toml
+datasheet:
+	$(DS) gm_temp --at temp=-40,0,27,85,125 -j $(JOBS)
+	$(DS) startup_wave --at ramp=1u -j $(JOBS)
+	$(DS) noise_spectrum --corner tt -j $(JOBS)
+	$(DS) pdcurrent --corner tt,ss,ff -j $(JOBS)
+	$(PYTHON) tools/datasheet.py $(DOC)
+
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 
 check: test layout
 	@set -e; for c in signoff/*.toml; do \

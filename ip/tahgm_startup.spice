@@ -94,6 +94,10 @@ XMHW  hkc  hdb  hk  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 *   supply resting near the trip, or ripple on it, cannot hold std high
 XMHIP hdb  hd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMHIN hdb  hd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHPD hd   pd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ^ in power-down the comparator is unbiased (vng = vnc = 0) and hd would drift
+*   by leakage through hdb's threshold for tens of ms, a crowbar current in the
+*   inverter; held at 0 (no headroom) it keeps Cd cleared until the core runs
 * ---- std = NAND(de, hd, pdl): pd sets std two gates after it rises, so
 * std is high before a 20 ns pd pulse ends, and ready stays masked ----
 XMSP1 std  de  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -72,6 +72,7 @@ DEVICES = [
     ("XMHS",  N, "hk",   "vng", "vss", "vss", 0.5, 20),
     ("XMHW",  N, "hkc",  "hdb", "hk",  "vss", 0.42, 0.15),
     ("XMHIN", N, "hdb",  "hd",  "vss", "vss", 0.42, 0.5),
+    ("XMHPD", N, "hd",   "pd",  "vss", "vss", 0.42, 0.5),
     # std = NAND(de, hd, pdl)
     ("XMSP1", P, "std",  "de",  "vdd", "vdd", 0.84, 0.5),
     ("XMSP2", P, "std",  "hd",  "vdd", "vdd", 0.84, 0.5),

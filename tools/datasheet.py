@@ -1,0 +1,1167 @@
+"""Write the tahgm datasheet: DOC/datasheet.md and its plots DOC/datasheet_*.png.
+
+    python3 tools/datasheet.py [DOC] [--root DIR]      DOC defaults to doc/
+
+`make datasheet` runs it after its own bench runs. Paths are relative to the
+project's root (DIR, default the folder above tools/). It reads:
+
+- the last `signoff run` of signoff/tahgm.toml: build/signoff/tahgm/report.json
+  (verdict, the checks left out, the spec check's items, the faults check,
+  the inputs) and spec/table.md (each row's limit, worst, where, least,
+  greatest, status) and spec/values.csv (the values behind each row);
+- the last `signoff run` of each drawn block's configuration,
+  build/signoff/CELL/report.json and spec/table.md (drc, lvs, pex, the block's
+  row, its area), for each cell that signoff/tahgm.toml gives a layout;
+- signoff/tahgm.toml with its include (corners, rows, cells and layouts),
+  every signoff/*.toml for its [[fault]] entries and each fault's patch
+  header, signoff/pending, and the .subckt line of ip/tahgm.spice;
+- the datasheet's own runs, build/signoff/tahgm_datasheet.sim.BENCH/spec/BENCH/RUN/
+  of datasheet/tahgm_datasheet.toml: gm_temp (gm_op.dat, gm_ac.dat, through
+  tools/gmr.py) at every corner and at TEMPS, startup_wave (startup.dat) at
+  every corner on the 1 us ramp, noise_spectrum (noise1..4.dat) at tt, and
+  pdcurrent (`ipd_ua = X` and `ipd_peak_ua = X` in run.log, pdcurrent.dat)
+  at tt, ss and ff. The Makefile's datasheet target makes exactly these runs.
+
+A row's view names the netlists it was judged on: "extracted" when every
+block was simulated from its layout, "extracted (ready block schematic)" when
+the drawn blocks were and tahgm_ready was not (signoff's own table calls that
+mix "the schematic"), "schematic" when no block was, and "model" for a row on
+the model bench. A block counts as drawn in a run when the configuration
+gives it a layout and the report lists that layout among its inputs.
+
+Anything missing or unreadable (a file, a report section, a table line, a
+row without its table line, a run folder, a bench's failing 999) is an error:
+a message on stderr, exit status 1, and no datasheet.md written. Progress
+goes to stdout.
+"""
+
+import argparse
+import contextlib
+import csv
+import datetime
+import glob
+import io
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from tools import gmr, noise_int, wrdata  # noqa: E402
+
+CONFIG = "signoff/tahgm.toml"
+DS_CONFIG = "datasheet/tahgm_datasheet.toml"
+TOP = "ip/tahgm.spice"
+PENDING = "signoff/pending"
+TEMPS = (-40.0, 0.0, 27.0, 85.0, 125.0)   # degC, as `make datasheet` passes them
+PLOT_CORNERS = ("tt", "ss", "ff")          # gm and power-down plots
+REF = ("tt", 27.0)                         # the output current's reference point
+RAMP = "1u"                                # start-up waveform's supply ramp (--at ramp=)
+RAMP_TEXT = "1 µs"
+FAIL = 999.0                               # a bench's failing value
+FIG_SIZE = (6.4, 4.2)                      # inches at 100 dpi: 640 x 420 pixels
+DPI = 100
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+STATUS = re.compile(r"^(met|missed|not measured)(?: on the ([a-z]+(?: [a-z]+)*))?( \(stretch\))?$")
+RUN_PARAM = re.compile(r"^(temp|vdd|ramp)_(.+)$")
+
+
+class DatasheetError(Exception):
+    """An input is missing or cannot be read: no datasheet is written."""
+
+
+def say(text):
+    print(f"datasheet: {text}", flush=True)
+
+
+# ---- reading ---------------------------------------------------------------
+
+
+def read_text(root, rel):
+    path = os.path.join(root, rel)
+    try:
+        with open(path, encoding="utf-8") as handle:
+            return handle.read()
+    except OSError as exc:
+        raise DatasheetError(f"{rel}: cannot read ({exc.strerror})") from None
+
+
+def file_date(root, rel):
+    """The file's modification time, as `YYYY-MM-DD HH:MM UTC`."""
+    stamp = os.path.getmtime(os.path.join(root, rel))
+    return datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
+def load_toml(root, rel):
+    try:
+        return tomllib.loads(read_text(root, rel))
+    except tomllib.TOMLDecodeError as exc:
+        raise DatasheetError(f"{rel}: not TOML ({exc})") from None
+
+
+def load_config(root, rel, seen=()):
+    """A configuration with its includes: lists of tables add up, included
+    first; each [[corner]] and [[spec]] remembers the file it came from."""
+    if rel in seen:
+        raise DatasheetError(f"{rel}: includes itself")
+    own = load_toml(root, rel)
+    merged = {}
+    if "include" in own:
+        merged = load_config(root, own["include"], seen + (rel,))
+    for key, value in own.items():
+        if key == "include":
+            continue
+        if isinstance(value, list) and value and isinstance(value[0], dict):
+            merged[key] = merged.get(key, []) + [dict(item, _from=rel) for item in value]
+        elif isinstance(value, dict):
+            merged[key] = {**merged.get(key, {}), **value}
+        else:
+            merged[key] = value
+    return merged
+
+
+def config_name(root, rel):
+    """The configuration's name: its `name` key, else the file's name."""
+    return load_toml(root, rel).get("name") or os.path.basename(rel).removesuffix(".toml")
+
+
+def read_report(root, rel):
+    """report.json, with the keys the datasheet needs checked."""
+    try:
+        report = json.loads(read_text(root, rel))
+    except json.JSONDecodeError as exc:
+        raise DatasheetError(f"{rel}: not JSON ({exc})") from None
+    for key in ("verdict", "not_run", "checks", "figures", "inputs"):
+        if key not in report:
+            raise DatasheetError(f"{rel}: no '{key}' section")
+    return report
+
+
+def check_items(report, check, rel):
+    """{item name: item} of a check that ran; error if it is absent."""
+    if check not in report["checks"]:
+        left = " (the run left it out)" if check in report["not_run"] else ""
+        raise DatasheetError(f"{rel}: no '{check}' check{left}")
+    items = report["checks"][check].get("items")
+    if not isinstance(items, list):
+        raise DatasheetError(f"{rel}: check '{check}' has no items")
+    return {item["name"]: item for item in items}
+
+
+@dataclass
+class TableRow:
+    """One line of signoff's spec/table.md."""
+    about: str
+    limit: str
+    worst: float | None
+    unit: str
+    where: str
+    least: float | None
+    greatest: float | None
+    state: str            # met, missed or not measured
+    netlist: str          # signoff's word after "on the", or ""
+    stretch: bool
+
+
+def number_or_none(text, what, origin):
+    if text == "":
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{origin}: {what} is not a number: '{text}'") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{origin}: {what} is not finite: '{text}'")
+    return value
+
+
+def parse_status(text, origin):
+    """(state, netlist, stretch) from a status such as
+    `missed on the schematic (stretch)`."""
+    match = STATUS.match(text)
+    if not match:
+        raise DatasheetError(f"{origin}: unknown status '{text}'")
+    return match.group(1), match.group(2) or "", bool(match.group(3))
+
+
+def parse_table_line(line, origin="table.md"):
+    """A TableRow from one `| about | limit | ... | status |` line."""
+    text = line.strip()
+    if not (text.startswith("|") and text.endswith("|")) or len(text) < 2:
+        raise DatasheetError(f"{origin}: not a table line: '{text}'")
+    cells = [cell.strip() for cell in text[1:-1].split("|")]
+    if len(cells) != len(TABLE_HEADER):
+        raise DatasheetError(f"{origin}: {len(cells)} cells, the table has {len(TABLE_HEADER)}: '{text}'")
+    about, limit, worst, unit, where, least, greatest, status = cells
+    state, netlist, stretch = parse_status(status, origin)
+    row = TableRow(about, limit, number_or_none(worst, "Worst", origin), unit, where,
+                   number_or_none(least, "Least", origin), number_or_none(greatest, "Greatest", origin),
+                   state, netlist, stretch)
+    if not about or not limit:
+        raise DatasheetError(f"{origin}: a row without its text or limit: '{text}'")
+    measured = (row.worst, row.least, row.greatest)
+    if state == "not measured" and any(v is not None for v in measured):
+        raise DatasheetError(f"{origin}: 'not measured' with a value: '{text}'")
+    if state != "not measured" and (any(v is None for v in measured) or not where):
+        raise DatasheetError(f"{origin}: '{state}' without worst, least, greatest and where: '{text}'")
+    return row
+
+
+def parse_table(root, rel):
+    """[TableRow] of a spec/table.md, header and separator checked."""
+    lines = [line for line in read_text(root, rel).splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise DatasheetError(f"{rel}: no table")
+    header = [cell.strip() for cell in lines[0].strip().strip("|").split("|")]
+    if header != TABLE_HEADER:
+        raise DatasheetError(f"{rel}:1: header is not | {' | '.join(TABLE_HEADER)} |")
+    if not re.fullmatch(r"\|(\s*-+\s*\|)+", lines[1].strip()):
+        raise DatasheetError(f"{rel}:2: no separator line")
+    rows = [parse_table_line(line, f"{rel}:{n}") for n, line in enumerate(lines[2:], 3)]
+    if not rows:
+        raise DatasheetError(f"{rel}: a header and no rows")
+    return rows
+
+
+def read_values(root, rel):
+    """{row name: [netlist of each value]} from spec/values.csv."""
+    try:
+        with open(os.path.join(root, rel), encoding="utf-8", newline="") as handle:
+            records = list(csv.reader(handle))
+    except OSError as exc:
+        raise DatasheetError(f"{rel}: cannot read ({exc.strerror})") from None
+    if not records or records[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise DatasheetError(f"{rel}:1: header is not row,where,value,unit,netlist")
+    values = {}
+    for n, record in enumerate(records[1:], 2):
+        if len(record) != 5:
+            raise DatasheetError(f"{rel}:{n}: {len(record)} fields, not 5")
+        number_or_none(record[2], "value", f"{rel}:{n}")
+        values.setdefault(record[0], []).append(record[4])
+    return values
+
+
+def join_rows(specs, table, origin):
+    """[(spec, TableRow)] in the table's order; each row's table line is found
+    by its `about` text (the table's Row column), and every row must have one."""
+    by_text = {}
+    for spec in specs:
+        key = spec.get("about") or spec["name"]
+        if key in by_text:
+            raise DatasheetError(f"rows {by_text[key]['name']} and {spec['name']} share the text '{key}'")
+        by_text[key] = spec
+    joined, found = [], set()
+    for row in table:
+        if row.about not in by_text:
+            raise DatasheetError(f"{origin}: row '{row.about}' is no [[spec]] of the configuration")
+        found.add(row.about)
+        joined.append((by_text[row.about], row))
+    missing = [spec["name"] for key, spec in by_text.items() if key not in found]
+    if missing:
+        raise DatasheetError(f"{origin}: no line for row(s) {', '.join(missing)}")
+    return joined
+
+
+# ---- what the figures mean --------------------------------------------------
+
+
+def short_cell(cell):
+    return cell.removeprefix("tahgm_")
+
+
+def and_list(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def view_name(bench, cells, drawn):
+    """The view of a row on `bench`, when `drawn` of `cells` ran from layouts."""
+    if bench == "model":
+        return "model"
+    schematic = [short_cell(cell) for cell in cells if cell not in drawn]
+    if not [cell for cell in cells if cell in drawn]:
+        return "schematic"
+    if not schematic:
+        return "extracted"
+    blocks = "block" if len(schematic) == 1 else "blocks"
+    return f"extracted ({and_list(schematic)} {blocks} schematic)"
+
+
+def drawn_cells(config, report=None, origin=""):
+    """Cells with a layout in the configuration; with a report, each layout
+    must be among the run's inputs (else the run predates the layout)."""
+    drawn = {}
+    for cell in config.get("cell", []):
+        if cell.get("layout"):
+            drawn[cell["name"]] = cell["layout"]
+    if report is not None:
+        for cell, layout in drawn.items():
+            if layout not in report["inputs"]:
+                raise DatasheetError(f"{origin}: {layout} (the layout of {cell} in {CONFIG}) is not "
+                                     f"among the run's inputs; the run predates it: run signoff again")
+    return drawn
+
+
+def extremes(pairs):
+    """((where, least), (where, greatest)) of [(where, value)]; the first of equals."""
+    pairs = list(pairs)
+    if not pairs:
+        raise DatasheetError("no values")
+    low = min(pairs, key=lambda pair: pair[1])
+    high = max(pairs, key=lambda pair: pair[1])
+    return low, high
+
+
+def spread(pairs, ref):
+    """(least, greatest, least against ref in %, greatest against ref in %)."""
+    (_, low), (_, high) = extremes(pairs)
+    if ref <= 0:
+        raise DatasheetError(f"reference value {ref} is not positive")
+    return low, high, 100.0 * (low / ref - 1), 100.0 * (high / ref - 1)
+
+
+def fmt(value, digits=4):
+    return f"{value:.{digits}g}"
+
+
+def fmt_amps(ua):
+    """A current given in uA, in nA below 1 uA."""
+    return f"{ua:.3g} µA" if abs(ua) >= 1 else f"{ua * 1e3:.3g} nA"
+
+
+def fmt_temp(temp):
+    return f"{temp:g} °C"
+
+
+# ---- the datasheet's own runs ------------------------------------------------
+
+
+def sim_dir(bench):
+    return f"build/signoff/tahgm_datasheet.sim.{bench}/spec/{bench}"
+
+
+def parse_run_name(name, corners):
+    """(corner, {param: value}) from a run folder's name such as
+    `ss_cold_low_temp_-40.0` or `tt_ramp_1u`; the longest corner name wins."""
+    for corner in sorted(corners, key=len, reverse=True):
+        if name == corner:
+            return corner, {}
+        if name.startswith(corner + "_"):
+            match = RUN_PARAM.match(name[len(corner) + 1:])
+            if match:
+                key, value = match.groups()
+                if key == "ramp":
+                    return corner, {key: value}
+                try:
+                    return corner, {key: float(value)}
+                except ValueError:
+                    break
+    raise DatasheetError(f"run folder '{name}' names no corner and parameter of {DS_CONFIG}")
+
+
+def sim_runs(root, bench, corners, need, param=None):
+    """{(corner, value of param or None): folder} of the bench's last runs;
+    `need` lists the (corner, value) pairs that must be there."""
+    rel = sim_dir(bench)
+    base = os.path.join(root, rel)
+    if not os.path.isdir(base):
+        raise DatasheetError(f"{rel}: no runs (make datasheet runs `signoff sim {DS_CONFIG} {bench}`)")
+    runs = {}
+    for name in sorted(os.listdir(base)):
+        if not os.path.isdir(os.path.join(base, name)):
+            continue
+        corner, params = parse_run_name(name, corners)
+        runs[(corner, params.get(param) if param else None)] = os.path.join(rel, name)
+    missing = [f"{c}" + (f" {param}={v:g}" if isinstance(v, float) else f" {param}={v}" if v else "")
+               for c, v in need if (c, v) not in runs]
+    if missing:
+        raise DatasheetError(f"{rel}: no run at {', '.join(missing)}")
+    return {key: runs[key] for key in need}
+
+
+def runs_date(root, runs):
+    return max(file_date(root, folder) for folder in runs.values())
+
+
+def gm_data(root, runs):
+    """{(corner, temp): (gmr, mean output current in uA)} through tools/gmr.py
+    (its progress lines are kept back, and shown with an error)."""
+    data = {}
+    for key, folder in runs.items():
+        told = io.StringIO()
+        try:
+            with contextlib.redirect_stderr(told):
+                figures = gmr.measure(os.path.join(root, folder))
+        except wrdata.DataError as exc:
+            raise DatasheetError(f"{folder}: {exc}") from None
+        value = dict(figures)
+        iouts = [v for name, v in figures if name == "iout_ua"]
+        if value.get("gmr") is None or len(iouts) != 4:
+            raise DatasheetError(f"{folder}: tools/gmr.py gave no gmr or not four currents")
+        if value["gmr"] == FAIL:
+            raise DatasheetError(f"{folder}: tools/gmr.py found nothing to measure (gmr = 999): "
+                                 f"{told.getvalue().strip()}")
+        data[key] = (value["gmr"], sum(iouts) / 4)
+    return data
+
+
+def startup_data(root, runs):
+    """{corner: table of startup.dat}."""
+    data = {}
+    for (corner, _), folder in runs.items():
+        path = os.path.join(root, folder, "startup.dat")
+        try:
+            data[corner] = wrdata.read_table(path, ("time", "vsrc", "i1", "ready"))
+        except wrdata.DataError as exc:
+            raise DatasheetError(str(exc)) from None
+    return data
+
+
+def noise_data(root, folder):
+    """[(frequency, density in A/rtHz, integrated noise in nA)] of outputs 1..4."""
+    spectra = []
+    for k in range(1, 5):
+        path = os.path.join(root, folder, f"noise{k}.dat")
+        try:
+            table = wrdata.read_table(path, ("frequency", "onoise"))
+            noise_int.check_spectrum(table["frequency"], table["onoise"], path)
+        except wrdata.DataError as exc:
+            raise DatasheetError(str(exc)) from None
+        total = math.sqrt(noise_int.band_power(table["frequency"], table["onoise"])) * 1e9
+        spectra.append((table["frequency"], table["onoise"], total))
+    return spectra
+
+
+def pd_data(root, runs):
+    """{corner: (settled current in uA, peak in uA, table of pdcurrent.dat)}."""
+    data = {}
+    for (corner, _), folder in runs.items():
+        path = os.path.join(root, folder, "pdcurrent.dat")
+        try:
+            table = wrdata.read_table(path, ("time", "ipd"))
+        except wrdata.DataError as exc:
+            raise DatasheetError(str(exc)) from None
+        data[corner] = (printed_figure(root, folder, "ipd_ua"), printed_figure(root, folder, "ipd_peak_ua"), table)
+    return data
+
+
+def printed_figure(root, folder, name):
+    """The one `name = value` line of the run's run.log; 999 fails."""
+    rel = os.path.join(folder, "run.log")
+    pattern = re.compile(rf"^{re.escape(name)} = (\S+)\s*$")
+    found = [m.group(1) for m in map(pattern.match, read_text(root, rel).splitlines()) if m]
+    if len(found) != 1:
+        raise DatasheetError(f"{rel}: {len(found)} lines '{name} = ...', expected 1")
+    value = number_or_none(found[0], name, rel)
+    if value is None or value == FAIL:
+        raise DatasheetError(f"{rel}: {name} = {found[0]}: the bench could not measure")
+    return value
+
+
+MODEL_KEYS = ("i0", "vdd0", "t0", "av", "at", "g1", "g2", "g3", "g4", "sw", "kf", "iq", "ipd")
+
+
+def parse_card(text, origin):
+    """{parameter: value} of the one `.model NAME tahgm key=value ...` line."""
+    lines = [line.split() for line in text.splitlines() if line.lower().startswith(".model")]
+    if len(lines) != 1 or len(lines[0]) < 3 or lines[0][2] != "tahgm":
+        raise DatasheetError(f"{origin}: not one .model line of the tahgm module")
+    card = {}
+    for field in lines[0][3:]:
+        key, sep, value = field.partition("=")
+        number = number_or_none(value, key, origin) if sep else None
+        if number is None:
+            raise DatasheetError(f"{origin}: '{field}' is not key=number")
+        card[key] = number
+    missing = [k for k in MODEL_KEYS if k not in card]
+    if missing:
+        raise DatasheetError(f"{origin}: no {', '.join(missing)}")
+    return card
+
+
+def model_errors(root, rel, corners):
+    """{corner: err_pct} of row model_agreement in spec/values.csv, one a corner."""
+    errors = {}
+    try:
+        with open(os.path.join(root, rel), encoding="utf-8", newline="") as handle:
+            records = list(csv.reader(handle))[1:]
+    except OSError as exc:
+        raise DatasheetError(f"{rel}: cannot read ({exc.strerror})") from None
+    for record in records:
+        if record and record[0] == "model_agreement":
+            errors[record[1]] = number_or_none(record[2], "model_agreement", rel)
+    missing = [c for c in corners if errors.get(c) is None]
+    if missing:
+        raise DatasheetError(f"{rel}: no model_agreement value at {', '.join(missing)}")
+    return errors
+
+
+def model_data(root, project):
+    """{corner: (fitted card, err_pct)} from the last signoff run's model bench."""
+    name = config_name(root, CONFIG)
+    errors = model_errors(root, f"build/signoff/{name}/spec/values.csv", project.corner_names)
+    data = {}
+    for corner in project.corner_names:
+        rel = f"build/signoff/{name}/spec/model/{corner}/tahgm_model.sp"
+        data[corner] = (parse_card(read_text(root, rel), rel), errors[corner])
+    say(f"read the model bench's fitted cards at {len(data)} corners")
+    return data
+
+
+# ---- plots ---------------------------------------------------------------------
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def save(fig, doc, name, source):
+    """The figure as a 64-colour PNG (a third of matplotlib's own size)."""
+    from PIL import Image, PngImagePlugin
+    buffer = io.BytesIO()
+    fig.savefig(buffer, dpi=DPI, format="png")
+    pyplot().close(fig)
+    buffer.seek(0)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Software", "python3 tools/datasheet.py (make datasheet)")
+    info.add_text("Source", source)
+    path = os.path.join(doc, name)
+    with Image.open(buffer) as image:
+        image.convert("RGB").quantize(colors=64).save(path, optimize=True, pnginfo=info)
+    say(f"wrote {path} ({os.path.getsize(path) // 1024} kB)")
+    return name
+
+
+def plot_gm(doc, data, source):
+    plt = pyplot()
+    fig, (ax_g, ax_i) = plt.subplots(1, 2, figsize=FIG_SIZE)
+    for corner in PLOT_CORNERS:
+        ax_g.plot(TEMPS, [data[(corner, t)][0] for t in TEMPS], marker="o", label=corner)
+        ax_i.plot(TEMPS, [data[(corner, t)][1] for t in TEMPS], marker="o", label=corner)
+    ax_g.set(xlabel="temperature (°C)", ylabel="gm·R of the replica", title="gm·R")
+    ax_i.set(xlabel="temperature (°C)", ylabel="output current, mean of four (µA)", title="output current")
+    for ax in (ax_g, ax_i):
+        ax.grid(True, alpha=0.3)
+        ax.legend(title="corner")
+    fig.tight_layout()
+    return save(fig, doc, "datasheet_gm.png", source)
+
+
+def plot_startup(doc, data, corners, source):
+    plt = pyplot()
+    fig, (ax_i, ax_r) = plt.subplots(2, 1, figsize=FIG_SIZE, sharex=True)
+    top = 0.0
+    for corner in corners:
+        table = data[corner]
+        t_us = table["time"] * 1e6
+        line, = ax_i.plot(t_us, table["i1"] * 1e6, label=corner, linewidth=1)
+        ax_r.plot(t_us, table["ready"], color=line.get_color(), linewidth=1)
+        ax_r.plot(t_us, table["vsrc"], color=line.get_color(), linewidth=0.8, linestyle="--")
+        top = max(top, float(table["i1"][-1]) * 1e6)
+    # the first nanosecond's charging of the bench's 0.5 pF is off this scale
+    ax_i.set_ylim(-0.5, 1.4 * top)
+    ax_i.set(ylabel="output 1 (µA)", title=f"start-up, {RAMP_TEXT} supply ramp from 0 V")
+    ax_r.set(xlabel="time (µs)", ylabel="ready —, supply - - (V)")
+    for ax in (ax_i, ax_r):
+        ax.grid(True, alpha=0.3)
+    ax_i.legend(title="corner", ncol=3, fontsize="small", loc="lower right")
+    fig.tight_layout()
+    return save(fig, doc, "datasheet_startup.png", source)
+
+
+def plot_noise(doc, spectra, title, source, model=None):
+    plt = pyplot()
+    from matplotlib.ticker import NullFormatter, ScalarFormatter
+    fig, ax = plt.subplots(figsize=FIG_SIZE)
+    for k, (freq, dens, total) in enumerate(spectra, 1):
+        ax.loglog(freq, dens * 1e12, label=f"output {k}: {total:.2f} nA, 1 kHz–10 MHz", linewidth=1)
+    if model is not None:
+        freq = spectra[0][0]
+        ax.loglog(freq, np.sqrt(model["sw"] + model["kf"] / freq) * 1e12, "k--", linewidth=1,
+                  label="Verilog-A model, fitted at tt")
+    ax.set(xlabel="frequency (Hz)", ylabel="output current noise (pA/√Hz)",
+           title=title)
+    low = min(float(np.min(dens)) for _, dens, _ in spectra) * 1e12
+    high = max(float(np.max(dens)) for _, dens, _ in spectra) * 1e12
+    ax.set_yticks([t for t in (0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50, 100, 200, 500, 1000) if low / 2 <= t <= high * 2])
+    ax.set_ylim(low / 1.2, high * 1.2)
+    ax.yaxis.set_major_formatter(ScalarFormatter())
+    ax.yaxis.set_minor_formatter(NullFormatter())
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize="small")
+    fig.tight_layout()
+    return save(fig, doc, "datasheet_noise.png", source)
+
+
+def plot_pd(doc, data, source):
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=FIG_SIZE)
+    for corner, (table, temp) in data.items():
+        keep = table["time"] > 0
+        ax.loglog(table["time"][keep] * 1e3, np.maximum(table["ipd"][keep] * 1e9, 1e-3),
+                  label=f"{corner} ({fmt_temp(temp)})", linewidth=1)
+    ax.set(xlabel="time after power-up with pd high (ms)", ylabel="supply current (nA)",
+           title="supply current in power-down")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(title="corner")
+    fig.tight_layout()
+    return save(fig, doc, "datasheet_pdcurrent.png", source)
+
+
+# ---- the parts of the datasheet -------------------------------------------------
+
+PORTS = [
+    (r"vdd", "supply", "positive supply, {vmin:g} to {vmax:g} V"),
+    (r"vss", "supply", "ground"),
+    (r"pd", "input", "power-down, active high: core and outputs off, ready low, start-up re-armed; "
+                     "releasing it starts the IP as from a supply ramp. Drive it from logic on vdd"),
+    (r"iout1", "output", "10 µA NMOS sink, cascoded: the output that biases your replica device, "
+                         "whose gm·R the gm rows judge (in the gm bench, 5 units of the core's M1 unit, "
+                         "source on this pin)"),
+    (r"iout[2-4]", "output", "10 µA NMOS sink, cascoded; output voltage 0.45 to 1.62 V (compliance row)"),
+    (r"ready", "output", "bias-ready: high once every output is within 1 % of its final value; "
+                         "low in power-down and at once on any collapse of the core current; "
+                         "the benches load it with one kit inverter's input"),
+]
+
+
+def top_ports(root):
+    """The port names of the .subckt tahgm line of ip/tahgm.spice."""
+    lines, joined = read_text(root, TOP).splitlines(), []
+    for n, line in enumerate(lines):
+        if re.match(r"^\.subckt\s+tahgm\s", line, re.IGNORECASE):
+            joined = line.split()[2:]
+            for more in lines[n + 1:]:
+                if not more.startswith("+"):
+                    break
+                joined += more[1:].split()
+            break
+    if not joined:
+        raise DatasheetError(f"{TOP}: no '.subckt tahgm' line with ports")
+    return joined
+
+
+def port_rows(ports, vmin, vmax):
+    rows = []
+    for port in ports:
+        for pattern, direction, text in PORTS:
+            if re.fullmatch(pattern, port):
+                rows.append((port, direction, text.format(vmin=vmin, vmax=vmax)))
+                break
+        else:
+            raise DatasheetError(f"{TOP}: port '{port}' has no description in tools/datasheet.py")
+    return rows
+
+
+def patch_plants(root, rel):
+    """The first sentence of a fault patch's description (its header, after
+    the `deliberate test bug` line, before the diff)."""
+    text = []
+    for line in read_text(root, rel).splitlines():
+        if line.startswith(("--- ", "diff ", "Index: ")):
+            break
+        if not line.lower().startswith("deliberate test bug"):
+            text.append(line.strip())
+    words = " ".join(text).strip()
+    if not words:
+        raise DatasheetError(f"{rel}: no description of the fault before the diff")
+    match = re.match(r"(.+?\.)(\s+[A-Z]|$)", words)
+    return match.group(1) if match else words
+
+
+def fault_rows(root):
+    """[(config, fault, what it plants, row that catches it, result)] for
+    every [[fault]] of signoff/*.toml, with the faults check of its last run."""
+    rows = []
+    for rel in sorted(glob.glob(os.path.join(root, "signoff", "*.toml"))):
+        rel = os.path.relpath(rel, root)
+        if rel.endswith(".limits.toml"):
+            continue
+        faults = [f for f in load_config(root, rel).get("fault", []) if f["_from"] == rel]
+        if not faults:
+            continue
+        name = config_name(root, rel)
+        report_rel = f"build/signoff/{name}/report.json"
+        report = read_report(root, report_rel)
+        say(f"faults of {rel}: {report_rel}, verdict {report['verdict']}")
+        for fault in faults:
+            for key in ("name", "patch", "fails"):
+                if key not in fault:
+                    raise DatasheetError(f"{rel}: a [[fault]] without '{key}'")
+            if "faults" in report["not_run"]:
+                result = f"not run: the last run (verdict {report['verdict']}) left the faults check out"
+            else:
+                item = check_items(report, "faults", report_rel).get(fault["name"])
+                if item is None:
+                    result = "not in the last run (the run predates this fault)"
+                elif item["status"] == "pass":
+                    result = item["text"] if item["text"].startswith("caught") else f"caught: {item['text']}"
+                else:
+                    result = f"not caught ({item['status']}): {item['text']}"
+            rows.append((name, fault["name"], patch_plants(root, fault["patch"]), fault["fails"], result))
+    return rows
+
+
+def md_table(header, rows):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    out += ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |" for row in rows]
+    return out
+
+
+def corner_rows(config):
+    rows = []
+    for c in config.get("corner", []):
+        passives = "typical" if "res" not in c else f"res {c['res']}, cap {c.get('cap', 'typical')}"
+        origin = "specification" if c["_from"].endswith(".limits.toml") else "project's own"
+        rows.append((c["name"], c["process"], f"{c['vdd']:g} V", fmt_temp(c["temp"]), passives, origin))
+    return rows
+
+
+def spec_status(row, item):
+    text = row.state + (" (stretch)" if row.stretch else "")
+    if item is not None and item.get("pending"):
+        text += f"; pending: {item['pending']}"
+    return text
+
+
+@dataclass
+class Project:
+    """signoff/tahgm.toml with its include, and its last signoff run."""
+    config: dict
+    corners: list
+    cells: list
+    drawn: dict
+    report: dict
+    report_rel: str
+    report_date: str
+    joined: list          # [(spec, TableRow)]
+    items: dict           # the spec check's items by row name
+    values: dict          # row name -> [netlist of each value]
+
+    @property
+    def corner_names(self):
+        return [c["name"] for c in self.corners]
+
+    def corner(self, name):
+        return next(c for c in self.corners if c["name"] == name)
+
+    def own_temp(self, name):
+        return self.corner(name)["temp"]
+
+    def span(self, key):
+        return min(c[key] for c in self.corners), max(c[key] for c in self.corners)
+
+
+def read_project(root):
+    say(f"reading {CONFIG} with its include")
+    config = load_config(root, CONFIG)
+    corners = config.get("corner", [])
+    if not corners or not config.get("spec"):
+        raise DatasheetError(f"{CONFIG}: no [[corner]] or no [[spec]]")
+    for needed in PLOT_CORNERS:
+        if needed not in [c["name"] for c in corners]:
+            raise DatasheetError(f"{CONFIG}: no corner '{needed}'")
+    cells = config.get("library", {}).get("cells", [])
+    if not cells:
+        raise DatasheetError(f"{CONFIG}: no [library] cells")
+    name = config_name(root, CONFIG)
+    report_rel = f"build/signoff/{name}/report.json"
+    report = read_report(root, report_rel)
+    report_date = file_date(root, report_rel)
+    say(f"read {report_rel}: verdict {report['verdict']}, dated {report_date}")
+    items = check_items(report, "spec", report_rel)
+    table_rel = f"build/signoff/{name}/spec/table.md"
+    table = parse_table(root, table_rel)
+    values = read_values(root, f"build/signoff/{name}/spec/values.csv")
+    say(f"read {table_rel}: {len(table)} rows; values.csv: {sum(map(len, values.values()))} values")
+    joined = join_rows(config["spec"], table, table_rel)
+    for spec, row in joined:
+        if row.state != "not measured" and not values.get(spec["name"]):
+            raise DatasheetError(f"values.csv: no value of row {spec['name']}, which table.md gives a worst")
+    return Project(config, corners, cells, drawn_cells(config, report, report_rel), report, report_rel,
+                   report_date, joined, items, values)
+
+
+def read_blocks(root, drawn, doc):
+    """[(cell, report, report date, area, {drc, lvs, pex: text}, [(spec, TableRow)], picture link)]."""
+    blocks = []
+    for cell in drawn:
+        rel = f"signoff/{cell}.toml"
+        name = config_name(root, rel)
+        report_rel = f"build/signoff/{name}/report.json"
+        report = read_report(root, report_rel)
+        say(f"read {report_rel}: verdict {report['verdict']}")
+        checks = {}
+        for check in ("drc", "lvs", "pex"):
+            item = check_items(report, check, report_rel).get(cell)
+            if item is None:
+                raise DatasheetError(f"{report_rel}: check '{check}' has no item '{cell}'")
+            checks[check] = f"{item['status']}: {item['text']}"
+        area = report["figures"].get(f"{cell}.area_um2")
+        if area is None:
+            raise DatasheetError(f"{report_rel}: no figure {cell}.area_um2")
+        table_rel = f"build/signoff/{name}/spec/table.md"
+        rows = join_rows(load_config(root, rel).get("spec", []), parse_table(root, table_rel), table_rel)
+        picture = os.path.join(root, "doc", f"{cell}.png")
+        if not os.path.isfile(picture):
+            raise DatasheetError(f"doc/{cell}.png: no layout picture (make layout-png draws it)")
+        blocks.append((cell, report, file_date(root, report_rel), area, checks, rows,
+                       os.path.relpath(picture, os.path.abspath(doc))))
+    return blocks
+
+
+@dataclass
+class Runs:
+    """The datasheet's own runs: their folders and what they hold."""
+    view: str
+    gm_runs: dict
+    gm: dict
+    su_runs: dict
+    startup: dict
+    noise_run: str
+    spectra: list
+    pd_runs: dict
+    pd: dict
+
+
+def read_runs(root, project):
+    names = project.corner_names
+    view = view_name("", project.cells, drawn_cells(load_config(root, DS_CONFIG)))
+    gm_runs = sim_runs(root, "gm_temp", names, [(c, t) for c in names for t in TEMPS], "temp")
+    gm = gm_data(root, gm_runs)
+    say(f"read {len(gm_runs)} gm_temp runs")
+    su_runs = sim_runs(root, "startup_wave", names, [(c, RAMP) for c in names], "ramp")
+    startup = startup_data(root, su_runs)
+    say(f"read {len(su_runs)} startup_wave runs")
+    noise_run = sim_runs(root, "noise_spectrum", names, [("tt", None)])[("tt", None)]
+    spectra = noise_data(root, noise_run)
+    say("read the noise_spectrum run at tt")
+    pd_runs = sim_runs(root, "pdcurrent", names, [(c, None) for c in PLOT_CORNERS])
+    pd = pd_data(root, pd_runs)
+    say(f"read {len(pd_runs)} pdcurrent runs")
+    return Runs(view, gm_runs, gm, su_runs, startup, noise_run, spectra, pd_runs, pd)
+
+
+SIM = f"signoff sim {DS_CONFIG}"
+TEMP_LIST = ",".join(f"{t:g}" for t in TEMPS)
+COMMANDS = {
+    "gm": f"{SIM} gm_temp --at temp={TEMP_LIST}",
+    "startup": f"{SIM} startup_wave --at ramp={RAMP}",
+    "noise": f"{SIM} noise_spectrum --corner tt",
+    "pd": f"{SIM} pdcurrent --corner {','.join(PLOT_CORNERS)}",
+}
+
+
+def draw_plots(doc, project, runs, model=None):
+    os.makedirs(doc, exist_ok=True)
+    return {
+        "gm": plot_gm(doc, runs.gm, COMMANDS["gm"]),
+        "startup": plot_startup(doc, runs.startup, project.corner_names, COMMANDS["startup"]),
+        "noise": plot_noise(doc, runs.spectra, f"output current noise at tt ({project.corner('tt')['vdd']:g} V, "
+                            f"{fmt_temp(project.own_temp('tt'))})", COMMANDS["noise"], model=model),
+        "pd": plot_pd(doc, {c: (runs.pd[c][2], project.own_temp(c)) for c in PLOT_CORNERS}, COMMANDS["pd"]),
+    }
+
+
+def temperature_twins(corners):
+    """Groups of corner names that differ in temperature alone."""
+    groups = {}
+    for c in corners:
+        key = (c["process"], c["vdd"], c.get("res"), c.get("cap"), str(c.get("params")))
+        groups.setdefault(key, []).append(c["name"])
+    return [names for names in groups.values() if len(names) > 1]
+
+
+def folder_of(runs):
+    return os.path.dirname(next(iter(runs.values())))
+
+
+def head_lines(root, project, command):
+    report = project.report
+    not_run = report["not_run"]
+    left_out = f" (the run left out {', '.join(not_run)}: a run with --only or --early)" if not_run else ""
+    vmin, vmax = project.span("vdd")
+    tmin, tmax = project.span("temp")
+    return [
+        "# tahgm datasheet: constant-gm bias generator on SKY130",
+        "",
+        f"Generated by `{command}` (`make datasheet`); do not edit it by hand. It reads the last "
+        f"`signoff run {CONFIG}`: `{project.report_rel}`, verdict **{report['verdict']}**{left_out}, "
+        f"file dated {project.report_date}. The drawn blocks' runs, the faults' runs and the plots' "
+        "runs are named where they are used.",
+        "",
+        "## What it is",
+        "",
+        "tahgm holds the transconductance of your NMOS at gm = 1/R: four cascoded 10 µA sink "
+        "outputs from a self-biased beta-multiplier core, matched to a replica of your device.",
+        "It starts from the zero-current state on any supply ramp, has a power-down pin and a "
+        f"bias-ready output, and runs from {vmin:g} to {vmax:g} V over {tmin:g} to {tmax:g} °C.",
+        "",
+        "## Ports",
+        "",
+        f"From the `.subckt tahgm` line of `{TOP}`.",
+        "",
+        *md_table(["port", "direction", "what it is"], port_rows(top_ports(root), vmin, vmax)),
+        "",
+        "## Operating conditions",
+        "",
+        f"Supply {vmin:g} to {vmax:g} V, temperature {tmin:g} to {tmax:g} °C. Every row is judged at every "
+        f"corner below unless it names its own (from `{CONFIG}` and its include); the gm·R rows add "
+        "−40, 27 and 125 °C at each corner.",
+        "",
+        *md_table(["corner", "process", "vdd", "temperature", "resistors, capacitors", "from"],
+                  corner_rows(project.config)),
+        "",
+    ]
+
+
+def spec_lines(project):
+    rows = []
+    for spec, row in project.joined:
+        bench = spec["figure"].split(".")[0]
+        n_values = len(project.values.get(spec["name"], []))
+        worst = "not measured" if row.worst is None else fmt(row.worst, 5)
+        span = "" if row.least is None else f"{fmt(row.least, 5)} to {fmt(row.greatest, 5)} ({n_values})"
+        rows.append((f"`{spec['name']}`", spec.get("about", ""), row.limit, worst, row.unit, row.where, span,
+                     view_name(bench, project.cells, project.drawn), spec_status(row, project.items.get(spec["name"]))))
+    drawn = list(project.drawn)
+    return [
+        "## Specification",
+        "",
+        f"Every row of `{CONFIG}`, as the run above judged it (its `spec/table.md`, and the number of "
+        "values behind each row from `spec/values.csv`). View: **extracted** is a run on the netlists "
+        f"extracted from the layouts; in this run {and_list(drawn) if drawn else 'no block'} "
+        f"{'were' if len(drawn) > 1 else 'was'} drawn, so a row reads "
+        f"**{view_name('', project.cells, project.drawn)}** (signoff's own table calls a mix \"the "
+        "schematic\"); **model** is the Verilog-A model against the transistors.",
+        "",
+        *md_table(["row", "what", "limit", "worst", "unit", "where", "range (values)", "view", "status"], rows),
+        "",
+    ]
+
+
+def current_lines(root, project, runs, png):
+    gm = runs.gm
+    ref_gmr, ref_i = gm[REF]
+    rows = []
+    for corner in project.corner_names:
+        pairs = [(t, gm[(corner, t)][1]) for t in TEMPS]
+        (t_lo, _), (t_hi, _) = extremes(pairs)
+        low, high, low_pct, high_pct = spread(pairs, ref_i)
+        g_low, g_high, _, _ = spread([(t, gm[(corner, t)][0]) for t in TEMPS], ref_gmr)
+        rows.append((corner, f"{low:.2f} ({fmt_temp(t_lo)})", f"{high:.2f} ({fmt_temp(t_hi)})",
+                     f"{low_pct:+.1f} % / {high_pct:+.1f} %", f"{g_low:.3f} to {g_high:.3f}"))
+    every = [((c, t), gm[(c, t)][1]) for c in project.corner_names for t in TEMPS]
+    twins = [and_list(group) for group in temperature_twins(project.corners)]
+    twin_text = (f" Corners that differ only in temperature ({'; '.join(twins)}) coincide here, "
+                 "since the sweep sets the temperature." if twins else "")
+    ((c_lo, t_lo), _), ((c_hi, t_hi), _) = extremes(every)
+    low, high, low_pct, high_pct = spread(every, ref_i)
+    return [
+        "## Output current",
+        "",
+        f"Each output sinks {ref_i:.2f} µA at tt, 27 °C. The core holds gm·R, not the current: the "
+        "current follows 1/(µR²) with process, temperature and the resistor, so you get "
+        f"{low:.2f} µA ({c_lo}, {fmt_temp(t_lo)}) to {high:.2f} µA ({c_hi}, {fmt_temp(t_hi)}), "
+        f"{low_pct:+.1f} % to {high_pct:+.1f} % against tt at 27 °C, over every corner at "
+        f"{', '.join(f'{t:g}' for t in TEMPS)} °C, while gm·R stays within the rows above.",
+        "",
+        f"![gm·R and output current against temperature]({png})",
+        "",
+        f"`{COMMANDS['gm']}` (the gm bench, benches/gm.sp with tools/gmr.py), {runs.view}, runs in "
+        f"`{folder_of(runs.gm_runs)}` dated {runs_date(root, runs.gm_runs)}; the plot shows "
+        f"{', '.join(PLOT_CORNERS)}, the table every corner. Output current is the mean of the four "
+        f"outputs; tt at 27 °C is the reference.{twin_text}",
+        "",
+        *md_table(["corner", "least (µA)", "greatest (µA)", "against tt, 27 °C", "gm·R"], rows),
+        "",
+    ]
+
+
+def startup_noise_lines(root, runs, pngs):
+    return [
+        "## Start-up",
+        "",
+        f"The supply ramps from 0 V to its corner's vdd in {RAMP_TEXT} (after 0.1 µs at 0 V), every node "
+        "from 0 V, pd low. You can use the outputs once ready is high; the start-up rows above time "
+        "both from the instant the supply passes 1.62 V.",
+        "",
+        f"![start-up waveforms]({pngs['startup']})",
+        "",
+        f"`{COMMANDS['startup']}` (benches/startup.sp, its startup.dat), {runs.view}, every corner, "
+        f"runs in `{folder_of(runs.su_runs)}` dated {runs_date(root, runs.su_runs)}. The first "
+        "nanosecond, in which the bench's 1.0 V source charges the output's 0.5 pF, is off the current scale.",
+        "",
+        "## Noise",
+        "",
+        f"![output current noise]({pngs['noise']})",
+        "",
+        f"`{COMMANDS['noise']}` (benches/noise.sp, integrated as tools/noise_int.py does), {runs.view}, "
+        f"run in `{runs.noise_run}` dated {file_date(root, runs.noise_run)}.",
+        "",
+    ]
+
+
+def supply_lines(root, project, runs, png):
+    pd = runs.pd
+    iq = next((row for spec, row in project.joined if spec["name"] == "iq"), None)
+    iq_text = ("" if iq is None or iq.worst is None else
+               f"With the IP running, it draws {iq.worst:.1f} {iq.unit.replace('uA', 'µA')} at {iq.where} "
+               "(row `iq`, outputs "
+               "excluded). ")
+    rows = [(c, fmt_temp(project.own_temp(c)), fmt_amps(pd[c][0]), fmt_amps(pd[c][1])) for c in PLOT_CORNERS]
+    _, (settled_at, settled) = extremes([(c, pd[c][0]) for c in PLOT_CORNERS])
+    _, (peak_at, peak) = extremes([(c, pd[c][1]) for c in PLOT_CORNERS])
+    return [
+        "## Supply current",
+        "",
+        f"{iq_text}With pd high it settles to {fmt_amps(settled)} at most ({settled_at}, "
+        f"{fmt_temp(project.own_temp(settled_at))}); the outputs sink nothing then. If you power up "
+        "with pd high, nodes that only leakage moves take up to a few hundred milliseconds to come to "
+        f"rest, and on the way the supply current peaks at up to {fmt_amps(peak)} ({peak_at}, "
+        f"{fmt_temp(project.own_temp(peak_at))}).",
+        "",
+        *md_table(["corner", "temperature", "settled, pd high", "peak after power-up"], rows),
+        "",
+        f"![supply current in power-down]({png})",
+        "",
+        f"`{COMMANDS['pd']}` (datasheet/pdcurrent.sp: supply and pd, through 1 kΩ, rise together from "
+        "0 V in 1 µs, 300 ms run; settled = mean over the last 25 ms, checked against the 25 ms before; "
+        "peak from 20 µs on; the bench's output sources are not counted), "
+        f"{runs.view}, runs in `{folder_of(runs.pd_runs)}` dated {runs_date(root, runs.pd_runs)}.",
+        "",
+    ]
+
+
+def model_lines(project, model):
+    """The Verilog-A model: its fitted parameters and agreement at each corner."""
+    rows = []
+    for corner in project.corner_names:
+        card, err = model[corner]
+        rows.append((corner, f"{card['i0'] * 1e6:.3f}", f"{card['av'] * 100:.3f}", f"{card['at'] * 1e6:.0f}",
+                     f"{min(card[f'g{k}'] for k in range(1, 5)) * 1e9:.2f} to "
+                     f"{max(card[f'g{k}'] for k in range(1, 5)) * 1e9:.2f}",
+                     f"{math.sqrt(card['sw']) * 1e12:.2f}", f"{math.sqrt(card['kf']) * 1e9:.2f}",
+                     f"{card['iq'] * 1e6:.2f}", f"{card['ipd'] * 1e9:.3g}", f"{err:.2f}"))
+    tt_card = model["tt"][0]
+    return [
+        "## Model",
+        "",
+        "`model/tahgm.va` is a Verilog-A model of the whole IP with its ports, for your system "
+        "simulations; `make model` compiles it with OpenVAF into `build/model/tahgm.osdi`, which "
+        "ngspice loads with `pre_osdi`. Each output sinks "
+        "I0·(1 + aV·(VDD − VDD0))·(T/T0)^(aT·T0) + g·(Vout − 1 V), gated by pd and by the supply's "
+        "headroom; ready follows a lag of the core current; the outputs share one white plus flicker "
+        "noise source. The model bench fits it at each corner from the transistors (I0 from the "
+        "reference leg, aV and aT from a neighbouring supply and temperature, g from each output at "
+        "1.3 V, the noise from .noise, Iq and Ipd from operating points) and compares the output "
+        "currents where the fit did not look: the other ends of the supply and temperature ranges, "
+        "the outputs at 0.45 V and 1.62 V. Its noise matches the transistors' density at 1 kHz and "
+        "their integral over 1 kHz–10 MHz, not the spectrum's shape in between (the dashed line in "
+        "the noise plot).",
+        "",
+        f"Fitted at each corner by the last `signoff run {CONFIG}` (bench model, "
+        "`build/signoff/tahgm/spec/model/CORNER/tahgm_model.sp`), model against the transistors "
+        "(extracted, ready block schematic):",
+        "",
+        *md_table(["corner", "I0 (µA)", "aV (%/V)", "aT (ppm/K)", "g (nS)", "white (pA/√Hz)",
+                   "flicker at 1 Hz (nA/√Hz)", "Iq (µA)", "Ipd (nA)", "err_pct (%)"], rows),
+        "",
+        "The card fitted at tt:",
+        "",
+        "```",
+        ".model tahgm_m tahgm " + " ".join(f"{k}={tt_card[k]:.6g}" for k in tt_card),
+        "```",
+        "",
+    ]
+
+
+def block_lines(blocks):
+    rows, pictures = [], []
+    for cell, report, date, area, checks, spec_rows, picture in blocks:
+        for spec, row in spec_rows:
+            worst = "not measured" if row.worst is None else f"{fmt(row.worst, 4)} {row.unit}".strip()
+            rows.append((cell, f"{area:,.0f}".replace(",", " "), checks["drc"], checks["lvs"], checks["pex"],
+                         f"`{spec['name']}`: {spec.get('about', '')}", row.limit,
+                         f"{worst} ({row.where})" if row.where else worst, f"{report['verdict']}, {date}"))
+        pictures += [f"![{cell}]({picture})", ""]
+    return [
+        "## Drawn blocks",
+        "",
+        "Each drawn block is judged alone by its own configuration (`signoff run signoff/CELL.toml`, "
+        "report in `build/signoff/CELL/report.json`): DRC in KLayout and Magic, LVS against its "
+        "schematic, extraction, and one row on its extracted netlist at tt, ss and ff.",
+        "",
+        *md_table(["block", "area (µm²)", "drc", "lvs", "pex", "row", "limit", "worst (where)",
+                   "verdict, run dated"], rows),
+        "",
+        *pictures,
+    ]
+
+
+def closing_lines(root, faults):
+    return [
+        "## Planted faults",
+        "",
+        "Each fault is a patch applied to a copy of the project, rebuilt and rerun; the row or check "
+        "named must then fail. Results from each configuration's last `signoff run`.",
+        "",
+        *md_table(["configuration", "fault", "what it plants", "caught by", "result"], faults),
+        "",
+        "## Open items",
+        "",
+        f"`{PENDING}`, as it stands:",
+        "",
+        "```",
+        read_text(root, PENDING).rstrip("\n"),
+        "```",
+        "",
+    ]
+
+
+def build(root, doc, command):
+    """Read everything, draw the plots, and return the datasheet's text."""
+    project = read_project(root)
+    blocks = read_blocks(root, project.drawn, doc)
+    faults = fault_rows(root)
+    runs = read_runs(root, project)
+    model = model_data(root, project)
+    head = head_lines(root, project, command)
+    closing = closing_lines(root, faults)
+    pngs = draw_plots(doc, project, runs, model=model["tt"][0])
+    return "\n".join(head + spec_lines(project) + current_lines(root, project, runs, pngs["gm"])
+                     + startup_noise_lines(root, runs, pngs) + supply_lines(root, project, runs, pngs["pd"])
+                     + model_lines(project, model) + block_lines(blocks) + closing)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="datasheet.py", description="Write DOC/datasheet.md and its plots.")
+    parser.add_argument("doc", nargs="?", default="doc", help="output folder (default doc)")
+    parser.add_argument("--root", default=ROOT, help="the project's root (default: above tools/)")
+    args = parser.parse_args(argv)
+    command = "python3 tools/datasheet.py " + " ".join(argv) if argv else "python3 tools/datasheet.py"
+    doc = os.path.join(args.root, args.doc) if not os.path.isabs(args.doc) else args.doc
+    try:
+        text = build(args.root, doc, command.strip())
+    except DatasheetError as exc:
+        print(f"datasheet: error: {exc}", file=sys.stderr)
+        return 1
+    path = os.path.join(doc, "datasheet.md")
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write(text)
+    say(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -56,30 +56,37 @@ is over tt, ss (1.62 V, −40 °C, passives high), ff (1.98 V, 125 °C,
 passives low) and the project's corners ff_cold (ff, 1.98 V, −40 °C,
 passives high), ss_cold_low (ss, 1.62 V, −40 °C, passives low) and
 ss_hot_low (ss, 1.62 V, 125 °C, passives low); the gm rows add −40, 27 and
-125 °C at each.
+125 °C at each. The model row compares the Verilog-A model with the
+transistors of each view (section Model).
 
-| row | limit | tt | worst, extracted (where) | worst, schematic (where) | bench |
+The datasheet, `doc/datasheet.md` (written by `make datasheet` from the
+last `signoff run` and the datasheet's own runs), has every row with its
+view, the output current over corners and temperature, start-up, noise,
+the supply current in power-down, the model's fit at each corner, and
+the plots.
+
+| row | limit | tt, extracted | worst, extracted (where) | worst, schematic (where) | bench |
 |---|---|---|---|---|---|
 | gm·R of the replica | 0.9–1.1 | 0.996 | 0.965 (ss_cold_low 125 °C) to 1.016 (ff_cold 125 °C) | 0.965 to 1.016 (same) | gm |
 | gm·R spread against tt | ±10 % | | −3.1 % / +2.0 % | −3.1 % / +2.0 % | gm |
-| gm·R, 30 fixed-seed mismatch samples at tt | 0.9–1.1 | | 0.919–1.032 | 0.966–1.027 | gm |
+| gm·R, 30 fixed-seed mismatch samples at tt | 0.9–1.1 | | 0.920–1.032 | 0.960–1.026 | gm |
 | output current | 9.5–10.5 µA | 10.08 µA | (tt only) | 10.08 µA | gm |
 | line, 1.62–1.98 V | < 1 % | 0.14 % | 0.37 % (ff_cold) | 0.32 % (ff_cold) | line |
-| start-up, 1 µs ramp: outputs / ready | < 5 µs | 0.47 / 2.90 µs | 1.19 (ss_cold_low) / 4.00 µs (ss) | 0.99 / 3.38 µs (ss) | startup |
+| start-up, 1 µs ramp: outputs / ready | < 5 µs | 0.47 / 2.90 µs | 1.20 (ss_cold_low) / 4.05 µs (ss) | 0.99 / 3.39 µs (ss) | startup |
 | start-up, 100 µs ramp: outputs / ready | < 5 µs | 0 / 0 µs | 0 / 0 µs at every corner (settled before the supply passes 1.62 V) | 0 / 0 µs | startup |
-| restart from power-down, then after a 20 ns pd pulse: outputs / ready | < 5 µs | 1.04 / 2.86 µs | 1.78 / 4.00 µs (ss) | 1.75 / 3.38 µs (ss) | restart |
-| brown-out recovery (dips to 1.1 V and 1.25 V): outputs / ready (project rows) | < 5 µs | 0.34 / 2.63 µs | 0.79 / 3.53 µs (ss) | 0.76 / 3.09 µs (ss) | brownout |
-| headroom replica: rising trip (project row) | < 1.62 V | 1.517 V | 1.574 V (ss_hot_low) | 1.567 V (ss_hot_low) | headroom |
-| headroom replica: falling trip above the outputs' 99 % point (project row) | > 0 mV | 71 mV | 29 mV (ss) | 29 mV (ss) | headroom |
-| headroom replica: hysteresis (project row) | ≥ 15 mV | 43 mV | 39 mV (ss_cold_low) | 28 mV (ss_cold_low) | headroom |
+| restart from power-down, then after a 20 ns pd pulse: outputs / ready | < 5 µs | 1.04 / 2.87 µs | 1.78 / 4.03 µs (ss) | 1.75 / 3.38 µs (ss) | restart |
+| brown-out recovery (dips to 1.1 V and 1.25 V): outputs / ready (project rows) | < 5 µs | 0.34 / 2.65 µs | 0.80 / 3.55 µs (ss) | 0.76 / 3.09 µs (ss) | brownout |
+| headroom replica: rising trip (project row) | < 1.62 V | 1.518 V | 1.575 V (ss_hot_low) | 1.567 V (ss_hot_low) | headroom |
+| headroom replica: falling trip above the outputs' 99 % point (project row) | > 0 mV | 70 mV | 28 mV (ss) | 29 mV (ss) | headroom |
+| headroom replica: hysteresis (project row) | ≥ 15 mV | 45 mV | 42 mV (ss_cold_low) | 29 mV (ss_cold_low) | headroom |
 | released injection device at 125 °C | < 10 nA | 0.021 nA | 0.026 nA (ff_cold) | 0.026 nA (ff_cold) | idle |
 | quiescent current, outputs excluded | < 70 µA | 46.4 µA | (tt only) | 46.4 µA | idle |
 | output noise 1 kHz–10 MHz | < 20 nA | 8.4 nA | 11.2 nA (ss_hot_low) | 11.3 nA (ss_hot_low) | noise |
-| output compliance 0.45–1.62 V | < 1 % | | 0.039 % (ss, the row's only corner) | 0.039 % (ss) | compliance |
+| output compliance 0.45–1.62 V | < 1 % | | 0.040 % (ss, the row's only corner) | 0.039 % (ss) | compliance |
 | core loop gain | < 1 | 0.57 | 0.59 (ss_hot_low) | 0.59 (ss_hot_low) | loopgain |
-| model agreement | < 3 % | not built | | | model (pending) |
-| mismatch, output 2 against 3, 3σ of 30 samples (stretch) | ±2 % | 1.84 % | (tt only) | 1.41 % | gm |
-| supply rejection at 1 MHz (stretch) | ≥ 30 dB | 37.4 dB | 29.9 dB (ss_hot_low): missed | 24.8 dB (ff_cold): missed | psrr |
+| model agreement: Verilog-A model against the transistors, worst output over points the fit did not use | ≤ 3 % | 0.11 % | 1.51 % (ss_cold_low, at 125 °C) | 1.51 % (ss_cold_low, at 125 °C) | model |
+| mismatch, output 2 against 3, 3σ of 30 samples (stretch) | ±2 % | 1.75 % | (tt only) | 1.48 % | gm |
+| supply rejection at 1 MHz (stretch) | ≥ 30 dB | 37.1 dB | 29.96 dB (ff_cold), 29.98 dB (ss_hot_low): missed | 24.8 dB (ff_cold): missed | psrr |
 
 The drawn blocks, each judged alone by its own configuration
 (`signoff run signoff/CELL.toml`: drc in KLayout and Magic, lvs, pex, and
@@ -88,23 +95,102 @@ one row on the block's extracted netlist at tt, ss and ff):
 | block | area | row | limit | worst, extracted | picture |
 |---|---|---|---|---|---|
 | tahgm_core | 5 788 µm² | core loop gain at −40 and 125 °C | < 1 | 0.584 (ff 125 °C) | `doc/tahgm_core.png` |
-| tahgm_startup | 30 069 µm² | released injection device at 125 °C, sense inputs at the running levels | < 10 nA | 0.026 nA (ff) | `doc/tahgm_startup.png` |
+| tahgm_startup | 30 330 µm² | released injection device at 125 °C, sense inputs at the running levels | < 10 nA | 0.026 nA (ff) | `doc/tahgm_startup.png` |
 | tahgm_filter | 6 506 µm² | time constant at −40 and 125 °C, loaded with its gates | < 0.5 µs | 0.399 µs (ss 125 °C) | `doc/tahgm_filter.png` |
 | tahgm_mirror | 3 622 µm² | output compliance at ss, −40 °C, fed from its reference and cascode legs | < 1 % | 0.035 % | `doc/tahgm_mirror.png` |
 
-Planted faults, each a patch applied to a copy: the start-up's Schmitt
-feedback drain tied to its input, in the schematic and the layout script
-(caught by restart_out); a dummy of the core's 1:4 array strapped to vng in
-the layout script (caught by lvs of tahgm_core).
+Planted faults, each a patch applied to a copy (`tests/faults/`):
+
+| fault | what it plants | caught by |
+|---|---|---|
+| schmitt_feedback_to_input | the start-up's Schmitt feedback drain tied to its input, in the schematic and the layout script | restart_out (999 µs at tt) |
+| output2_width_slipped | output 2's four mirror units 10 % wider (W 2.75 µm), in the schematic and the layout script | model_agreement (9.4 to 10.3 % over the corners) |
+| core_dummy_on_gate | a dummy of the core's 1:4 array strapped to vng, in the layout script | lvs of tahgm_core |
 
 What is still open, and why, is listed in `signoff/pending`, which CI
-prints: the Verilog-A model, its agreement row and its planted fault, the
-datasheet, and the supply-rejection stretch row, missed by 0.1 dB after
-three recorded attempts. The crossings of the specification's ranges
+prints: the supply-rejection stretch row, missed by 0.04 dB after three
+recorded attempts. The crossings of the specification's ranges
 (`make crossings`, outside CI) all pass. You find their table, and every
 design failure met so far with its cause and fix, in *tahgm: design
 notes*, and the review findings (R1–R16 and the review cases), each with
 the test or run that shows it, in *tahgm: review table* (both in `doc/`).
+
+## Model
+
+`model/tahgm.va` is a Verilog-A model of the whole IP, with the top's ports,
+for system simulations of the die; `make model` compiles it with OpenVAF
+into `build/model/tahgm.osdi`. In ngspice:
+
+    .control
+    pre_osdi build/model/tahgm.osdi
+    .endc
+    n1 vdd vss pd iout1 iout2 iout3 iout4 ready tahgm_m
+    .model tahgm_m tahgm i0=10.082u vdd0=1.8 t0=27 av=3.78e-3 at=2.277e-3 ...
+
+Each output k sinks
+
+    I_k = c · (I0·(1 + aV·(VDD − VDD0))·(T/T0)^(aT·T0)·r_k + g_k·(V_k − 1.0 V)) · tanh(V_k / 0.1 V)
+
+with T in kelvin: aT is the fractional temperature coefficient at T0,
+carried across the range as a power of absolute temperature, since the
+current goes as 1/(µ·R²) (*tahgm: design notes*, note 25). c is the core's
+state, a first-order lag (0.3 µs) of a smooth gate that is on while pd is
+below VDD/2 and VDD is above 1.45 V; ready rises when a second lag
+(0.55 µs) of c is within 0.5 % of its final. The supply draws Ipd plus
+(Iq − Ipd)·c, scaled with the core current. The outputs carry white and
+flicker noise from one node, since their gates share one filtered line.
+
+The model bench (`signoff sim signoff/tahgm.toml model`, one command
+bench, `tools/model_bench.py`) fits the parameters at each corner from the
+five blocks (the drawn ones extracted): I0 from an ammeter in the reference
+leg between the core and the mirror, never from an output; aV and aT from
+the supply 50 mV and the temperature 10 °C towards the middle of their
+ranges; g_k from each output at 1.3 V against 1.0 V; Sw and Kf from .noise
+(the density at 1 kHz and the power over 1 kHz–10 MHz); Iq and Ipd from
+operating points. It then runs the compiled model and the transistors at
+the points the fit did not use (the other end of the supply range, the
+other end of the temperature range, the outputs at 0.45 V and at 1.62 V)
+and prints err_pct, the worst output-current error.
+
+Fitted at tt (`signoff sim signoff/tahgm.toml model --corner tt`, extracted):
+
+| parameter | what it is | value at tt |
+|---|---|---|
+| i0 | reference-leg current at vdd0, t0 | 10.082 µA |
+| vdd0, t0 | the corner's supply and temperature | 1.8 V, 27 °C |
+| av | supply coefficient | 0.378 %/V |
+| at | temperature coefficient at t0 | 2277 ppm/K |
+| g1..g4 | output conductance | 4.59 nS each |
+| sw | white current noise | (2.28 pA/√Hz)² |
+| kf | flicker current noise, A² (S = kf/f) | (1.43 nA/√Hz at 1 Hz)² |
+| iq, ipd | supply current running (outputs excluded), in power-down | 46.43 µA, 0.55 nA |
+| r1..r4 | output ratio to the reference | 1 |
+| vk, vmin, vs, tau, taur, rout | knee, headroom, gate width, lags, ready's resistance (fixed) | 0.1 V, 1.45 V, 10 mV, 0.3 µs, 0.55 µs, 1 kΩ |
+
+err_pct at each corner (limit 3 %), from `signoff sim signoff/tahgm.toml
+model` (extracted) and with `--schematic`:
+
+| corner | tt | ss | ff | ff_cold | ss_cold_low | ss_hot_low |
+|---|---|---|---|---|---|---|
+| extracted | 0.11 % | 0.05 % | 0.57 % | 0.10 % | 1.51 % | 0.89 % |
+| schematic | 0.11 % | 0.05 % | 0.56 % | 0.26 % | 1.51 % | 0.89 % |
+
+What the model leaves out: the zero-current state (it always starts), the
+start-up's and ready's timing (fixed lags, not fitted), mismatch, and the
+shape of the noise spectrum: its integrated noise over 1 kHz–10 MHz
+equals the transistors' (8.42 nA at tt), but its density lies below
+theirs between about 10 kHz and 1 MHz and above it past 1 MHz, where the
+gate filter rolls theirs off (note 26).
+
+**Long records** (`make longrun`, outside CI) fit the model at tt, ss and ff
+through the model bench, then run it on a 1 ms supply ramp (timed by
+`tools/startup_timing.py`) and from −40 to 125 °C at 1.62, 1.8 and
+1.98 V. Every result, a failure too, goes to `build/longrun/results.txt`.
+Last run 2026-12-25 (model fitted on the extracted blocks): the outputs and
+ready were settled before the supply passed 1.62 V at every corner (t_out
+and t_ready 0 µs); output 2 ran from 8.48 to 12.23 µA over −40 to 125 °C at
+tt and 1.8 V, with the ss fit 7.26 to 10.45 µA and the ff fit 10.40 to
+15.00 µA over the three supplies.
 
 ## Blocks
 
@@ -226,8 +312,8 @@ current; the logic draws nothing static.
 
 You need ngspice, the SKY130 kit in `$PDK_ROOT` (`$PDK_ROOT/sky130A`),
 Magic, netgen and KLayout with a Python that imports `klayout`
-(`$PYTHON_EXE`, or `pip install klayout`), Python 3 with numpy and pytest,
-GNU make, and **signoff**, the project's sign-off command (`signoff
+(`$PYTHON_EXE`, or `pip install klayout`), OpenVAF (`openvaf`), Python 3
+with numpy, pytest and matplotlib, GNU make, and **signoff**, the project's sign-off command (`signoff
 help`). signoff's last line is its verdict, and only **SIGNOFF PASS** is
 signed off; while anything stands in `signoff/pending` the run ends
 SIGNOFF OPEN at best, as it does now.
@@ -237,7 +323,9 @@ SIGNOFF OPEN at best, as it does now.
 
 You can also run `make sim CORNER=ss TEMP=-40`, `make startup RAMP=1u` and
 `make startup RAMP=100u`, `make restart`, `make brownout`, `make noise`,
-`make mismatch`, `make test`; `make layout` (GDS into `build/gds/`),
+`make mismatch`, `make test`; `make model` (the compiled Verilog-A model),
+`make longrun` (long records on the model, outside CI), `make datasheet`
+(`doc/datasheet.md` and its plots); `make layout` (GDS into `build/gds/`),
 `make drc`, `make lvs`, `make pex` (signoff's checks on the four drawn
 blocks), `make layout-png` (the pictures in `doc/`), `make crossings`.
 Each bench is a plain ngspice deck in `benches/` run through `signoff
@@ -249,11 +337,14 @@ their extracted layouts); runs land in `build/signoff/`. CI is `.ci/run`.
 `ip/` blocks and top · `layout/` the drawing script (`tahgm_layout.py`,
 with one module a drawn block and `wiring.py`) · `benches/` decks ·
 `tools/` post scripts (gm·R, start-up, restart and brown-out timing,
-noise integration) with their tests in `tests/` · `tests/cases/` the
+noise integration), the model bench and its fit, the datasheet's
+generator, with their tests in `tests/` · `tests/cases/` the
 project's own test inputs (generated by `tests/make_cases.py`) ·
 `tests/faults/` planted faults · `signoff/` `tahgm.toml` (cells and their
 layouts, benches, faults, the project's corners and rows),
 `tahgm_core.toml`, `tahgm_startup.toml`, `tahgm_filter.toml`,
 `tahgm_mirror.toml` (the drawn blocks), the locked limits (copied),
-`pending` · `crossings/` the configuration that `make crossings` runs ·
-`doc/` design notes, review table, layout pictures.
+`pending` · `model/` the Verilog-A model · `crossings/` the configuration
+that `make crossings` runs · `datasheet/` the configuration and bench that
+`make datasheet` runs · `doc/` the datasheet and its plots, design notes,
+review table, layout pictures.

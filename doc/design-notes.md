@@ -354,6 +354,99 @@ at one corner.
   at any corner, schematic or extracted, shows a transient operating
   point since.
 
+## 25. The model's linear temperature law missed the far end of the range
+
+- Seen: reference-leg current I0 of the whole circuit at tt, 1.8 V, from an
+  operating-point deck on the extracted netlists at −40, −30, 0, 17, 27,
+  37, 85, 115 and 125 °C: 8.478, 8.728, 9.453, 9.851, 10.082, 10.310,
+  11.371, 12.006 and 12.214 µA. A coefficient a_T fitted 10 °C inside
+  either end and carried linearly, I0·(1 + a_T·ΔT), gives 12.60 µA at
+  125 °C from −40 °C (+3.2 %) and 8.778 µA at −40 °C from 125 °C
+  (+3.5 %): over the model row's 3 % at the corners that sit at an end of
+  the range.
+- Cause: the current of a constant-gm reference goes as 1/(µ·R²), and
+  the mobility is a power of absolute temperature; the current is concave
+  in T, so a tangent at one end overshoots at the other.
+- Fix: the model keeps a_T as the fractional coefficient at T0, and
+  carries it as a power law, I0·(T/T0)^(a_T·T0) with T in kelvin. From
+  the same currents: 12.275 µA at 125 °C from −40 °C (+0.5 %) and 8.498 µA
+  at −40 °C from 125 °C (+0.2 %). The model bench (`signoff sim
+  signoff/tahgm.toml model`, extracted) then gives err_pct 0.11 % at tt
+  and at most 1.48 % (ss_cold_low, at its 125 °C check point).
+
+## 26. The model's noise: a pole that ngspice's .noise does not apply
+
+- Seen: the transistors' output-noise density at tt (extracted, model
+  bench's .noise) falls about as f^−0.9 (power) below 100 kHz and rolls off
+  above the gate filter's pole near 300 kHz (45.2, 8.6, 2.9 and
+  1.7 pA/√Hz at 1 kHz, 100 kHz, 1 MHz and 10 MHz). White plus flicker
+  through the densities at 1 kHz and 100 kHz gives a white level of
+  7.4 pA/√Hz, about 24 nA over 1 kHz–10 MHz against the transistors'
+  8.4 nA. A model with the filter's pole (an internal node with a ddt
+  term, the noise injected there), fitted at 1 kHz, 30 kHz and 1 MHz,
+  gave 29.3 nA in the model bench: ngspice's .noise left its density flat
+  at any pole frequency; with fn = 1 kHz in a test deck its density
+  was 10 pA/√Hz from 10 Hz to 1 MHz, while an .ac through a node of the
+  same kind (pd to the outputs, through the core state's lag) rolled off
+  as expected (−6.6 dB at 1 MHz for a 0.53 MHz pole).
+- Cause: in this ngspice (45) with OpenVAF's OSDI, a noise source on an
+  internal node is not shaped by that node's reactive part (seen here,
+  in a one-node test module; not traced further).
+- Fix: the model keeps white plus flicker, as the architecture gives it,
+  and fits them to the two figures a user sizes against: the density at
+  1 kHz and the power over 1 kHz–10 MHz, the band of the noise row. Its
+  integrated noise then equals the transistors' (8.420 against 8.419 nA at
+  tt; 6.85 to 11.20 nA over the corners). Its density is lower than the
+  transistors' between about 10 kHz and 1 MHz and higher above; the
+  datasheet says so. The four outputs share one noise node, since their
+  gates share one filtered line.
+
+## 27. The model's ready asserted with the outputs 8 % low on a 1 ms ramp
+
+- Seen: first `make longrun`: t_ready_us 999 at tt, ss and ff;
+  tools/startup_timing.py reported ready high while an output was outside
+  ±1 % of its final.
+- Cause: ready switched when the lagged core state passed 0.9, and the
+  supply gate (width 20 mV about 1.45 V) let the outputs rise over about
+  0.1 V of supply: on a slow ramp the state followed the gate, and ready
+  rose with the outputs at 90 %.
+- Fix: ready switches at 0.995 of the lagged state and the gates are
+  10 mV wide. `make longrun`: t_out_us 0 and t_ready_us 0 at tt, ss and
+  ff (the model settles before the supply passes 1.62 V, as the
+  transistors do on the 100 µs ramp).
+
+## 28. The model's operating point failed with ready's sharper switch
+
+- Seen: after note 27, every operating point of the model deck failed
+  (gmin and source stepping, then "Transient op failed").
+- Cause: ready's logistic exp((0.995 − V(r))/5e-4) overflows when the
+  state starts at 0, and its derivative is then not a number.
+- Fix: the gates and ready's switch are written with tanh, which
+  saturates; the model bench's operating points converge at every corner.
+
+## 29. Supply current in power-down rose to 8.5 µA for tens of ms after power-up
+
+- Seen: the datasheet's power-down bench (`signoff sim
+  datasheet/tahgm_datasheet.toml pdcurrent`, extracted; pd high from the
+  first instant, a 300 ms run): the supply current peaked at 8.5 µA at ff
+  (125 °C) and 1.67 µA at tt before it settled at 377 nA and 0.55 nA.
+- Cause: in power-down the headroom comparator is unbiased (vng = vnc =
+  0), so nothing drives hd; it drifted by leakage and crossed the hdb
+  inverter's threshold slowly, drawing its crowbar current for 10 to
+  30 ms.
+- Fix: XMHPD holds hd at 0 while pd is high: no headroom, so Cd stays
+  cleared until the core runs, the safe state. The same bench at ff on the
+  schematic: peak 0.378 µA, settled 0.377 µA (leakage at 125 °C).
+  Start-up, restart, brown-out, headroom and idle rows on the schematic
+  at every corner: the same figures as before (startup 0.99 / 3.39 µs,
+  restart 1.75 / 3.38 µs, brown-out 0.76 / 3.09 µs, worst at ss). The
+  device is drawn in tahgm_startup's row: drc, lvs, pex and its row pass
+  (`signoff run signoff/tahgm_startup.toml`), 30 330 µm².
+- After it, the whole circuit (`signoff run signoff/tahgm.toml`, extracted)
+  passes every row; the added instance changes the mismatch samples'
+  draws (3σ 1.75 % for 1.84 %), and the supply-rejection stretch row reads
+  29.96 dB at ff_cold and 29.98 dB at ss_hot_low (29.9 dB before).
+
 ## Crossings outside CI
 
 `make crossings` runs, at each crossing of the specification's ranges,
