@@ -186,7 +186,8 @@ gate filter rolls theirs off (note 26).
 through the model bench, then run it on a 1 ms supply ramp (timed by
 `tools/startup_timing.py`) and from −40 to 125 °C at 1.62, 1.8 and
 1.98 V. Every result, a failure too, goes to `build/longrun/results.txt`.
-Last run 2026-12-25 (model fitted on the extracted blocks): the outputs and
+Last run 2026-12-25 14:13 UTC, with the model fitted on the extracted
+blocks: the outputs and
 ready were settled before the supply passed 1.62 V at every corner (t_out
 and t_ready 0 µs); output 2 ran from 8.48 to 12.23 µA over −40 to 125 °C at
 tt and 1.8 V, with the ss fit 7.26 to 10.45 µA and the ff fit 10.40 to
@@ -234,7 +235,9 @@ cascode conducts. std is st delayed by Rd·Cd into a second Schmitt trigger;
 Cd is also cleared while the headroom replica (a copy of the core's
 PMOS-diode leg with Rh added to its supply need) lacks headroom, so a
 brown-out re-arms std. pd arms st and std and gates off the injection and
-the hold, so nothing fights the core's pd switches.
+the hold, so nothing fights the core's pd switches, and holds the
+replica's comparator at "no headroom", so that in power-down the IP draws
+leakage only (*tahgm: design notes*, note 29).
 
 | port | direction | what it is | level |
 |---|---|---|---|

@@ -453,8 +453,11 @@ at one corner.
 every drawn block's own bench on that block alone (core_loopgain,
 startup_leak, filter_tau, mirror_compliance) and the whole circuit's
 benches (gm, line, startup at both ramps, restart, brownout, headroom,
-idle, loopgain, noise), on the extracted netlists of the four drawn
-blocks, and writes build/crossings/CROSSING.txt. Each column below is one
+idle, loopgain, noise) and the model bench, on the extracted netlists of
+the four drawn blocks, and writes build/crossings/CROSSING.txt. The model
+row was run on its own (`signoff sim crossings/tahgm_crossings.toml model
+--corner CROSSING --samples 0`), before note 29 added XMHPD to the
+start-up; the other rows before the model existed. Each column below is one
 crossing, and you get it with `signoff sim crossings/tahgm_crossings.toml
 BENCHES --corner CROSSING --samples 0`. The gm bench runs at −40, 27 and
 125 °C and the idle bench at 125 °C at every crossing (their rows' own
@@ -491,3 +494,4 @@ ff_cold are corners of signoff/tahgm.toml, so CI runs every row there too.
 | idle, inj_na | < 10 nA | 0.0181 | 0.0181 | 0.0181 | 0.0261 | 0.0262 | 0.0251 | 0.0262 | 0.0261 | 0.0212 | 0.0212 |
 | loopgain, lg | < 1 | 0.553 | 0.578 | 0.593 | 0.584 | 0.553 | 0.585 | 0.549 | 0.573 | 0.561 | 0.569 |
 | noise, noise_na | < 20 nA | 6.86 | 9.26 | 11.2 | 10.7 | 8.11 | 10.7 | 6.6 | 8.85 | 7.65 | 9.3 |
+| model, err_pct | ≤ 3 % | 0.0532 | 1.51 | 0.891 | 0.565 | 0.156 | 0.646 | 0.104 | 1.17 | 0.490 | 0.345 |
