@@ -348,8 +348,9 @@ def test_model_errors_by_corner_and_a_missing_corner_fails(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nmodel_agreement,tt,0.11,%,schematic\n"
                     "noise,tt,8.4,nA,schematic\nmodel_agreement,ss,1.5,%,schematic\n")
-    assert datasheet.model_errors(str(tmp_path), "values.csv", ["ss", "tt"]) == {"tt": 0.11, "ss": 1.5}
+    values = datasheet.read_values(str(tmp_path), "values.csv")
+    assert datasheet.model_errors(values, ["ss", "tt"]) == {"tt": 0.11, "ss": 1.5}
     with pytest.raises(DatasheetError, match="ff"):
-        datasheet.model_errors(str(tmp_path), "values.csv", ["tt", "ff"])
+        datasheet.model_errors(values, ["tt", "ff"])
     with pytest.raises(DatasheetError, match="cannot read"):
-        datasheet.model_errors(str(tmp_path), "none.csv", ["tt"])
+        datasheet.read_values(str(tmp_path), "none.csv")

@@ -230,7 +230,7 @@ def parse_table(root, rel):
 
 
 def read_values(root, rel):
-    """{row name: [netlist of each value]} from spec/values.csv."""
+    """{row name: [(where, value, netlist) of each value]} from spec/values.csv."""
     try:
         with open(os.path.join(root, rel), encoding="utf-8", newline="") as handle:
             records = list(csv.reader(handle))
@@ -242,8 +242,8 @@ def read_values(root, rel):
     for n, record in enumerate(records[1:], 2):
         if len(record) != 5:
             raise DatasheetError(f"{rel}:{n}: {len(record)} fields, not 5")
-        number_or_none(record[2], "value", f"{rel}:{n}")
-        values.setdefault(record[0], []).append(record[4])
+        value = number_or_none(record[2], "value", f"{rel}:{n}")
+        values.setdefault(record[0], []).append((record[1], value, record[4]))
     return values
 
 
@@ -485,27 +485,19 @@ def parse_card(text, origin):
     return card
 
 
-def model_errors(root, rel, corners):
-    """{corner: err_pct} of row model_agreement in spec/values.csv, one a corner."""
-    errors = {}
-    try:
-        with open(os.path.join(root, rel), encoding="utf-8", newline="") as handle:
-            records = list(csv.reader(handle))[1:]
-    except OSError as exc:
-        raise DatasheetError(f"{rel}: cannot read ({exc.strerror})") from None
-    for record in records:
-        if record and record[0] == "model_agreement":
-            errors[record[1]] = number_or_none(record[2], "model_agreement", rel)
+def model_errors(values, corners, origin="values.csv"):
+    """{corner: err_pct} of row model_agreement in read_values' table, one a corner."""
+    errors = {where: value for where, value, _ in values.get("model_agreement", [])}
     missing = [c for c in corners if errors.get(c) is None]
     if missing:
-        raise DatasheetError(f"{rel}: no model_agreement value at {', '.join(missing)}")
+        raise DatasheetError(f"{origin}: no model_agreement value at {', '.join(missing)}")
     return errors
 
 
 def model_data(root, project):
     """{corner: (fitted card, err_pct)} from the last signoff run's model bench."""
     name = config_name(root, CONFIG)
-    errors = model_errors(root, f"build/signoff/{name}/spec/values.csv", project.corner_names)
+    errors = model_errors(project.values, project.corner_names, f"build/signoff/{name}/spec/values.csv")
     data = {}
     for corner in project.corner_names:
         rel = f"build/signoff/{name}/spec/model/{corner}/tahgm_model.sp"
@@ -745,7 +737,7 @@ class Project:
     report_date: str
     joined: list          # [(spec, TableRow)]
     items: dict           # the spec check's items by row name
-    values: dict          # row name -> [netlist of each value]
+    values: dict          # row name -> [(where, value, netlist) of each value]
 
     @property
     def corner_names(self):

@@ -147,6 +147,13 @@ def run_deck(run, deck, prefix, text, points):
     return rows
 
 
+def spectrum(run, name):
+    """(table, power over 1 kHz-10 MHz in A^2) of a current-noise table that .noise wrote."""
+    table = wrdata.read_table(run / name, ("frequency", "onoise"))
+    noise_int.check_spectrum(table["frequency"], table["onoise"], name)
+    return table, noise_int.band_power(table["frequency"], table["onoise"])
+
+
 def main():
     try:
         run = Path(os.environ["SIGNOFF_DIR"])
@@ -176,10 +183,8 @@ def main():
         model_fit.write_points(run / "tr_points.dat", tr_rows)
         tr = model_fit.read_points(run / "tr_points.dat")
 
-        table = wrdata.read_table(run / "noise2.dat", ("frequency", "onoise"))
-        noise_int.check_spectrum(table["frequency"], table["onoise"], "noise2.dat")
-        noise = (NOISE_F, model_fit.density_at(table["frequency"], table["onoise"] ** 2, NOISE_F),
-                 noise_int.band_power(table["frequency"], table["onoise"]))
+        table, tr_power = spectrum(run, "noise2.dat")
+        noise = (NOISE_F, model_fit.density_at(table["frequency"], table["onoise"] ** 2, NOISE_F), tr_power)
         params = model_fit.fit(tr, vdd0, t0, noise=noise, path="tr_points.dat")
         card = model_fit.model_card(params)
         (run / "tahgm_model.sp").write_text(card)
@@ -193,11 +198,7 @@ def main():
         mo = model_fit.read_points(run / "model_points.dat")
 
         err, where, output = model_fit.worst_error(mo, tr, [c[0] for c in checks])
-        band = []
-        for name in ("noise2.dat", "model_noise2.dat"):
-            table = wrdata.read_table(run / name, ("frequency", "onoise"))
-            noise_int.check_spectrum(table["frequency"], table["onoise"], name)
-            band.append(math.sqrt(noise_int.band_power(table["frequency"], table["onoise"])) * 1e9)
+        band = [math.sqrt(power) * 1e9 for power in (tr_power, spectrum(run, "model_noise2.dat")[1])]
         log(f"worst error {err:.3g} % at {where}, {output}")
     except DataError as err:
         print(f"model: {err}", file=sys.stderr)
