@@ -13,30 +13,33 @@ PYTHON ?= python3
 # Python with the klayout module (the kit's flow sets PYTHON_EXE)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 DRAWN   = tahgm_core tahgm_startup tahgm_filter tahgm_mirror
+# every bench simulates the drawn blocks from their extracted GDS, so each
+# target that simulates depends on the GDS, rebuilt when the drawing changes
+GDS     = $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: sim startup restart brownout noise mismatch model longrun crossings test check clean layout layout-png drc lvs pex datasheet
 
 # DC and AC benches at one corner and temperature (no mismatch samples)
-sim:
+sim: $(GDS)
 	$(SIM) gm line idle loopgain compliance psrr --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --samples 0 -j $(JOBS)
 
 # start-up from the zero-current state on a supply ramp of RAMP seconds
-startup:
+startup: $(GDS)
 	$(SIM) startup --corner $(CORNER) --at ramp=$(RAMP) -j $(JOBS)
 
 # release of power-down, then a 20 ns pd pulse and release again
-restart:
+restart: $(GDS)
 	$(SIM) restart --corner $(CORNER) -j $(JOBS)
 
-noise:
+noise: $(GDS)
 	$(SIM) noise --corner $(CORNER) -j $(JOBS)
 
 # supply dips to 1.1 V and 1.25 V and back, pd low
-brownout:
+brownout: $(GDS)
 	$(SIM) brownout --corner $(CORNER) -j $(JOBS)
 
 # fixed-seed mismatch run of the gm bench at typical (30 samples)
-mismatch:
+mismatch: $(GDS)
 	$(SIM) gm --corner tt --samples 30 -j $(JOBS)
 
 # the Verilog-A model, compiled by OpenVAF (the model bench compiles its own
@@ -51,7 +54,7 @@ build/model/tahgm.osdi: model/tahgm.va
 # output current from -40 to 125 C at 1.62, 1.8 and 1.98 V. Results, failures
 # too, in build/longrun/results.txt; exits 1 if any step failed.
 LONG_CORNERS = tt ss ff
-longrun: model
+longrun: model $(GDS)
 	@mkdir -p build/longrun; out=build/longrun/results.txt; : > $$out; fail=0; \
 	for c in $(LONG_CORNERS); do \
 	  d=build/longrun/$$c; mkdir -p $$d; cp benches/longrun_ramp.sp benches/longrun_temp.sp $$d/; \
@@ -70,14 +73,18 @@ longrun: model
 
 # the drawn blocks: GDS into build/gds/ (never committed), then signoff's
 # checks on each block's own configuration (signoff/CELL.toml)
+# `make layout` always redraws (a planted fault patches a layout module);
+# the GDS files are remade by any target that needs them once a module changes
 layout:
+	$(KLAYOUT_PY) layout/tahgm_layout.py
+$(GDS) &: layout/*.py
 	$(KLAYOUT_PY) layout/tahgm_layout.py
 
 # the committed pictures of the drawn blocks, doc/CELL.png
 layout-png:
 	$(KLAYOUT_PY) layout/tahgm_layout.py --png
 
-drc lvs pex: layout
+drc lvs pex: $(GDS)
 	@set -e; for c in $(DRAWN); do signoff run signoff/$$c.toml --only $@; done
 
 # the crossings of the specification's ranges, run outside CI: each block's
@@ -85,7 +92,7 @@ drc lvs pex: layout
 # blocks' extracted netlists; one table a crossing in build/crossings/
 CROSSINGS = ss ss_cold_low ss_hot_low ff ff_hot_high ff_hot_1v62 ff_cold ff_cold_low tt_cold tt_hot
 CROSS_BENCHES = core_loopgain startup_leak filter_tau mirror_compliance gm line startup restart brownout headroom idle loopgain noise model
-crossings: layout
+crossings: $(GDS)
 	@mkdir -p build/crossings; set -e; for c in $(CROSSINGS); do \
 	  signoff sim crossings/tahgm_crossings.toml $(CROSS_BENCHES) --corner $$c --samples 0 -j $(JOBS) \
 	    | tee build/crossings/$$c.txt; done
@@ -96,7 +103,7 @@ crossings: layout
 # last signoff run of each configuration
 DOC ?= doc
 DS   = signoff sim datasheet/tahgm_datasheet.toml
-datasheet:
+datasheet: $(GDS)
 	$(DS) gm_temp --at temp=-40,0,27,85,125 -j $(JOBS)
 	$(DS) startup_wave --at ramp=1u -j $(JOBS)
 	$(DS) noise_spectrum --corner tt -j $(JOBS)
@@ -106,7 +113,7 @@ datasheet:
 test:
 	$(PYTHON) -m pytest -v tests
 
-check: test layout
+check: test $(GDS)
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c -j $(JOBS); \

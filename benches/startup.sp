@@ -3,6 +3,11 @@
 * samples at 0 V. The DC operating point of the same circuit at the full
 * supply is written first, as the value the run must settle at (review table,
 * R5 and C3); tools/startup_timing.py startup times the run.
+* No nodeset: `.tran ... uic` loads nodesets as initial conditions, so the ramp
+* starts from .ic 0 V on every gate line and start-up latch node (review table,
+* R17). The operating point needs none either: while the core is off the
+* start-up injects, so zero current is no DC solution, and the timing script
+* refuses a run that settles away from this point.
 .param vdd=1.8
 .param ramp=1u
 .param tstop={ramp + 8.1u}
@@ -25,11 +30,16 @@ cw2 iout2 0 0.5p
 cw3 iout3 0 0.5p
 cw4 iout4 0 0.5p
 
+.ic v(xdut.vpg)=0 v(xdut.vpc)=0 v(xdut.vng)=0 v(xdut.vnc)=0 v(xdut.vngf)=0 v(xdut.icas)=0
++ v(xdut.iref)=0 v(xdut.st)=0 v(xdut.std)=0 v(xdut.xsu.sns)=0 v(xdut.xsu.s1)=0
++ v(xdut.xsu.en)=0 v(xdut.xsu.enb)=0 v(xdut.xsu.pdl)=0 v(xdut.xsu.d)=0 v(xdut.xsu.db)=0
++ v(xdut.xsu.de)=0 v(xdut.xsu.hd)=0 v(xdut.xsu.hdb)=0
+
 .option method=gear
 .tran 10n {tstop} uic
-.save v(vs) v(ready) i(v1) i(v2) i(v3) i(v4)
+.save v(vs) v(ready) i(v1) i(v2) i(v3) i(v4) v(xdut.vpg) v(xdut.vpc) v(xdut.vng)
++ v(xdut.vnc) v(xdut.vngf) v(xdut.icas)
 
-.include running_state.inc
 .control
 set num_threads=1
 set wr_singlescale
@@ -40,6 +50,8 @@ let i2 = -i(v2)
 let i3 = -i(v3)
 let i4 = -i(v4)
 wrdata startup_op.dat i1 i2 i3 i4
+* the ramp from the zero state, not from the operating point just found
+reset
 run
 let vsrc = v(vs)
 let i1 = -i(v1)
@@ -47,6 +59,12 @@ let i2 = -i(v2)
 let i3 = -i(v3)
 let i4 = -i(v4)
 let ready = v(ready)
-wrdata startup.dat vsrc i1 i2 i3 i4 ready
+let vpg = v(xdut.vpg)
+let vpc = v(xdut.vpc)
+let vng = v(xdut.vng)
+let vnc = v(xdut.vnc)
+let vngf = v(xdut.vngf)
+let icas = v(xdut.icas)
+wrdata startup.dat vsrc i1 i2 i3 i4 ready vpg vpc vng vnc vngf icas
 .endc
 .end
