@@ -7,7 +7,10 @@
 * starts from .ic 0 V on every gate line and start-up latch node (review table,
 * R17). The operating point needs none either: while the core is off the
 * start-up injects, so zero current is no DC solution, and the timing script
-* refuses a run that settles away from this point.
+* refuses a run that settles away from this point. Without a guess the DC
+* solver's gmin and source stepping do not always converge (design notes,
+* note 31); its last resort, a transient operating point, then runs long
+* enough for the core to start from the .ic state at the full supply.
 .param vdd=1.8
 .param ramp=1u
 .param tstop={ramp + 8.1u}
@@ -44,6 +47,11 @@ cw4 iout4 0 0.5p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the transient operating point, if it is needed, at the full supply (not the
+* ramp's 0 V at t = 0) and 30 us long
+let vddv = @vsup[dc]
+alter @vsup[pwl] = [ 0 $&vddv 1 $&vddv ]
+optran 1 1 1 10n 30u 0
 op
 let i1 = -i(v1)
 let i2 = -i(v2)
