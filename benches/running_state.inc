@@ -7,3 +7,4 @@
 + v(xdut.iref)=0.75 v(xdut.vngf)=0.75 v(xdut.icas)=1.02 v(xdut.st)=0 v(xdut.std)=0
 + v(xdut.xsu.s1)={vdd} v(xdut.xsu.sns)=0.1 v(xdut.xsu.en)=0 v(xdut.xsu.enb)={vdd} v(xdut.xsu.pdl)={vdd}
 + v(xdut.xsu.hd)={vdd} v(xdut.xsu.hdb)=0 v(xdut.xsu.d)={vdd} v(xdut.xsu.db)=0 v(xdut.xsu.de)={vdd}
++ v(xdut.xsu.dm)={vdd-1.2} v(xdut.xsu.dq)={vdd} v(xdut.xsu.dr)={vdd} v(xdut.xsu.dl)={vdd}

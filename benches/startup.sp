@@ -36,7 +36,9 @@ cw4 iout4 0 0.5p
 .ic v(xdut.vpg)=0 v(xdut.vpc)=0 v(xdut.vng)=0 v(xdut.vnc)=0 v(xdut.vngf)=0 v(xdut.icas)=0
 + v(xdut.iref)=0 v(xdut.st)=0 v(xdut.std)=0 v(xdut.xsu.sns)=0 v(xdut.xsu.s1)=0
 + v(xdut.xsu.en)=0 v(xdut.xsu.enb)=0 v(xdut.xsu.pdl)=0 v(xdut.xsu.d)=0 v(xdut.xsu.db)=0
-+ v(xdut.xsu.de)=0 v(xdut.xsu.hd)=0 v(xdut.xsu.hdb)=0
++ v(xdut.xsu.de)=0 v(xdut.xsu.hd)=0 v(xdut.xsu.hdb)=0 v(xdut.xsu.dq)=0 v(xdut.xsu.dr)=0
++ v(xdut.xsu.dm)=0 v(xdut.xsu.dl)=0 v(xdut.xsu.ds)=0 v(xdut.xsu.ds1)=0 v(xdut.xsu.ds2)=0
++ v(xdut.xsu.ds3)=0 v(xdut.xsu.ds4)=0
 
 .option method=gear
 .tran 10n {tstop} uic

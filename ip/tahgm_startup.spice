@@ -41,35 +41,57 @@ XMTP2 st   pdl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2
 XMTN1 st   s1  tn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMTN2 tn   pdl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- delay: Cd cleared while st = 1 or the replica lacks headroom (hdb = 1),
-* charged through Rd once both have released ----
-XMDN  d    st  vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* ^ clears Cd's 7.6 pF (with its extracted plate capacitance) in ~5 ns at ss,
-*   so that within a 20 ns pd pulse d passes the Schmitt and de falls
+* charged by a copy of the core current once both have released, until d passes
+* the reference line's own Vgs (the detector below): t = Cd*Vtrip/Ic, Ic = Icore/20,
+* ~1.2 pF (the MIM unit, the detector's gate, d's wires; extracted) * 0.67 V / 0.5 uA
+* = 1.6 us at tt. It scales as the reference line's charge, Cref*Vref/Icore with
+* ~10 pF behind the filter's bypass: C/I, MIM against MIM at each cap corner; the
+* bypass's own time constant follows the transistors, not Icore (design notes,
+* note 30) ----
+XMDN  d    st  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ^ clears Cd in a few ns: de falls within a 20 ns pd pulse (14 ns at ss, extracted)
 XMDN2 d    hdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ^ brown-out: the same clear from the headroom replica
-XMDP  dq   st  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMDP2 dr   hdb dq  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* Rd: four narrow high-po segments, ~80 kOhm each
-XRD1  dr   d1  vss sky130_fd_pr__res_high_po_0p35 l=75
-XRD2  d1   d2  vss sky130_fd_pr__res_high_po_0p35 l=75
-XRD3  d2   d3  vss sky130_fd_pr__res_high_po_0p35 l=75
-XRD4  d3   d   vss sky130_fd_pr__res_high_po_0p35 l=75
-* Cd: four 30 x 30 um MIM units (the generator's largest), 7.2 pF: std falls
-* well after the slowest settling of the reference line, which slews at the
-* core current (slowest at ss with passives low, where Rd Cd is shortest)
-XCD1  d    vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD2  d    vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD3  d    vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD4  d    vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* ---- Schmitt inverter d -> db (a slow RC edge must not chatter std); de = NOT db ----
-XMRP1 rp   d   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMRP2 db   d   rp  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMRN2 db   d   rn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMRN1 rn   d   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMRFP rp   db  vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMRFN rn   db  vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMEIP de   db  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMEIN de   db  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the copy: M1's unit on vng behind a cascode on vnc, as the sense, so it counts only
+* current that has passed the whole loop, and nothing on vpg, whose capacitance to
+* ground the supply rejection pays for: five units in series, Icore/20
+XMDS1 ds1  vng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDS2 ds2  vng ds1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDS3 ds3  vng ds2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDS4 ds4  vng ds3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDS5 ds   vng ds4 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDSC dm   vnc ds  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ^ runs all the time (0.5 uA at tt): switched off, it kicked vng (design notes, note 30)
+XMDM  dm   dm  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDC  dq   dm  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ^ a diode and a 1:1 charge copy, on the core's PMOS unit
+XMDP  dr   st  dq  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMDP2 d    hdb dr  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* ^ the copy reaches Cd only once st and hdb have both released
+XCD   d    vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+* ^ 0.94 pF: on the extracted blocks the delay is 1.38 to 2.03 times the outputs'
+*   settling after the release over the six corners (1 us ramp), ready at most 3.05 us
+* ---- level detector d -> db: NMOS at the mirror reference's current density against
+* a copy of the core current, so db falls as d passes the reference's Vgs ----
+XMDK  db   d   vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
+* ^ one unit of the mirror's array at Icore/20, 1/5 of the reference's density: db
+*   falls as d passes the reference's Vgs less 60-100 mV
+XMDL  dl   dm  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDLS db   de  dl  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* ^ the detector's load, the diode's 1:1 copy, off once the delay has ended (de = 1)
+XMDKP d    db  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ^ holds d at vdd once db has fallen; the clears overpower it
+XMDU1 db   enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDU2 db   hd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ^ db high while the core starts (enb = 0) or lacks headroom (hd = 0, also in pd),
+*   which also turns the load back on
+* ---- Schmitt inverter db -> de (1: delay ended) ----
+XMRP1 rp   db  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMRP2 de   db  rp  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMRN2 de   db  rn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRN1 rn   db  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRFP rp   de  vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRFN rn   de  vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- headroom replica of the core's PMOS-diode leg: hd = 1 while it has headroom ----
 * Rh adds I*Rh (~0.19 V at 2.5 uA) to the replica's supply need, so hd trips
 * above the supply at which the core reaches 99 % and below 1.62 V

@@ -1,4 +1,4 @@
-"""tahgm_startup: sense, Schmitt triggers, logic, Rd, Rh, the replica and Cd."""
+"""tahgm_startup: sense, Schmitt triggers, logic, the delay and its detector, Rh, the replica and Cd."""
 
 from wiring import Row, mim_on_buses
 
@@ -6,10 +6,11 @@ PORTS = ("vdd", "vss", "pd", "inj", "vpc", "vng", "vnc", "st", "std")
 
 N, P = "nfet_01v8", "pfet_01v8"
 R35 = "res_high_po_0p35"
+CD = 21.5            # um, side of Cd's MIM unit (as in the schematic)
 
 # MOS in one row, left to right in the schematic's order: drain, gate,
 # source, body, W, L (um). Resistors, stacked on their sides: left end,
-# right end, body, L; Rd's segments alternate so that each joint is a strap.
+# right end, body, L.
 DEVICES = [
     # current sense and threshold load
     ("XMS",   N, "sa",   "vng", "vss", "vss", 2, 2),
@@ -41,24 +42,33 @@ DEVICES = [
     ("XMTP2", P, "st",   "pdl", "vdd", "vdd", 0.84, 0.5),
     ("XMTN1", N, "st",   "s1",  "tn",  "vss", 0.42, 0.5),
     ("XMTN2", N, "tn",   "pdl", "vss", "vss", 0.42, 0.5),
-    # delay: clear and charge of Cd
-    ("XMDN",  N, "d",    "st",  "vss", "vss", 8, 0.15),
+    # delay: clear of Cd, the core-current copy and its mirror, the charge switches
+    ("XMDN",  N, "d",    "st",  "vss", "vss", 2, 0.15),
     ("XMDN2", N, "d",    "hdb", "vss", "vss", 2, 0.15),
-    ("XMDP",  P, "dq",   "st",  "vdd", "vdd", 0.84, 0.5),
-    ("XMDP2", P, "dr",   "hdb", "dq",  "vdd", 0.84, 0.5),
-    ("XRD1",  R35, "dr", "d1",  "vss", 75),
-    ("XRD2",  R35, "d2", "d1",  "vss", 75),
-    ("XRD3",  R35, "d2", "d3",  "vss", 75),
-    ("XRD4",  R35, "d",  "d3",  "vss", 75),
-    # Schmitt inverter d -> db, de = NOT db
-    ("XMRP1", P, "rp",   "d",   "vdd", "vdd", 0.84, 0.5),
-    ("XMRP2", P, "db",   "d",   "rp",  "vdd", 0.84, 0.5),
-    ("XMRFP", P, "rp",   "db",  "vss", "vdd", 0.42, 0.5),
-    ("XMEIP", P, "de",   "db",  "vdd", "vdd", 0.84, 0.5),
-    ("XMRN2", N, "db",   "d",   "rn",  "vss", 0.42, 0.5),
-    ("XMRN1", N, "rn",   "d",   "vss", "vss", 0.42, 0.5),
-    ("XMRFN", N, "rn",   "db",  "vdd", "vss", 0.42, 0.5),
-    ("XMEIN", N, "de",   "db",  "vss", "vss", 0.42, 0.5),
+    ("XMDS1", N, "ds1",  "vng", "vss", "vss", 2, 2),
+    ("XMDS2", N, "ds2",  "vng", "ds1", "vss", 2, 2),
+    ("XMDS3", N, "ds3",  "vng", "ds2", "vss", 2, 2),
+    ("XMDS4", N, "ds4",  "vng", "ds3", "vss", 2, 2),
+    ("XMDS5", N, "ds",   "vng", "ds4", "vss", 2, 2),
+    ("XMDSC", N, "dm",   "vnc", "ds",  "vss", 2, 1),
+    ("XMDM",  P, "dm",   "dm",  "vdd", "vdd", 4, 2),
+    ("XMDC",  P, "dq",   "dm",  "vdd", "vdd", 4, 2),
+    ("XMDP",  P, "dr",   "st",  "dq",  "vdd", 0.84, 0.5),
+    ("XMDP2", P, "d",    "hdb", "dr",  "vdd", 0.84, 0.5),
+    # level detector d -> db, its load, keeper and pull-ups
+    ("XMDK",  N, "db",   "d",   "vss", "vss", 2.5, 6),
+    ("XMDL",  P, "dl",   "dm",  "vdd", "vdd", 4, 2),
+    ("XMDLS", P, "db",   "de",  "dl",  "vdd", 0.84, 0.5),
+    ("XMDKP", P, "d",    "db",  "vdd", "vdd", 1, 0.5),
+    ("XMDU1", P, "db",   "enb", "vdd", "vdd", 0.42, 0.5),
+    ("XMDU2", P, "db",   "hd",  "vdd", "vdd", 0.42, 0.5),
+    # Schmitt inverter db -> de
+    ("XMRP1", P, "rp",   "db",  "vdd", "vdd", 0.84, 0.5),
+    ("XMRP2", P, "de",   "db",  "rp",  "vdd", 0.84, 0.5),
+    ("XMRFP", P, "rp",   "de",  "vss", "vdd", 0.42, 0.5),
+    ("XMRN2", N, "de",   "db",  "rn",  "vss", 0.42, 0.5),
+    ("XMRN1", N, "rn",   "db",  "vss", "vss", 0.42, 0.5),
+    ("XMRFN", N, "rn",   "de",  "vdd", "vss", 0.42, 0.5),
     # headroom replica and its comparator
     ("XRH1",  R35, "hs", "vdd", "vss", 88),
     ("XMHP",  P, "hp",   "hp",  "hs",  "vdd", 10, 2),
@@ -93,38 +103,21 @@ def draw(block):
             _, kind, d, g, s, b, w, l = dev
             row.mos(kind, d, g, s, b, w=w, l=l)
 
-    # Rd and Rh lie on their sides in a stack right of the row's joins, the
-    # segments in the table's order from the bottom up
+    # Rh (two segments) lies on its side in a stack right of the row's
+    # joins, in the table's order from the bottom up; each end gets its own
+    # stub up, at its own place along the pad
     x = row.joins_end(extra=("d", "vss")) + 2000
     y = -8000
-    ends = []
-    right_edge = x
+    slot = [0, 0]
     for name, kind, left, right, body, l in resistors:
         unit = block.unit(kind, l=l)
         half = unit.bbox.height() // 2
         trans = block.place(unit, x + half, y + unit.bbox.width() // 2, rot=270)
         box = unit.bbox.transformed(trans)
         row.extend(box)
-        right_edge = max(right_edge, box.right)
-        lo, hi = unit.terminals(trans, "ends")
-        ends.append(((left, lo), (right, hi)))
         row.tie_ring(unit, trans, body)
-        y += unit.bbox.width() + 1000
-    # a net met only at resistor ends (Rd's joints) is a met1 strap between
-    # neighbours; every other end gets its own stub up, at its own place
-    # along the pad
-    mos_nets = {n for dev in DEVICES if dev[1] != R35 for n in dev[2:6]}
-    local = {net for pair in ends for net, _ in pair} - mos_nets - set(PORTS)
-    slot = [0, 0]
-    for i, pair in enumerate(ends):
-        for side, (net, pad) in enumerate(pair):
+        for side, (net, pad) in enumerate(zip((left, right), unit.terminals(trans, "ends"))):
             cy = pad.center().y
-            if net in local:
-                nxt = ends[i + 1][side] if i + 1 < len(ends) else (None, None)
-                if nxt[0] == net:
-                    cx = round(pad.center().x / 5) * 5
-                    block.rect("met1", cx - 125, cy, cx + 125, nxt[1].center().y)
-                continue
             if side == 0:
                 x1 = pad.left + 100 + slot[0] * 500
             else:
@@ -132,15 +125,16 @@ def draw(block):
             slot[side] += 1
             m2 = block.via("via1", x1, cy - 130, x1 + 320, cy + 130)
             row.pin(net, "up", m2.left, m2.right, cy)
+        y += unit.bbox.width() + 1000
 
-    # Cd: 2 x 2 MIM units right of the stack, top plates on d, centred on
-    # the bus field; both plates drop to the lower buses along its left side
-    x0 = right_edge + 6000
-    n_up = len(row.order["up"])
-    n_down = len(set(row.order["down"]) | {"d", "vss"})
-    mid = (row.top + 1200 + n_up * 700 + row.bottom - 1200 - n_down * 700) // 2
-    y0 = (mid - 31400) // 10 * 10
-    mim_on_buses(block, row, x0, y0, "d", "down")
+    # Cd: one MIM unit (met3 and met4) over the stack's left end, its top under
+    # the top of the upper buses, clear of the resistor ends' stubs; both
+    # plates drop to the lower buses along its left side
+    cd = block.unit("cap_mim_m3_1", w=CD, l=CD)
+    x0 = x + 6000
+    y_up = row.top + 1200 + len(row.order["up"]) * 700
+    y0 = (y_up - cd.bbox.height() - 2500) // 10 * 10
+    mim_on_buses(block, row, x0, y0, "d", "down", cols=1, rows=1, w=CD, l=CD)
     # the pd-pulse path to std (pdl, st, d, db, de) gets the shortest stubs:
     # a 20 ns pd pulse must set std before pd falls
     row.wire(labels=PORTS, near=("db", "de", "std", "st", "pdl", "d", "pd", "hd"))

@@ -207,11 +207,12 @@ def mim(block, x0, y0, cols, rows, w=30, l=30, gap=2000):
     return top, bot
 
 
-def mim_on_buses(block, row, x0, y0, top_net, top_side, cols=2, rows=2):
-    """A cols x rows MIM array at (x0, y0) whose plates' met4 strips run on to
-    the left of the array, past its edge, and drop there to met2: the top
-    plates to top_net's bus on top_side, the bottom plates to vss below."""
-    top, bot = mim(block, x0, y0, cols, rows)
+def mim_on_buses(block, row, x0, y0, top_net, top_side, cols=2, rows=2, w=30, l=30):
+    """A cols x rows MIM array of w x l um units at (x0, y0) whose plates'
+    met4 strips run on to the left of the array, past its edge, and drop
+    there to met2: the top plates to top_net's bus on top_side, the bottom
+    plates to vss below."""
+    top, bot = mim(block, x0, y0, cols, rows, w=w, l=l)
     block.rect("met4", x0 - 3000, top.bottom, top.left, top.top)
     block.rect("met4", x0 - 1500, bot.bottom, bot.left, bot.top)
     t = stack(block, x0 - 3000, top.bottom, x0 - 2000, top.top)
