@@ -34,6 +34,9 @@ cw4 iout4 0 0.5p
 + v(xdut.iref)=0 v(xdut.st)=0 v(xdut.std)=0 v(xdut.xsu.sns)=0 v(xdut.xsu.s1)=0
 + v(xdut.xsu.en)=0 v(xdut.xsu.enb)=0 v(xdut.xsu.pdl)=0 v(xdut.xsu.d)=0 v(xdut.xsu.db)=0
 + v(xdut.xsu.de)=0 v(xdut.xsu.hd)=0 v(xdut.xsu.hdb)=0
+* the output pins sit at their ammeters' 1.0 V from the start, so that no step
+* at the first time point couples through the output cascodes into icas
+.ic v(iout1)=1.0 v(iout2)=1.0 v(iout3)=1.0 v(iout4)=1.0
 
 .option method=gear
 .tran 10n {tstop} uic

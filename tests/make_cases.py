@@ -2,8 +2,9 @@
 
     python3 tests/make_cases.py [OUTDIR]       OUTDIR defaults to tests/cases
 
-Writes startup_good/, startup_hang/ and startup_chatter/, each holding
-startup.dat (`time vsrc i1 i2 i3 i4 ready`) and startup_op.dat (`v-sweep
+Writes startup_good/, startup_hang/, startup_chatter/ and startup_charged/,
+each holding startup.dat (`time vsrc i1 i2 i3 i4 ready vpg vng`) and
+startup_op.dat (`v-sweep
 i1 i2 i3 i4`, one row) in ngspice's wrdata layout (wr_singlescale,
 wr_vecnames), for tools/startup_timing.py. The waveforms are those of
 tests/test_startup_timing.py's startup_case() on a regular 0.1 us grid,
@@ -13,12 +14,16 @@ breakpoints:
     vsrc    0 -> 1.8 V in 1 us from t = 0, so t0 = 1 us * 1.62 / 1.8 = 0.9 us
     i1..i4  zero until t0 + 1 us, then 10 uA * (1 - exp(-(t - t0 - 1 us) / 0.5 us))
     ready   0 or 1.8 V, linear 1 ns edges at the listed instants after t0
+    vpg     0.4 * vsrc (0 V before the ramp)
+    vng     0.4 * vsrc, or 0.71 V from t = 0 where the case is charged
     run     to t0 + 20 us; the operating point says 10 uA on each output
 
     startup_good     ready rises at t0 + 4.5 us
     startup_hang     outputs stuck at 0 A, ready stays low
     startup_chatter  ready high from t0 + 1.7 to 1.8 us (outputs at 75 %),
                      then high again from t0 + 4.5 us
+    startup_charged  as startup_good, but vng starts at 0.71 V, as a deck
+                     whose nodesets became initial conditions did
 
 There is no randomness: a second run writes the same bytes.
 """
@@ -44,11 +49,13 @@ EDGE = 1e-9           # s, ready edge
 
 OUTS = ("i1", "i2", "i3", "i4")
 CASE_LIST = {
-    # name: (outputs settle?, ready rising instants after t0, falling instants)
-    "startup_good": (True, (4.5e-6,), ()),
-    "startup_hang": (False, (), ()),
-    "startup_chatter": (True, (1.7e-6, 4.5e-6), (1.8e-6,)),
+    # name: (outputs settle?, ready rising instants after t0, falling instants, vng charged?)
+    "startup_good": (True, (4.5e-6,), (), False),
+    "startup_hang": (False, (), (), False),
+    "startup_chatter": (True, (1.7e-6, 4.5e-6), (1.8e-6,), False),
+    "startup_charged": (True, (4.5e-6,), (), True),
 }
+VNG_CHARGED = 0.71    # V, vng at t = 0 in a deck whose nodesets became initial conditions
 
 
 def step(t, t_on, v):
@@ -56,7 +63,7 @@ def step(t, t_on, v):
     return v * np.clip((t - t_on) / EDGE, 0, 1)
 
 
-def write_case(folder, settles, ready_on, ready_off):
+def write_case(folder, settles, ready_on, ready_off, charged):
     edges = [T0 + x for x in (*ready_on, *ready_off)]
     n = int(round((T0 + RUN) / DT))
     t = np.union1d(DT * np.arange(n + 1), [RAMP, *edges, *(e + EDGE for e in edges)])
@@ -70,9 +77,11 @@ def write_case(folder, settles, ready_on, ready_off):
         ready += step(t, T0 + x, VDD)
     for x in ready_off:
         ready -= step(t, T0 + x, VDD)
+    vpg = 0.4 * vsrc
+    vng = np.full_like(t, VNG_CHARGED) if charged else vpg
     folder.mkdir(parents=True, exist_ok=True)
-    write_table(folder / "startup.dat", ("time", "vsrc", *OUTS, "ready"),
-                [t, vsrc, *[out] * 4, ready])
+    write_table(folder / "startup.dat", ("time", "vsrc", *OUTS, "ready", "vpg", "vng"),
+                [t, vsrc, *[out] * 4, ready, vpg, vng])
     write_table(folder / "startup_op.dat", ("v-sweep", *OUTS), [[0.0], *[[F]] * 4])
 
 
@@ -81,8 +90,8 @@ def main(argv):
         print("usage: make_cases.py [OUTDIR]", file=sys.stderr)
         return 1
     out_dir = Path(argv[0]) if argv else CASES
-    for name, (settles, ready_on, ready_off) in CASE_LIST.items():
-        write_case(out_dir / name, settles, ready_on, ready_off)
+    for name, (settles, ready_on, ready_off, charged) in CASE_LIST.items():
+        write_case(out_dir / name, settles, ready_on, ready_off, charged)
     return 0
 
 

@@ -44,9 +44,16 @@ def step(t, t_on, v, edge=1e-9):
     return v * np.clip((t - t_on) / edge, 0, 1)
 
 
-def write_startup(folder, t, vsrc, outs, ready, op=OP4):
-    write_table(folder / "startup.dat", ("time", "vsrc", "i1", "i2", "i3", "i4", "ready"),
-                [t, vsrc, *outs, ready])
+GATES = ("vpg", "vng")
+
+
+def write_startup(folder, t, vsrc, outs, ready, op=OP4, gates=None):
+    """gates: {name: array} of gate-line columns after ready; by default vpg
+    and vng at 0 V until the supply ramps, then following it."""
+    if gates is None:
+        gates = {name: 0.4 * vsrc for name in GATES}
+    write_table(folder / "startup.dat", ("time", "vsrc", "i1", "i2", "i3", "i4", "ready", *gates),
+                [t, vsrc, *outs, ready, *gates.values()])
     write_table(folder / "startup_op.dat", ("v-sweep", "i1", "i2", "i3", "i4"),
                 [[0.0], *[[i] for i in op]])
     return folder
@@ -54,10 +61,12 @@ def write_startup(folder, t, vsrc, outs, ready, op=OP4):
 
 def startup_case(folder, ramp=1e-6, vdd=1.8, delay=0.0, after=1e-6, taus=(0.5e-6,) * 4,
                  finals=OP4, op=OP4, ready_on=(4.5e-6,), ready_off=(), run=20e-6,
-                 outs=None, dt=10e-9):
+                 outs=None, dt=10e-9, gates=None):
     """Supply ramp after `delay`; outputs start `after` t0; ready edges after t0.
 
     ready_on / ready_off: instants after t0 where ready rises / falls.
+    gates: {name: function of (t, vsrc)} for the gate-line columns (default
+    in write_startup).
     """
     t0 = delay + ramp * min(1.62 / vdd, 1.0)
     edges = [t0 + x for x in (*ready_on, *ready_off)]
@@ -72,7 +81,9 @@ def startup_case(folder, ramp=1e-6, vdd=1.8, delay=0.0, after=1e-6, taus=(0.5e-6
         ready += step(t, t0 + x, vdd)
     for x in ready_off:
         ready -= step(t, t0 + x, vdd)
-    write_startup(folder, t, vsrc, outs, ready, op)
+    if gates is not None:
+        gates = {name: f(t, vsrc) for name, f in gates.items()}
+    write_startup(folder, t, vsrc, outs, ready, op, gates)
     return t0
 
 
@@ -105,7 +116,8 @@ def test_exponential_settling_known_answer(tmp_path):
 def test_t0_from_the_source_ramp(tmp_path, ramp, vdd, t0_expected, delay):
     startup_case(tmp_path, ramp=ramp, vdd=vdd, delay=delay, dt=20e-9)
     tab = np.loadtxt(tmp_path / "startup.dat", skiprows=1)
-    t0, v = st.ramp_t0(tab[:, 0], tab[:, 1])
+    t0, v, start = st.ramp_t0(tab[:, 0], tab[:, 1])
+    assert tab[start, 0] == pytest.approx(delay, abs=1e-15)
     assert v == pytest.approx(vdd, abs=1e-9)
     assert t0 == pytest.approx(delay + t0_expected, rel=1e-7)
     fig = startup(tmp_path)
@@ -245,6 +257,45 @@ def test_ready_below_half_supply_is_low(tmp_path):
     assert startup(tmp_path)["t_ready_us"] == 999
 
 
+# ---- start-up: the run must start from the zero-current state (review table, R17)
+
+def charged(level, until=None):
+    """A gate line at `level` volts, from t = 0 to `until` (to the end if None)."""
+    return lambda t, vsrc: np.where(t <= (np.inf if until is None else until), level, 0.0)
+
+
+@pytest.mark.parametrize("level", [0.71, -0.05, 0.02])
+def test_charged_gate_line_is_refused(tmp_path, level):
+    startup_case(tmp_path, delay=0.1e-6, gates={"vpg": charged(0.0), "vng": charged(level)})
+    result = run_cli("startup", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert f"vng is at {level:.4g} V at sample 1, before the supply ramps" in result.stderr
+
+
+@pytest.mark.parametrize("level", [0.005, -0.005])
+def test_gate_line_within_10_mv_passes(tmp_path, level):
+    startup_case(tmp_path, delay=0.1e-6, gates={"vpg": charged(level), "vng": charged(0.0)})
+    assert startup(tmp_path)["t_out_us"] == pytest.approx(1 + 0.5 * LN100, rel=0.02)
+
+
+def test_gate_line_charged_just_before_the_ramp_is_refused(tmp_path):
+    startup_case(tmp_path, delay=0.3e-6,
+                 gates={"vpg": lambda t, v: np.where((t > 0.2e-6) & (t <= 0.3e-6), 0.3, 0.0)})
+    result = run_cli("startup", tmp_path)
+    assert result.returncode != 0 and "vpg is at 0.3 V at sample" in result.stderr
+
+
+def test_gate_line_rising_after_the_ramp_starts_passes(tmp_path):
+    startup_case(tmp_path, delay=0.3e-6, gates={"vpg": lambda t, v: 0.7 * v / 1.8})
+    assert startup(tmp_path)["t_ready_us"] == pytest.approx(4.5, rel=0.02)
+
+
+def test_no_gate_line_column_fails(tmp_path):
+    startup_case(tmp_path, gates={})
+    result = run_cli("startup", tmp_path)
+    assert result.returncode != 0 and "no gate-line column after ready" in result.stderr
+
+
 # ---- start-up: committed cases -------------------------------------------------
 
 def test_case_good():
@@ -267,6 +318,12 @@ def test_case_fails(case, expected, why):
     result = run_cli("startup", CASES / case)
     assert figures(result) == expected
     assert f"startup_timing: window from 0.9 us: {why}" in result.stderr.splitlines()
+
+
+def test_case_charged_start_is_refused():
+    result = run_cli("startup", CASES / "startup_charged")
+    assert result.returncode != 0 and result.stdout == ""
+    assert "vng is at 0.71 V at sample 1, before the supply ramps" in result.stderr
 
 
 # ---- start-up: bad data --------------------------------------------------------

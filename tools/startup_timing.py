@@ -5,11 +5,16 @@
     python3 tools/startup_timing.py restart [RUNDIR]     RUNDIR defaults to $SIGNOFF_DIR
     python3 tools/startup_timing.py brownout [RUNDIR]
 
-startup reads RUNDIR/startup.dat (`time vsrc i1 i2 i3 i4 ready`) and
-RUNDIR/startup_op.dat (`<scale> i1 i2 i3 i4`, one row: the DC operating
-point of the same circuit with pd = 0). vsrc is the supply source's own
-ramp, pwl(0 0 RAMP VDD) after an optional delay; vdd is its final value and
-the reference instant is
+startup reads RUNDIR/startup.dat (`time vsrc i1 i2 i3 i4 ready`, then one
+or more gate-line columns) and RUNDIR/startup_op.dat (`<scale> i1 i2 i3
+i4`, one row: the DC operating point of the same circuit with pd = 0).
+Every column after ready is a gate line (the bench writes vpg, vpc, vng,
+vnc, vngf and icas; the model's long record writes its core state). The run
+must start from the zero-current state: a gate line further than 10 mV from
+0 V at any sample up to the start of the ramp is a bench error (a `.tran
+... uic` deck loads nodesets as initial conditions, review table, R17).
+vsrc is the supply source's own ramp, pwl(0 0 RAMP VDD) after an optional
+delay; vdd is its final value and the reference instant is
 
     t0 = start + (end - start) * 1.62 / vdd
 
@@ -79,6 +84,7 @@ OP_TOL = 0.01         # final within 1 % of the operating point
 BAND = 0.01           # settled: within +-1 % of final
 PD_LOW = 0.01         # vpd still low: within 1 % of its swing of the low level
 FAIL = 999.0          # failing value: over the 5 us limit
+GATE_TOL = 0.01       # V, a gate line "at 0 V" before the supply ramps
 
 OUTS = ("i1", "i2", "i3", "i4")
 STARTUP_COLUMNS = ("time", "vsrc") + OUTS + ("ready",)
@@ -92,7 +98,8 @@ def check_time(t, path):
 
 
 def ramp_t0(t, vsrc):
-    """(t0, vdd): the instant the source's ramp passes 1.62 V, and vdd."""
+    """(t0, vdd, start): the instant the source's ramp passes 1.62 V, vdd,
+    and the index of the last sample at 0 V before the ramp."""
     vdd = float(vsrc[-1])
     if vdd < V_SPEC - V_TOL:
         raise DataError(f"supply ends at {vdd:.6g} V, below {V_SPEC} V")
@@ -103,7 +110,23 @@ def ramp_t0(t, vsrc):
         raise DataError("supply source does not ramp from 0 V")
     start = int(at_zero[-1])
     fraction = min(V_SPEC / vdd, 1.0)
-    return float(t[start] + (t[end] - t[start]) * fraction), vdd
+    return float(t[start] + (t[end] - t[start]) * fraction), vdd, start
+
+
+def check_zero_start(tab, start):
+    """Every gate-line column (those after ready) within 10 mV of 0 V at
+    every sample up to index start; at least one such column."""
+    gates = [name for name in tab if name not in STARTUP_COLUMNS]
+    if not gates:
+        raise DataError("no gate-line column after ready: the zero-current start "
+                        "cannot be checked")
+    for name in gates:
+        before = tab[name][:start + 1]
+        k = int(np.argmax(np.abs(before)))
+        if abs(before[k]) > GATE_TOL:
+            raise DataError(f"{name} is at {before[k]:.4g} V at sample {k + 1}, before the "
+                            f"supply ramps: the run does not start from the zero-current state")
+    return gates
 
 
 def tail_stats(t, outs):
@@ -244,9 +267,12 @@ def read_run(folder, name, columns):
 def measure_startup(folder):
     tab, op, t, data_path = read_run(folder, "startup", STARTUP_COLUMNS)
     try:
-        t0, vdd = ramp_t0(t, tab["vsrc"])
+        t0, vdd, start = ramp_t0(t, tab["vsrc"])
+        gates = check_zero_start(tab, start)
     except DataError as exc:
         raise DataError(f"{data_path}: {exc}") from None
+    wrdata.progress(TOOL, f"{', '.join(gates)} within {GATE_TOL * 1e3:g} mV of 0 V until the "
+                          f"ramp starts at {t[start] * 1e6:.6g} us")
     wrdata.progress(TOOL, f"the source's ramp to {vdd:.6g} V passes {V_SPEC} V at "
                           f"t0 = {t0 * 1e6:.6g} us")
     outs = [tab[name] for name in OUTS]
