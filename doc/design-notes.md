@@ -447,6 +447,48 @@ at one corner.
   draws (3σ 1.75 % for 1.84 %), and the supply-rejection stretch row reads
   29.96 dB at ff_cold and 29.98 dB at ss_hot_low (29.9 dB before).
 
+## 30. The start-up bench never started from the zero-current state (design review R17)
+
+- Seen: the start-up deck ran `.tran ... uic` and included the running-state
+  nodesets (`benches/running_state.inc`, note 24). SPICE's UIC loads nodesets
+  as initial conditions, so every ramp began with vng near 0.71 V and vngf
+  near 0.75 V while the supply was at 0 V; the sense saw the charged vng,
+  and the datasheet's start-up plot showed outputs before the supply rose.
+- Fix: the deck holds no nodeset. It sets `.ic` 0 V on every gate line
+  (vpg, vpc, vng, vnc, iref, vngf, icas) and on the start-up's latch and
+  delay nodes, runs `reset` after its reference operating point, and
+  writes the gate lines into its table; `tools/startup_timing.py startup`
+  refuses a table whose gate lines are more than 10 mV from 0 V at any
+  sample before the supply ramps (tests, and the committed case
+  `startup_charged`, which must fail). The reference operating point needs
+  no nodeset: while the core is off the start-up injects, so zero current
+  is no DC solution; a reference that fell elsewhere would fail the run,
+  since every output must settle within 1 % of it. It converged to the
+  running current at all six corners on the extracted blocks and on the
+  schematic (the same values, to 0.03 %, as with the nodesets).
+- A second failure on the way: the first zero-state run was refused by the
+  new check, icas at 61 mV at the first sample (tt). The output pins step
+  from 0 to their ammeters' 1.0 V at the first time point and couple
+  through the output cascodes' gate-drain capacitance into icas. The pins
+  now start at 1.0 V (`.ic`), and the largest gate line before the ramp
+  is 16 µV (icas, ff).
+- The other decks that run `.tran ... uic` (compliance, headroom, idle,
+  line, startup_leak, the model's long ramp, the datasheet's pdcurrent)
+  include no nodeset; read for this, not changed. The long ramp writes the
+  model's core state in place of the gate lines.
+- Figures, t_out / t_ready in µs after the supply passes 1.62 V, 1 µs
+  ramp, extracted blocks (`signoff sim signoff/tahgm.toml startup --at
+  ramp=1u`, each corner); before, the deck with nodesets:
+
+  | corner | tt | ss | ff | ff_cold | ss_cold_low | ss_hot_low |
+  |---|---|---|---|---|---|---|
+  | before (nodesets as initial conditions) | 0.47 / 2.90 | 1.17 / 4.05 | 0.67 / 2.33 | 0.69 / 3.41 | 1.20 / 2.77 | 0.94 / 2.71 |
+  | from the zero state | 1.19 / 2.86 | 1.97 / 3.97 | 0.90 / 2.26 | 1.49 / 3.39 | 1.56 / 2.70 | 1.09 / 2.59 |
+
+  The outputs take up to 0.8 µs longer from the true zero state; ready
+  moves less, since std's delay starts when st falls in both. The 100 µs
+  ramp gives 0 / 0 µs at every corner in both.
+
 ## Crossings outside CI
 
 `make crossings` runs, at each crossing of the specification's ranges,
