@@ -1,7 +1,7 @@
 * tahgm long record on the model: a 1 ms supply ramp, outputs and bias-ready
 * Run by `make longrun` in build/longrun/CORNER/, beside the fitted card
 * tahgm_model.sp and corner.inc (the fit's supply, .param vdd); tools/startup_timing.py
-* startup times the table; the model's core state c (n1#c, 0 V off, 1 V running)
+* startup times the table; the model's core state (n1#c, 0 V off, 1 V running)
 * stands for the gate lines there, and uic starts it at 0.
 .include corner.inc
 .param ramp=1m
@@ -43,7 +43,7 @@ let i2 = -i(v2)
 let i3 = -i(v3)
 let i4 = -i(v4)
 let ready = v(ready)
-let c = v(n1#c)
-wrdata startup.dat vsrc i1 i2 i3 i4 ready c
+let core = n1#c
+wrdata startup.dat vsrc i1 i2 i3 i4 ready core
 .endc
 .end
