@@ -3,7 +3,8 @@ tahgm: review table
 
 The project's one table of what its design reviews found: the plan's
 review (R1 to R11), the review of the first circuit before drawing (R12 to
-R16), and three cases found by reading the plan and the specification
+R16), the review of the drawn design (R17 to R20; R21 to R23 belong to the
+drawing of the whole macro and are not built yet), and three cases found by reading the plan and the specification
 (C1 to C3). Each row gives the failing case, its severity (high: a binding
 row fails or the circuit does not work; medium: a row fails at a crossing
 or a check stops working; low: a budget or a figure is off), what the
@@ -149,6 +150,18 @@ the design notes (*tahgm: design notes*).
      - faults check of ``signoff/tahgm.toml`` (schmitt_feedback_to_input)
        and of ``signoff/tahgm_core.toml`` (core_dummy_on_gate, caught by
        lvs)
+   * - R17
+     - the start-up bench never started from the zero-current state: its
+       ``.tran ... uic`` loaded the running-state nodesets as initial
+       conditions, so every ramp began with vng near 0.71 V
+     - high
+     - the start-up deck holds no nodeset and sets ``.ic`` 0 V on every
+       gate line and latch node; its reference operating point needs none;
+       the timing script refuses a table whose gate lines are more than
+       10 mV from 0 V before the ramp (note 30)
+     - rows startup_fast_out, startup_fast_ready, startup_slow_out and
+       startup_slow_ready at every corner; ``test_charged_gate_line_is_refused``,
+       ``test_case_charged_start_is_refused`` (case ``startup_charged``)
    * - C1
      - start-up threshold at fast transistors, cold, high supply, R high
        (threshold near the final sense current)
