@@ -18,11 +18,11 @@ xinvp rdyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * replica: 5 units of M1's unit (M1 has 4), each its own instance. The 5 : 4
 * ratio centres gm*R at 1.0 at tt against the body effect of M2 (tahgm:
 * architecture, Design equations).
-xrep1 rd rg iout1 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrep2 rd rg iout1 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrep3 rd rg iout1 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrep4 rd rg iout1 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrep5 rd rg iout1 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep1 rd rg iout1 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep2 rd rg iout1 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep3 rd rg iout1 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep4 rd rg iout1 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep5 rd rg iout1 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vrd rd 0 dc 1.8
 vrg rg 0 dc 1.8 ac 1
 crs iout1 0 1u
@@ -35,10 +35,10 @@ cw3 iout3 0 0.5p
 cw4 iout4 0 0.5p
 
 * the core resistor's four segments, read at 70 mV (about its I*R in the core)
-xrc1 ra rc1 0 sky130_fd_pr__res_high_po_1p41 l=6.45
-xrc2 rc1 rc2 0 sky130_fd_pr__res_high_po_1p41 l=6.45
-xrc3 rc2 rc3 0 sky130_fd_pr__res_high_po_1p41 l=6.45
-xrc4 rc3 0 0 sky130_fd_pr__res_high_po_1p41 l=6.45
+xrc1 ra rc1 0 sky130_fd_pr__res_high_po_2p85 l=13.92
+xrc2 rc1 rc2 0 sky130_fd_pr__res_high_po_2p85 l=13.92
+xrc3 rc2 rc3 0 sky130_fd_pr__res_high_po_2p85 l=13.92
+xrc4 rc3 0 0 sky130_fd_pr__res_high_po_2p85 l=13.92
 vr ra 0 dc 0.07
 
 .include running_state.inc

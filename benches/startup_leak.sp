@@ -13,16 +13,16 @@ xdut vdd 0 pd inj vpc vng vnc st std tahgm_startup
 
 * core stand-ins; bench currents ramp with the supply
 ing vdd vng dc 10u pwl(0 0 1u 10u)
-xng1 vng vng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xng2 vng vng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xng3 vng vng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xng4 vng vng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xng1 vng vng 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xng2 vng vng 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xng3 vng vng 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xng4 vng vng 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 inc vdd vnc dc 2.5u pwl(0 0 1u 2.5u)
 xnc vnc vnc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 ipc vpc 0 dc 2.5u pwl(0 0 1u 2.5u)
 xpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ipg vpg 0 dc 10u pwl(0 0 1u 10u)
-xpg vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+xpg vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=10
 vinj vpg inj dc 0
 * the top's route estimates (ip/tahgm.spice)
 cwpg vpg 0 40f

@@ -1,11 +1,11 @@
 * tahgm_ready: bias-ready window current comparator
 .subckt tahgm_ready vdd vss pd std vpg vpc isense1 isense2 ready
-* ---- copies of the core current on the core's PMOS unit (W=4 L=2, 1 uA), gates on vpg,
+* ---- copies of the core current on the core's PMOS unit (W=6 L=3, 1 uA), gates on vpg,
 * each unit behind its own cascode on vpc so a copy does not move with its comparator node:
 * copy A 2 units (0.2 x the core leg) into isense1, copy B 3 units (0.3 x) into isense2 ----
 * copy A
-XMA1  aa1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA2  aa2 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA1  aa1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMA2  aa2 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMAC1 isense1   vpc aa1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAC2 isense1   vpc aa2 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * keeper into isense1: 6 PMOS in series (L=20, the longest bin), gates at vss, a current well
@@ -18,9 +18,9 @@ XMKA4 k3   vss k4  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1
 XMKA5 k4   vss k5  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMKA6 k5   vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * copy B
-XMB1  bb1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2  bb2 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB3  bb3 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1  bb1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMB2  bb2 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMB3  bb3 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMBC1 isense2 vpc bb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBC2 isense2 vpc bb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBC3 isense2 vpc bb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,7 +1,7 @@
 * tahgm_startup: current-sensing start-up with Schmitt feedback, delayed release and headroom replica
 .subckt tahgm_startup vdd vss pd inj vpc vng vnc st std
 * ---- current sense: the current that has passed the whole loop, not the node driven ----
-XMS   sa   vng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS   sa   vng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ^ 1/4 of M1 at M1's L: 2.5 uA at tt
 XMSC  sns  vnc sa  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ^ on vnc: nothing is sensed while the core's cascodes are off
@@ -29,7 +29,8 @@ XMBP  enb  en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2
 XMBN  enb  en  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- injection and cascode hold while en = 1 (gated off by pd) ----
 XMINJ inj  en  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ^ ~20 uA at Vgs = vdd pulls vpg's ~3 pF down in < 0.2 us; L=2 keeps its
+* ^ ~20 uA at Vgs = vdd pulls vpg's ~3.5 pF (the core's W=6 L=3 units at tt) down by
+*   1.1 V in ~0.2 us (C V / I); L=2 keeps its
 *   leakage at Vgs = 0 far below 10 nA at 125 C
 XMHV  vpc  en  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ^ vpc low: PMOS cascodes on; only the core's weak vpc diode fights it
@@ -74,23 +75,24 @@ XMEIN de   db  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 * Rh adds I*Rh (~0.19 V at 2.5 uA) to the replica's supply need, so hd trips
 * above the supply at which the core reaches 99 % and below 1.62 V
 XRH1  vdd  hs   vss sky130_fd_pr__res_high_po_0p35 l=88
-XMHP  hp   hp   hs  vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* ^ PMOS diode at the core's density (1/4 of MP2)
+XMHP  hp   hp   hs  vdd sky130_fd_pr__pfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* ^ PMOS diode at the core's L and density (1/4 of MP2)
 XMHC  hp   vnc  hn  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ^ 1/4 of the core's NMOS cascode
-XMHM  hn   vng  vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHM  hn   vng  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ^ one M1 unit: 2.5 uA while the replica has headroom
 XRH2  vdd  hq   vss sky130_fd_pr__res_high_po_0p35 l=88
-XMHQ  hd   hp   hq  vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMHQ  hd   hp   hq  vdd sky130_fd_pr__pfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * ^ with XRH2, an exact copy of the replica's current into hd
 XMHKC hd   vnc  hkc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ^ cascode as XMHC: the threshold devices see the replica unit's Vds, so the
 *   comparison is a ratio of units, not of drain voltages
-XMHK  hkc  vng  vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=2 ad=0.5 as=0.5 pd=4.02 ps=4.02
+XMHK  hkc  vng  vss vss sky130_fd_pr__nfet_01v8 w=3.44 l=4 ad=1 as=1 pd=7.46 ps=7.46
 * ^ 0.86 of an M1 unit: the threshold while hd = 1
 XMHS  hk   vng  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMHW  hkc  hdb  hk  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* ^ ~0.03 of a unit more while hd = 0: about 30 mV of supply hysteresis, so a
+* ^ ~0.024 of a unit more while hd = 0 (tt): 38 to 45 mV of supply hysteresis over the
+*   corners (headroom bench, extracted), so a
 *   supply resting near the trip, or ripple on it, cannot hold std high
 XMHIP hdb  hd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMHIN hdb  hd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,16 +1,20 @@
 """tahgm_core: the k = 4 beta-multiplier core, drawn on layout/tahgm_layout.py.
 
-From the bottom up: the R segments (band E), the M1/M2 array in its ring of
-dummies (band D), the small NMOS (cascodes, MN4, weak diode, pd switches and
-inverter, band C) under their stripe field, then in one n-well the small PMOS
-(cascodes, weak diode, pd inverter and switch, band B) under theirs, and the
-PMOS mirror array (band A). Wiring: device met1 strips, horizontal met2
-stripes (one net each, over the strips of an array row or in a field above a
-row of small devices), vertical met3 trunks in a channel at the left edge
-that join a net's stripes, and met3 jumpers from gate strips up to a field.
+From the bottom up: the M1/M2 array in its ring of dummies (band D) with the
+R segments (band E) and the supply capacitor XCN2 to its right, the small
+NMOS (cascodes, MN4, weak diode, pd switches and inverter, band C) under
+their stripe field, then in one n-well the small PMOS (cascodes, weak diode,
+pd inverter and switch, band B) under theirs, and the PMOS mirror array
+(band A). Wiring: device met1 strips, horizontal met2 stripes (one net each,
+over the strips of an array row or in a field above a row of small devices;
+R's stripes cross band D in lanes its rows leave free), vertical met3 trunks
+in a channel at the left edge that join a net's stripes, met3 jumpers from
+gate strips up to a field, and XCN2's plates on met4 across to their trunks.
 """
 
 import klayout.db as db
+
+from tahgm_layout import on_grid
 
 STRIPE_H, STRIPE_PITCH = 340, 480      # met2 stripe: holds a via2 (330 nm of met2) inside it
 TRUNK_W, TRUNK_PITCH = 400, 800        # met3 trunk: holds a via2's 370 nm of met3
@@ -139,29 +143,35 @@ class Core:
         return bar, gs
 
 
-# XCN2 (n2 to vdd, w = l = CN2 um): one MIM unit left of the trunk channel
-CN2 = 6.7
+# XCN2 (n2 to vdd, w = l = CN2 um): one MIM unit right of the resistor
+CN2 = 7.2
 
 
-def supply_cap(b, c):
+def layer_box(b, unit, key):
+    """The bounding box of a unit's shapes on one layer, in its own frame."""
+    return unit.cell.bbox_per_layer(b.layer(key))
+
+
+def supply_cap(b, c, x_left, y_mid):
     """The MIM from vdd to n2 that cancels the supply current lost from vpg to
-    ground: its plate's met4 goes over the top of the unit to the n2 trunk,
-    its bottom plate's met4 strip straight across to the vdd trunk. Runs
-    after c.finish(), whose trunk extents it reads."""
+    ground, its box's left edge at x_left and its centre at y_mid, turned so
+    that its bottom plate's met4 strip is on the left: that strip goes
+    straight across to the vdd trunk, the plate's met4 over the top of the
+    unit and across to the n2 trunk (met4 holds nothing else). Runs after
+    c.finish(), whose trunk extents it reads."""
     span = c.span
     unit = b.unit("cap_mim_m3_1", w=CN2, l=CN2)
     bb = unit.bbox
-    y_bot = (max(span["vdd"][0], span["n2"][0]) + min(span["vdd"][1], span["n2"][1])) // 2
-    t = b.place(unit, -1500 - bb.right, y_bot - bb.bottom - bb.height() // 2)
+    t = b.place(unit, x_left + bb.right, y_mid, rot=180)
     top, bot = unit.terminals(t, "top")[0], unit.terminals(t, "bot")[0]
     yc = (bot.bottom + bot.top) // 2
     xv = c.trunk_x["vdd"]
-    b.rect("met4", bot.left, yc - 300, xv + 200, yc + 300)
+    b.rect("met4", xv - 200, yc - 300, bot.right, yc + 300)
     b.via("via3", xv - 200, yc - 300, xv + 200, yc + 300)
     xn = c.trunk_x["n2"]
     yt = max(top.top, bb.transformed(t).top) + 1000
-    b.rect("met4", top.left + 500, top.top - 500, top.left + 1100, yt + 600)
-    b.rect("met4", top.left + 500, yt, xn + 200, yt + 600)
+    b.rect("met4", top.right - 1100, top.top - 500, top.right - 500, yt + 600)
+    b.rect("met4", xn - 200, yt, top.right - 500, yt + 600)
     b.via("via3", xn - 200, yt, xn + 200, yt + 600)
     for net, y in (("vdd", yc), ("n2", yt + 300)):
         lo, hi = span[net]
@@ -170,49 +180,58 @@ def supply_cap(b, c):
             b.rect("met3", x - 200, min(lo, y - 400), x + 200, max(hi, y + 400))
 
 
+def check_stripes(c):
+    """Stripes of two nets must not touch: a lane that the resistor's stripes
+    take across the array is checked here, not left to DRC and LVS. Each
+    stripe runs to its trunk, as c.finish() draws it."""
+    spans = sorted((min(x1, c.trunk_x[n] - TRUNK_W // 2) if n in c.trunk_x else x1, x2, y1, y2, n)
+                   for n, y1, y2, x1, x2 in c.stripes)
+    for i, (ax1, ax2, ay1, ay2, an) in enumerate(spans):
+        for bx1, bx2, by1, by2, bn in spans[i + 1:]:
+            if bx1 >= ax2 + 140:
+                break
+            if an != bn and by1 < ay2 + 140 and ay1 < by2 + 140:
+                raise RuntimeError(f"met2 stripes {an} and {bn} touch at x {bx1}..{ax2}, y {max(ay1, by1)}")
+
+
 def draw(block):
     b = block
     c = Core(b)
-    nmos2 = b.unit("nfet_01v8", w=2, l=2, guard=0, topc=0)
-    pmos4 = b.unit("pfet_01v8", w=4, l=2, guard=0, topc=0)
-    res = b.unit("res_high_po_1p41", l=6.45, guard=0)
+    nmos = b.unit("nfet_01v8", w=4, l=4, guard=0, topc=0)
+    pmos = b.unit("pfet_01v8", w=6, l=3, guard=0, topc=0)
+    res = b.unit("res_high_po_2p85", l=13.92, guard=0)
+    nb, pb = nmos.bbox, pmos.bbox
 
-    # ---- band E: R, four segments in series, a dummy strip at each end ----
-    pitch_r = 2700                     # the strips' rpm implants (1.81 um wide) 0.89 um apart
-    b.tap("p", XT, 0, X0 + 6 * pitch_r + 500, 500)
-    c.tap_to("vss", XT, 0)
-    ye = 6800
-    rx = [X0 + 905 + i * pitch_r for i in range(6)]
-    ends = [res.terminals(b.place(res, x, ye), "ends") for x in rx]
-    bot, top = ends[0][0], ends[0][1]
-    fe = c.field(["rs", "vss"], bot.bottom + 300)
-    fet = c.field(["vss"], top.bottom + 300)
-    c.sd(ends[1][0], fe["rs"])                              # R1: rs -> r1
-    for i, j in ((1, 2), (3, 4)):                           # r1, r3 at the top
-        b.rect("met1", ends[i][1].right - 10, ends[i][1].bottom, ends[j][1].left + 10, ends[i][1].top)
-    b.rect("met1", ends[2][0].right - 10, ends[2][0].bottom, ends[3][0].left + 10, ends[2][0].top)  # r2
-    for i in (0, 4, 5):
-        c.sd(ends[i][0], fe["vss"])                         # R4's foot and the dummies' feet
-    for i in (0, 5):
-        c.sd(ends[i][1], fet["vss"])                        # the dummies' heads
-    ytop_e = ye + res.bbox.top
-
-    # ---- band D: M1 (centre column) and M2 in a ring of dummies ----
-    yd0 = ytop_e + 1200 - nmos2.bbox.bottom
-    xd0 = X0 - nmos2.bbox.left
-    pitch_x, pitch_y = 3000, 3000
-    b.rect("nsdm", xd0 + nmos2.bbox.left, yd0 - 970,
-           xd0 + (NCOL_D - 1) * pitch_x + nmos2.bbox.right, yd0 + (NROW_D - 1) * pitch_y + nmos2.bbox.top)
-    xl_tap, xr_tap = XT, xd0 + (NCOL_D - 1) * pitch_x + 1900
-    b.tap("p", xr_tap, yd0 - 1500, xr_tap + 500, yd0 + (NROW_D - 1) * pitch_y + 1100)
+    # ---- band D: M1 (centre column) and M2 in a ring of dummies, a p-tap
+    # across the middle (no n-diff more than 15 um from a tap: latch-up rule)
+    # that keeps the array symmetric about its centre ----
+    pitch_x, pitch_y = nb.width() + 170, nb.height() + 410
+    tap_gap = 400                         # unit box to the middle tap, each side
+    mid_gap = nb.top + 2 * tap_gap + 500 - nb.bottom - pitch_y
+    yd0 = 500 + 900 - nb.bottom
+    xd0 = X0 - nb.left
+    row_y = [yd0 + r * pitch_y + (mid_gap if r >= NROW_D // 2 else 0) for r in range(NROW_D)]
+    nsdm = layer_box(b, nmos, "nsdm")
+    x_right = xd0 + (NCOL_D - 1) * pitch_x + nb.right
+    for r0, r1 in ((0, NROW_D // 2 - 1), (NROW_D // 2, NROW_D - 1)):
+        b.rect("nsdm", xd0 + nb.left, row_y[r0] + nsdm.bottom, x_right, row_y[r1] + nb.top)
+    xl_tap, xr_tap = XT, x_right + 485
+    ytop_d = row_y[-1] + nb.top
+    b.tap("p", xr_tap, yd0 + nb.bottom - 195, xr_tap + 500, ytop_d - 185)
+    b.tap("p", XT, 1200, XT + 500, ytop_d - 100)            # left side tap of band D
+    y_mid = row_y[NROW_D // 2 - 1] + nb.top + tap_gap
+    b.tap("p", XT + 500, y_mid, xr_tap, y_mid + 500)       # abuts both side taps
+    for x in (XT + 500, xr_tap):                            # li1 and met1 across the seams
+        b.rect("li", x - 100, y_mid + 40, x + 100, y_mid + 460)
+        b.rect("met1", x - 100, y_mid + 60, x + 100, y_mid + 440)
     for r in range(NROW_D):
-        y = yd0 + r * pitch_y
+        y = row_y[r]
         dummy_row = r in (0, NROW_D - 1)
-        units = [nmos2.terminals(b.place(nmos2, xd0 + k * pitch_x, y), "sd") for k in range(NCOL_D)]
-        gates = [nmos2.terminals(db.Trans(xd0 + k * pitch_x, y), "g")[0] for k in range(NCOL_D)]
+        units = [nmos.terminals(b.place(nmos, xd0 + k * pitch_x, y), "sd") for k in range(NCOL_D)]
+        gates = [nmos.terminals(db.Trans(xd0 + k * pitch_x, y), "g")[0] for k in range(NCOL_D)]
         s_top = units[0][0].top
         nets = ["vss"] if dummy_row else ["vss", "rs", "n1", "n2"]
-        # stripes over the 2 um S/D strips, as high as they fit
+        # stripes over the S/D strips, as high as they fit
         f = c.field(nets, s_top - 110 - len(nets) * STRIPE_PITCH + (STRIPE_PITCH - STRIPE_H))
         for s in f.values():
             c.reach(s, xl_tap, xr_tap + 500)
@@ -243,7 +262,43 @@ def draw(block):
             else:
                 c.sd(src, f["rs"])
                 c.sd(drn, f["n2"])
-    ytop_d = yd0 + (NROW_D - 1) * pitch_y + nmos2.bbox.top
+
+    # ---- band E, right of the array: R, four segments in series, a dummy
+    # strip at each end. Its stripes cross the array to the trunks in the
+    # lanes that the array leaves free of met2 (below the first row's field
+    # and between a live row's gate stub and its field); check_stripes
+    # guards them ----
+    pitch_r = res.bbox.width() + 890      # the strips' rpm implants 0.89 um apart
+    xe0 = xr_tap + 500 + 1000
+    rx = [xe0 + res.bbox.right + i * pitch_r for i in range(6)]
+    b.tap("p", XT, 0, rx[-1] + res.bbox.right + 500, 500)     # under the array and R
+    c.tap_to("vss", XT, 0)
+    ends0 = res.term["ends"]
+    # the lowest placement whose three stripes (rs and vss at the feet, vss at
+    # the heads, each 300 nm above its pad's bottom) keep 140 nm from the array's
+    ye = 1500 - res.bbox.bottom
+    lanes = [(y1, y2) for _, y1, y2, _, _ in c.stripes]
+    while True:
+        ys = [ye + ends0[0].bottom + 300, ye + ends0[0].bottom + 300 + STRIPE_PITCH,
+              ye + ends0[1].bottom + 300]
+        if all(y2 + 140 <= y or y + STRIPE_H + 140 <= y1 for y in ys for y1, y2 in lanes):
+            break
+        ye += 50
+    if ye + res.bbox.top > ytop_d:
+        raise RuntimeError("band E: no free lanes across the array for R's stripes")
+    ends = [res.terminals(b.place(res, x, ye), "ends") for x in rx]
+    bot, top = ends[0][0], ends[0][1]
+    fe = c.field(["rs", "vss"], bot.bottom + 300)
+    fet = c.field(["vss"], top.bottom + 300)
+    c.sd(ends[1][0], fe["rs"])                              # R1: rs -> r1
+    for i, j in ((1, 2), (3, 4)):                           # r1, r3 at the top
+        b.rect("met1", ends[i][1].right - 10, ends[i][1].bottom, ends[j][1].left + 10, ends[i][1].top)
+    b.rect("met1", ends[2][0].right - 10, ends[2][0].bottom, ends[3][0].left + 10, ends[2][0].top)  # r2
+    for i in (0, 4, 5):
+        c.sd(ends[i][0], fe["vss"])                         # R4's foot and the dummies' feet
+    for i in (0, 5):
+        c.sd(ends[i][1], fet["vss"])                        # the dummies' heads
+    xe_end = rx[-1] + res.bbox.right
 
     # ---- band C: the small NMOS ----
     yc_tap = ytop_d + 700
@@ -251,7 +306,7 @@ def draw(block):
     small_n = [  # name, generator parameters, S/D nets in x order, gate net
         ("MNC1", dict(w=4, l=1, nf=2), ["n1", "vng", "n1"], "vnc"),   # W=8 as 2 x 4 um
         ("MNC2", dict(w=4, l=1, nf=2), ["n2", "vpg", "n2"], "vnc"),
-        ("MN4", dict(w=2, l=2), ["vss", "n4"], "vng"),
+        ("MN4", dict(w=4, l=4), ["vss", "n4"], "vng"),
         ("MNC4", dict(w=2, l=1), ["n4", "vpc"], "vnc"),
         ("MNB", dict(w=0.5, l=4), ["vss", "vnc"], "vnc"),
         ("MSN1", dict(w=1, l=0.5), ["vss", "vng"], "pd"),
@@ -261,7 +316,6 @@ def draw(block):
     placed, xc_end, top_c = c.small_row("nfet_01v8", small_n, yg_c)
     b.tap("p", XT, yc_tap, xc_end, yc_tap + 500)
     c.tap_to("vss", XT, yc_tap)
-    b.tap("p", XT, 1200, XT + 500, ytop_d - 100)            # left side tap of bands E and D
     fc = c.field(["n4", "n1", "n2", "vss", "vng", "vnc", "vpc", "vpg", "pd", "pdb"], top_c + 600)
     c.wire_small(placed, fc)
     top_fc = fc["pdb"][2]
@@ -288,15 +342,16 @@ def draw(block):
     top_fb = fb["pdb"][2]
 
     # ---- band A: the PMOS mirror, legs interdigitated, dummies at the row ends ----
-    ya0 = top_fb + 600 - pmos4.bbox.bottom
-    xa0 = X0 - pmos4.bbox.left
-    pitch_a = 3000
-    xr_ntap = xa0 + (NCOL_A - 1) * pitch_a + 1900
+    ya0 = top_fb + 600 - pb.bottom
+    xa0 = X0 - pb.left
+    pitch_a, row_a = pb.width() + 60, pb.height() + 185
+    psdm = layer_box(b, pmos, "psdm")
+    xr_ntap = xa0 + (NCOL_A - 1) * pitch_a + pb.right + 430
     for r, pattern in enumerate((PMOS_ROW, PMOS_ROW[::-1])):
-        y = ya0 + r * 5000
-        units = [pmos4.terminals(b.place(pmos4, xa0 + k * pitch_a, y), "sd") for k in range(NCOL_A)]
-        gates = [pmos4.terminals(db.Trans(xa0 + k * pitch_a, y), "g")[0] for k in range(NCOL_A)]
-        b.rect("psdm", xa0 - 1415, y - 1945, xa0 + (NCOL_A - 1) * pitch_a + 1415, y + 2305)
+        y = ya0 + r * row_a
+        units = [pmos.terminals(b.place(pmos, xa0 + k * pitch_a, y), "sd") for k in range(NCOL_A)]
+        gates = [pmos.terminals(db.Trans(xa0 + k * pitch_a, y), "g")[0] for k in range(NCOL_A)]
+        b.rect("psdm", xa0 + psdm.left, y + psdm.bottom, xa0 + (NCOL_A - 1) * pitch_a + psdm.right, y + psdm.top)
         nets = ["vdd", "a1", "a2", "a5", "a3", "a6"]
         f = c.field(nets, units[0][0].top - 110 - len(nets) * STRIPE_PITCH + (STRIPE_PITCH - STRIPE_H))
         for s in f.values():
@@ -312,20 +367,21 @@ def draw(block):
             src, drn = units[k]
             c.sd(src, f["vdd"])
             c.sd(drn, f["vdd"] if k in (0, NCOL_A - 1) else f[LEG[pattern[k - 1]]])
-    ytop_a = ya0 + 5000 + pmos4.bbox.top
+    ytop_a = ya0 + row_a + pb.top
 
     # n-taps: round the mirror array and under band B, all on vdd; one n-well
     # (separate strips, 0.8 um apart: closer, their li1 and implants would break spacing rules)
     b.tap("n", XT, ytop_a + 700, xr_ntap + 500, ytop_a + 1200)
     c.tap_to("vdd", XT, ytop_a + 700)
-    b.tap("n", XT, ya0 - 2500, XT + 500, ytop_a - 100)
-    b.tap("n", xr_ntap, ya0 - 2500, xr_ntap + 500, ytop_a - 100)
+    b.tap("n", XT, ya0 + pb.bottom - 180, XT + 500, ytop_a - 100)
+    b.tap("n", xr_ntap, ya0 + pb.bottom - 180, xr_ntap + 500, ytop_a - 100)
     b.tap("n", XT, yb_tap, xb_end, yb_tap + 500)
     c.tap_to("vdd", XT, yb_tap)
     b.rect("nwell", XT - 500, yb_tap - 500, xr_ntap + 1000, ytop_a + 1500)
 
+    check_stripes(c)
     c.finish()
-    supply_cap(b, c)
+    supply_cap(b, c, xe_end + 1500, on_grid((yd0 + ytop_d) // 2))
 
     # ---- ports, on the met2 stripes of the fields ----
     xl = c.trunk_x["vss"] + 600

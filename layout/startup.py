@@ -12,7 +12,7 @@ R35 = "res_high_po_0p35"
 # right end, body, L; Rd's segments alternate so that each joint is a strap.
 DEVICES = [
     # current sense and threshold load
-    ("XMS",   N, "sa",   "vng", "vss", "vss", 2, 2),
+    ("XMS",   N, "sa",   "vng", "vss", "vss", 4, 4),
     ("XMSC",  N, "sns",  "vnc", "sa",  "vss", 2, 1),
     ("XML1",  P, "lm",   "vss", "vdd", "vdd", 0.5, 20),
     ("XML2",  P, "sns",  "vss", "lm",  "vdd", 0.5, 20),
@@ -61,14 +61,14 @@ DEVICES = [
     ("XMEIN", N, "de",   "db",  "vss", "vss", 0.42, 0.5),
     # headroom replica and its comparator
     ("XRH1",  R35, "hs", "vdd", "vss", 88),
-    ("XMHP",  P, "hp",   "hp",  "hs",  "vdd", 10, 2),
+    ("XMHP",  P, "hp",   "hp",  "hs",  "vdd", 15, 3),
     ("XRH2",  R35, "hq", "vdd", "vss", 88),
-    ("XMHQ",  P, "hd",   "hp",  "hq",  "vdd", 10, 2),
+    ("XMHQ",  P, "hd",   "hp",  "hq",  "vdd", 15, 3),
     ("XMHIP", P, "hdb",  "hd",  "vdd", "vdd", 0.84, 0.5),
     ("XMHC",  N, "hp",   "vnc", "hn",  "vss", 2, 1),
-    ("XMHM",  N, "hn",   "vng", "vss", "vss", 2, 2),
+    ("XMHM",  N, "hn",   "vng", "vss", "vss", 4, 4),
     ("XMHKC", N, "hd",   "vnc", "hkc", "vss", 2, 1),
-    ("XMHK",  N, "hkc",  "vng", "vss", "vss", 1.72, 2),
+    ("XMHK",  N, "hkc",  "vng", "vss", "vss", 3.44, 4),
     ("XMHS",  N, "hk",   "vng", "vss", "vss", 0.5, 20),
     ("XMHW",  N, "hkc",  "hdb", "hk",  "vss", 0.42, 0.15),
     ("XMHIN", N, "hdb",  "hd",  "vss", "vss", 0.42, 0.5),
