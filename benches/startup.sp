@@ -44,6 +44,11 @@ cw4 iout4 0 0.5p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* straight to gmin stepping: the plain first Newton pass left the ss schematic
+* netlist where gmin and source stepping both failed and ngspice fell back to a
+* transient operating point at 0.2 nA; with noopiter every corner, schematic
+* and extracted, finds the running point
+option noopiter
 op
 let i1 = -i(v1)
 let i2 = -i(v2)
