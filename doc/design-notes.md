@@ -465,7 +465,8 @@ at one corner.
   is no DC solution; a reference that fell elsewhere would fail the run,
   since every output must settle within 1 % of it. It converged to the
   running current at all six corners on the extracted blocks and on the
-  schematic (the same values, to 0.03 %, as with the nodesets).
+  schematic (the same values, to 0.03 %, as with the nodesets); after note
+  31's larger core it needed `option noopiter` (note 33).
 - A second failure on the way: the first zero-state run was refused by the
   new check, icas at 61 mV at the first sample (tt). The output pins step
   from 0 to their ammeters' 1.0 V at the first time point and couple
@@ -475,7 +476,9 @@ at one corner.
 - The other decks that run `.tran ... uic` (compliance, headroom, idle,
   line, startup_leak, the model's long ramp, the datasheet's pdcurrent)
   include no nodeset; read for this, not changed. The long ramp writes the
-  model's core state in place of the gate lines.
+  model's core state (node n1#c) in place of the gate lines; its first try
+  wrote no table at all, since a vector named `c` is ngspice's built-in
+  speed of light, one value long; it is named `core`.
 - Figures, t_out / t_ready in µs after the supply passes 1.62 V, 1 µs
   ramp, extracted blocks (`signoff sim signoff/tahgm.toml startup --at
   ramp=1u`, each corner); before, the deck with nodesets:
@@ -488,6 +491,106 @@ at one corner.
   The outputs take up to 0.8 µs longer from the true zero state; ready
   moves less, since std's delay starts when st falls in both. The 100 µs
   ramp gives 0 / 0 µs at every corner in both.
+
+## 31. gm·R under mismatch, σ 2.0 % over 300 samples (design review R18)
+
+- Seen: `signoff sim signoff/tahgm.toml gm --corner tt --samples 300`,
+  extracted: gm·R 0.920–1.055, mean 0.998, σ 2.00 %; the lowest sample
+  2 % from the 0.9 limit.
+- The kit's mismatch model varies the threshold only: σVth = A/√(W·L) with
+  A = 3.356 mV·µm for nfet_01v8 and 5.856 mV·µm for pfet_01v8; res_high_po
+  2.06 %·µm for the body and 6.3 %·√µm for the contact head.
+- Budget: each term is the sensitivity of gm·R to one group's threshold
+  (±2 mV gate offsets on one group at a time, or ±1 % on a resistor, in
+  copies of the gm bench's extracted tt deck run outside the project) times
+  that group's σ. Square-law check: M1 against M2 ΔV/(I·R) = 1.43 %/mV
+  (measured 1.02–1.03); MP1 against MP2 (gm/I)p = 12.9 /V, 1.29 %/mV
+  (measured 1.04–1.05); MP5 against MP2 0.65 %/mV (measured 0.80, since gm
+  goes as I^0.63 here); output 1 against the reference 0.42 %/mV (measured
+  0.53).
+
+  | term | sensitivity | σ before | term before | σ after | term after |
+  |---|---|---|---|---|---|
+  | M1 (4 units) | 1.02–1.03 %/mV | 0.946 mV | 0.96 % | 0.435 mV | 0.45 % |
+  | M2 (16 units) | 1.02–1.03 %/mV | 0.473 mV | 0.48 % | 0.218 mV | 0.23 % |
+  | MP1 (10 units) | 1.04–1.05 %/mV | 0.655 mV | 0.69 % | 0.436 mV | 0.46 % |
+  | MP2 (10 units) | 1.85 %/mV | 0.655 mV | 1.21 % | 0.436 mV | 0.81 % |
+  | MP5 (10 units) | 0.80–0.81 %/mV | 0.655 mV | 0.52 % | 0.436 mV | 0.35 % |
+  | mirror reference, output 1 (4 units each) | 0.53 %/mV | 0.463 mV | 0.25 % each | 0.463 mV | 0.25 % each |
+  | core R, bench copy of R | −0.90, +1.00 %/% | 0.447 % | 0.40, 0.45 % | 0.197 % | 0.18, 0.20 % |
+  | cascodes, MP3, MP6, MN4, the replica | ≤ 0.03 %/mV | | < 0.05 % | | < 0.05 % |
+  | root of the sum of squares | | | 1.96 % (measured 2.00 %) | | 1.19 % (measured 1.24 %) |
+
+- Fix: M1, M2 and MN4 units W=2 L=2 to W=4 L=4; the PMOS unit of MP1,
+  MP2, MP5, MP3, MP6 and the ready block's copies W=4 L=2 to W=6 L=3; R as
+  four res_high_po_2p85 segments, l = 13.92 (was _1p41, l = 6.45), which
+  halves its mismatch (the contact head is a smaller share) and brings the
+  current back to 10.08 µA (the L=4 units alone gave 9.80 µA). Every W/L is
+  kept; the gm bench's replica and copy of R follow the core's unit and R.
+- Result, same command: 0.955–1.029, mean 0.995, σ 1.24 % (the lowest
+  sample 3.2σ below the mean, 5.5 % above the limit). CI's 30 samples:
+  0.970–1.017 (was 0.920–1.034).
+- Cost: vpg's gates 1.59 to 3.47 pF, vng's 0.64 to 2.21 pF (tt operating
+  point, extracted). Start-up ready at ss 3.97 to 4.07 µs, restart ready
+  after the 20 ns pulse 4.03 to 4.10 µs; the outputs settle sooner (ss
+  1.98 to 1.84 µs), since the core current and its gm rise with the
+  larger vpg line's charge only at the start. The core's drawing is 6 821
+  µm² (was 5 788). Supply rejection drops (note 34).
+
+## 32. The headroom replica tripped 89 mV below the outputs' 99 % point once the core's units grew
+
+- Seen: `signoff run signoff/tahgm.toml --only spec`, note 31's core with
+  the start-up unchanged: headroom_margin −89 mV at ss and below zero at
+  four of the six corners; brownout_ready 999 at ss, ff_cold and
+  ss_cold_low.
+- Cause: the start-up's copies of the M1 unit (W=2 L=2) sat on a vng set by
+  W=4 L=4 units and carried 1.88 µA instead of 2.5 µA at tt; the core's
+  PMOS at L=3 also needs 15 mV more source-gate voltage than the L=2
+  replica.
+- Fix: the sense copy XMS and the replica's unit XMHM on the new M1 unit
+  (W=4 L=4), the threshold XMHK at W=3.44 L=4, the replica's PMOS XMHP and
+  XMHQ at the core's L and density (W=15 L=3). Margin back to 25.5 mV
+  worst (ss; it was 28.2 mV); brown-out rows met at every corner.
+
+## 33. The start-up bench's operating point fell to 0.2 nA at ss on the schematic
+
+- Seen: `signoff sim signoff/tahgm.toml startup --schematic` with notes 31
+  and 32: both ramps at ss printed 999; ngspice's dynamic gmin, true gmin
+  and source stepping all failed and it fell back to a transient operating
+  point at 0.19 nA. The extracted runs passed. The replica's new size set
+  it off: back at W=10 L=2 the solve converged.
+- Cause: since note 30 the deck has no nodeset, so the solve depends on
+  where the first Newton pass leaves it.
+- Fix: `option noopiter` before the operating point, which goes straight
+  to gmin stepping. The running point is found at all six corners in both
+  views; the extracted figures are unchanged, and ss on the schematic reads
+  1.68 / 3.47 µs.
+
+## 34. Supply rejection at 1 MHz fell to 26.2 dB with the grown core (XCN2 re-sized)
+
+- Seen: `signoff sim signoff/tahgm.toml psrr`, extracted, note 31's core
+  with XCN2 at 6.7 µm: 24.6 dB (ss_cold_low), 25.5 dB (ss_hot_low), 35.1 dB
+  (tt); 29.96 dB worst before.
+- XCN2 w = l swept in copies of the psrr bench's extracted decks (worst
+  corner): 0 µm 17.7 dB, 6.7 µm 24.6, 7.0 25.6, 7.1 26.0, 7.2 26.3, 7.25
+  26.0, 7.3 25.7, 7.5 24.6, 8 22.0, 9 18.2 dB. ff_cold wants about 6.3 µm
+  and the passives-low corners about 9 µm, so one value only balances them.
+- Isolating the change (worst corner at 6.7 / 7.2 µm): the old PMOS unit
+  with the grown NMOS 26.9 / 26.7 dB; the old NMOS and R with the grown
+  PMOS 26.3 / 26.1 dB: the PMOS growth costs the most. An ideal 1 or 3 pF
+  from vpg to vdd, tried in a copy, does not recover it (26.3 dB at best).
+  The likely cause, not proven: vpg's pole (its conductance over its
+  larger capacitance) now sits near 1 MHz, so the error to cancel scales
+  with gm and moves with the corner.
+- Drawn at 7.2 µm, extracted: tt 31.65, ss 28.74, ff 37.00, ff_cold 26.15,
+  ss_cold_low 26.47, ss_hot_low 26.71 dB. The stretch row stays pending
+  (it gates nothing); drawing vpg's and vpc's routes over a vdd shield is
+  the planned cure (design review R21), with the macro.
+- Drawing the grown core also met Magic's LU.2 (8 points of n-diffusion
+  more than 15 µm from a p-tap in the 35 µm-wide array; a p-tap now runs
+  across the array's middle, symmetric about its centre) and off-grid
+  met3, via3 and met4 shapes from XCN2's placement (snapped to the 5 nm
+  grid).
 
 ## Crossings outside CI
 
