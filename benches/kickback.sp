@@ -28,8 +28,9 @@ cw3 iout3 0 0.5p
 cw4 iout4 0 0.5p
 
 * the consumer: diode (5 units) and tail (20 units), each unit its own instance, on
-* the consumer's own 1.8 V supply at every corner, so that the diode (up to ~1.3 V
-* of Vsg at ss) holds the pin inside the outputs' 0.45-1.62 V range
+* the consumer's own 1.8 V supply at every corner, so that the diode (Vsg up to
+* 1.33 V, at ss_cold_low) holds the pin inside the outputs' 0.45-1.62 V range: the
+* pin sits at 0.47 to 0.64 V over the corners
 vc vc 0 dc 1.8
 xcd1 iout2 iout2 vc vc sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcd2 iout2 iout2 vc vc sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
