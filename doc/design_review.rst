@@ -162,6 +162,17 @@ the design notes (*tahgm: design notes*).
      - rows startup_fast_out, startup_fast_ready, startup_slow_out and
        startup_slow_ready at every corner; ``test_charged_gate_line_is_refused``,
        ``test_case_charged_start_is_refused`` (case ``startup_charged``)
+   * - R20
+     - a clocked consumer on one output moves the others through the
+       shared cascode gate line icas
+     - medium
+     - each output cascode's gate reaches icas through its own 100 kΩ
+       res_high_po; gate and drain tracks between vss shields in the
+       mirror's drawing. The bench's in-range consumer moved the others by
+       0.14 to 0.51 % before the fix, not the review's 19 to 49 %, which
+       only a consumer dragging its pin out of range approached (note 35)
+     - bench ``kickback``, the project's rows kickback_pp (≤ 10 %) and
+       kickback_mean (≤ 0.1 %) at every corner; ``tests/test_kickback.py``
    * - C1
      - start-up threshold at fast transistors, cold, high supply, R high
        (threshold near the final sense current)

@@ -592,6 +592,62 @@ at one corner.
   met3, via3 and met4 shapes from XCN2's placement (snapped to the 5 nm
   grid).
 
+## 35. A clocked consumer on one output moved the others (design review R20)
+
+- The case: output 2 sinks from a consumer's PMOS diode of the replica's
+  size (5 units W=2 L=2, source on the consumer's 1.8 V supply), whose gate
+  also drives the consumer's comparator tail (20 units, 4:1); a bench pulse
+  source drives the tail's drain between 0.05 and 0.7 V at 200 MHz with
+  50 ps edges through 100 Ω. Bench `kickback`; `tools/kickback.py` reads
+  outputs 1, 3 and 4 against their currents before the clock: the largest
+  peak-to-peak, and the largest mean shift over whole clock periods, each
+  in % of the output's current. The pin sits at 0.47 to 0.64 V over the
+  corners, inside the outputs' 0.45–1.62 V range.
+- Seen on the mirror as it was (extracted, `signoff sim
+  signoff/tahgm.toml kickback`, each corner): peak-to-peak 0.14 (tt), 0.17
+  (ss), 0.19 (ff), 0.19 (ff_cold), 0.22 (ss_cold_low), 0.51 % (ss_hot_low);
+  mean shift below 3·10⁻⁵ %. The review's 19 to 49 % was not reproduced by
+  this bench. It was approached only by a reading that puts the replica's
+  NMOS device between a supply and the pin with the "tail" below it: that
+  tail conducts backwards (0.48 mA from the supply into the clock source)
+  and drags the pin between 0.20 and 0.76 V, out of the outputs' range;
+  there outputs 1, 3 and 4 swing 29.5, 29.3 and 41.5 % at tt, with a mean
+  shift of 0.26 %. The committed bench is the in-range reading.
+- The path, found in copies of the deck (extracted, tt) that hold icas,
+  then vngf, at their operating values by an ideal source behind 1 Ω (an
+  ideal source alone stopped at 0.96 µs, timestep too small): holding icas
+  leaves 0.010, 0.009 and 0.003 % of the 0.131, 0.134 and 0.144 %; holding
+  vngf changes nothing (vngf moves 0.6 µV). The kick travels through
+  output 2's cascode gate capacitance into icas, the shared cascode gate
+  line. In the out-of-range reading, holding icas still leaves 35.8, 33.3
+  and 6.3 %: the rest crossed between the units' drain tracks, which ran
+  side by side along the array and coupled 15 to 16 fF (extracted) to their
+  neighbours.
+- Fix: each output cascode's gate reaches icas through its own 100 kΩ
+  res_high_po_0p35 (l = 100, ~10 ns with the gate), so a kick reaches the
+  other outputs only through two RC sections; nothing is added on icas
+  (each pF there would delay every start by ~0.7 µs at ss) or on vngf. The
+  drawing puts the gate tracks and the units' drain tracks between vss
+  shields (drain-to-drain coupling 1.3 fF). The mirror grows from 3 622 to
+  6 706 µm².
+- Result, same command: peak-to-peak 0.0089 (tt), 0.0087 (ss), 0.0132 (ff),
+  0.0081 (ff_cold), 0.0175 (ss_cold_low), 0.0306 % (ss_hot_low), mean shift
+  below 2·10⁻⁵ %; the project's rows kickback_pp (≤ 10 %) and
+  kickback_mean (≤ 0.1 %) at every corner. In the out-of-range reading at
+  tt: 41.5 to 12.0 % peak-to-peak, and the mean shift grows from 0.26 to
+  0.96 % (vngf settles 0.86 mV above iref there; the source was not found,
+  and the figure moves with reltol, so a numerical cause is not excluded).
+  That reading is outside the outputs' compliance range and is not a row.
+- Failures on the way: the resistors alone, before the shields, raised the
+  out-of-range case from 30–42 % to 73–79 % (the drain tracks' coupling);
+  LU.2 failed twice as the lanes and shields pushed rows away from the
+  taps (li-only p-tap strips under the cascode row and across the middle
+  channel, which met1 stubs cross); at ngspice's default reltol the
+  ammeters carried 0.05 to 0.12 % of solver noise with the clock held still,
+  as large as the disturbance (the bench runs at reltol 1e-4); the post
+  script's first version refused ngspice's repeated time points (time must
+  not decrease, and may repeat).
+
 ## Crossings outside CI
 
 `make crossings` runs, at each crossing of the specification's ranges,
