@@ -162,6 +162,17 @@ the design notes (*tahgm: design notes*).
      - rows startup_fast_out, startup_fast_ready, startup_slow_out and
        startup_slow_ready at every corner; ``test_charged_gate_line_is_refused``,
        ``test_case_charged_start_is_refused`` (case ``startup_charged``)
+   * - R18
+     - gm·R under mismatch has little margin: σ 2.0 % over 300 samples,
+       the lowest sample 2 % from the limit
+     - medium
+     - σ budgeted term by term; M1, M2 and MN4 units W=4 L=4, the PMOS unit
+       (and the ready block's copies) W=6 L=3, R as res_high_po_2p85
+       segments; every W/L kept; the start-up's copies follow (notes 31,
+       32): σ 1.24 % over 300 samples
+     - ``signoff sim signoff/tahgm.toml gm --corner tt --samples 300``
+       (outside CI, note 31); the locked row gmr_mismatch (30 samples) in
+       CI
    * - R20
      - a clocked consumer on one output moves the others through the
        shared cascode gate line icas
