@@ -9,7 +9,7 @@
 * start-up injects, so zero current is no DC solution, and the timing script
 * refuses a run that settles away from this point. Without a guess the DC
 * solver's gmin and source stepping do not always converge (design notes,
-* note 31); its last resort, a transient operating point, then runs long
+* note 37); its last resort, a transient operating point, then runs long
 * enough for the core to start from the .ic state at the full supply.
 .param vdd=1.8
 .param ramp=1u
@@ -39,6 +39,9 @@ cw4 iout4 0 0.5p
 + v(xdut.xsu.de)=0 v(xdut.xsu.hd)=0 v(xdut.xsu.hdb)=0 v(xdut.xsu.dq)=0 v(xdut.xsu.dr)=0
 + v(xdut.xsu.dm)=0 v(xdut.xsu.dl)=0 v(xdut.xsu.ds)=0 v(xdut.xsu.ds1)=0 v(xdut.xsu.ds2)=0
 + v(xdut.xsu.ds3)=0 v(xdut.xsu.ds4)=0
+* the output pins sit at their ammeters' 1.0 V from the start, so that no step
+* at the first time point couples through the output cascodes into icas
+.ic v(iout1)=1.0 v(iout2)=1.0 v(iout3)=1.0 v(iout4)=1.0
 
 .option method=gear
 .tran 10n {tstop} uic
@@ -54,6 +57,11 @@ set wr_vecnames
 let vddv = @vsup[dc]
 alter @vsup[pwl] = [ 0 $&vddv 1 $&vddv ]
 optran 1 1 1 10n 30u 0
+* straight to gmin stepping: the plain first Newton pass left the ss schematic
+* netlist where gmin and source stepping both failed and ngspice fell back to a
+* transient operating point at 0.2 nA; with noopiter every corner, schematic
+* and extracted, finds the running point
+option noopiter
 op
 let i1 = -i(v1)
 let i2 = -i(v2)

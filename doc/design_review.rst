@@ -3,7 +3,8 @@ tahgm: review table
 
 The project's one table of what its design reviews found: the plan's
 review (R1 to R11), the review of the first circuit before drawing (R12 to
-R16), and three cases found by reading the plan and the specification
+R16), the review of the drawn design (R17 to R20; R21 to R23 belong to the
+drawing of the whole macro and are not built yet), and three cases found by reading the plan and the specification
 (C1 to C3). Each row gives the failing case, its severity (high: a binding
 row fails or the circuit does not work; medium: a row fails at a crossing
 or a check stops working; low: a budget or a figure is off), what the
@@ -149,6 +150,40 @@ the design notes (*tahgm: design notes*).
      - faults check of ``signoff/tahgm.toml`` (schmitt_feedback_to_input)
        and of ``signoff/tahgm_core.toml`` (core_dummy_on_gate, caught by
        lvs)
+   * - R17
+     - the start-up bench never started from the zero-current state: its
+       ``.tran ... uic`` loaded the running-state nodesets as initial
+       conditions, so every ramp began with vng near 0.71 V
+     - high
+     - the start-up deck holds no nodeset and sets ``.ic`` 0 V on every
+       gate line and latch node; its reference operating point needs none;
+       the timing script refuses a table whose gate lines are more than
+       10 mV from 0 V before the ramp (note 30)
+     - rows startup_fast_out, startup_fast_ready, startup_slow_out and
+       startup_slow_ready at every corner; ``test_charged_gate_line_is_refused``,
+       ``test_case_charged_start_is_refused`` (case ``startup_charged``)
+   * - R18
+     - gm·R under mismatch has little margin: σ 2.0 % over 300 samples,
+       the lowest sample 2 % from the limit
+     - medium
+     - σ budgeted term by term; M1, M2 and MN4 units W=4 L=4, the PMOS unit
+       (and the ready block's copies) W=6 L=3, R as res_high_po_2p85
+       segments; every W/L kept; the start-up's copies follow (notes 31,
+       32): σ 1.24 % over 300 samples
+     - ``signoff sim signoff/tahgm.toml gm --corner tt --samples 300``
+       (outside CI, note 31); the locked row gmr_mismatch (30 samples) in
+       CI
+   * - R20
+     - a clocked consumer on one output moves the others through the
+       shared cascode gate line icas
+     - medium
+     - each output cascode's gate reaches icas through its own 100 kΩ
+       res_high_po; gate and drain tracks between vss shields in the
+       mirror's drawing. The bench's in-range consumer moved the others by
+       0.14 to 0.51 % before the fix, not the review's 19 to 49 %, which
+       only a consumer dragging its pin out of range approached (note 35)
+     - bench ``kickback``, the project's rows kickback_pp (≤ 10 %) and
+       kickback_mean (≤ 0.1 %) at every corner; ``tests/test_kickback.py``
    * - C1
      - start-up threshold at fast transistors, cold, high supply, R high
        (threshold near the final sense current)

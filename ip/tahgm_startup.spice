@@ -1,7 +1,7 @@
 * tahgm_startup: current-sensing start-up with Schmitt feedback, delayed release and headroom replica
 .subckt tahgm_startup vdd vss pd inj vpc vng vnc st std
 * ---- current sense: the current that has passed the whole loop, not the node driven ----
-XMS   sa   vng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS   sa   vng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ^ 1/4 of M1 at M1's L: 2.5 uA at tt
 XMSC  sns  vnc sa  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ^ on vnc: nothing is sensed while the core's cascodes are off
@@ -29,7 +29,8 @@ XMBP  enb  en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2
 XMBN  enb  en  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- injection and cascode hold while en = 1 (gated off by pd) ----
 XMINJ inj  en  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ^ ~20 uA at Vgs = vdd pulls vpg's ~3 pF down in < 0.2 us; L=2 keeps its
+* ^ ~20 uA at Vgs = vdd pulls vpg's ~3.5 pF (the core's W=6 L=3 units at tt) down by
+*   1.1 V in ~0.2 us (C V / I); L=2 keeps its
 *   leakage at Vgs = 0 far below 10 nA at 125 C
 XMHV  vpc  en  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ^ vpc low: PMOS cascodes on; only the core's weak vpc diode fights it
@@ -43,11 +44,11 @@ XMTN2 tn   pdl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 * ---- delay: Cd cleared while st = 1 or the replica lacks headroom (hdb = 1),
 * charged by a copy of the core current once both have released, until d passes
 * the reference line's own Vgs (the detector below): t = Cd*Vtrip/Ic, Ic = Icore/20,
-* ~1.2 pF (the MIM unit, the detector's gate, d's wires; extracted) * 0.67 V / 0.5 uA
-* = 1.6 us at tt. It scales as the reference line's charge, Cref*Vref/Icore with
+* ~1.1 pF (the MIM unit, the detector's gate, d's wires; extracted) * 0.67 V / 0.5 uA
+* = 1.5 us at tt. It scales as the reference line's charge, Cref*Vref/Icore with
 * ~10 pF behind the filter's bypass: C/I, MIM against MIM at each cap corner; the
 * bypass's own time constant follows the transistors, not Icore (design notes,
-* note 30) ----
+* note 36) ----
 XMDN  d    st  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ^ clears Cd in a few ns: de falls within a 20 ns pd pulse (14 ns at ss, extracted)
 XMDN2 d    hdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -55,28 +56,28 @@ XMDN2 d    hdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * the copy: M1's unit on vng behind a cascode on vnc, as the sense, so it counts only
 * current that has passed the whole loop, and nothing on vpg, whose capacitance to
 * ground the supply rejection pays for: five units in series, Icore/20
-XMDS1 ds1  vng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDS2 ds2  vng ds1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDS3 ds3  vng ds2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDS4 ds4  vng ds3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDS5 ds   vng ds4 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDS1 ds1  vng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDS2 ds2  vng ds1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDS3 ds3  vng ds2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDS4 ds4  vng ds3 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDS5 ds   vng ds4 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDSC dm   vnc ds  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ^ runs all the time (0.5 uA at tt): switched off, it kicked vng (design notes, note 30)
-XMDM  dm   dm  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDC  dq   dm  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ^ runs all the time (0.5 uA at tt): switched off, it kicked vng (design notes, note 36)
+XMDM  dm   dm  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMDC  dq   dm  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * ^ a diode and a 1:1 charge copy, on the core's PMOS unit
 XMDP  dr   st  dq  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMDP2 d    hdb dr  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * ^ the copy reaches Cd only once st and hdb have both released
-XCD   d    vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-* ^ 0.94 pF: on the extracted blocks the delay is 1.38 to 2.03 times the outputs'
-*   settling after the release over the six corners (1 us ramp), ready at most 3.05 us
+XCD   d    vss sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+* ^ 0.84 pF of MIM: on the extracted blocks ready is at most 3.11 us after the supply
+*   passes 1.62 V (ss), and 0.48 to 1.58 us after the outputs have settled (design notes, note 36)
 * ---- level detector d -> db: NMOS at the mirror reference's current density against
 * a copy of the core current, so db falls as d passes the reference's Vgs ----
 XMDK  db   d   vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
 * ^ one unit of the mirror's array at Icore/20, 1/5 of the reference's density: db
 *   falls as d passes the reference's Vgs less 60-100 mV
-XMDL  dl   dm  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDL  dl   dm  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMDLS db   de  dl  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * ^ the detector's load, the diode's 1:1 copy, off once the delay has ended (de = 1)
 XMDKP d    db  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -96,23 +97,24 @@ XMRFN rn   de  vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 * Rh adds I*Rh (~0.19 V at 2.5 uA) to the replica's supply need, so hd trips
 * above the supply at which the core reaches 99 % and below 1.62 V
 XRH1  vdd  hs   vss sky130_fd_pr__res_high_po_0p35 l=88
-XMHP  hp   hp   hs  vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* ^ PMOS diode at the core's density (1/4 of MP2)
+XMHP  hp   hp   hs  vdd sky130_fd_pr__pfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* ^ PMOS diode at the core's L and density (1/4 of MP2)
 XMHC  hp   vnc  hn  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ^ 1/4 of the core's NMOS cascode
-XMHM  hn   vng  vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHM  hn   vng  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ^ one M1 unit: 2.5 uA while the replica has headroom
 XRH2  vdd  hq   vss sky130_fd_pr__res_high_po_0p35 l=88
-XMHQ  hd   hp   hq  vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMHQ  hd   hp   hq  vdd sky130_fd_pr__pfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * ^ with XRH2, an exact copy of the replica's current into hd
 XMHKC hd   vnc  hkc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ^ cascode as XMHC: the threshold devices see the replica unit's Vds, so the
 *   comparison is a ratio of units, not of drain voltages
-XMHK  hkc  vng  vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=2 ad=0.5 as=0.5 pd=4.02 ps=4.02
+XMHK  hkc  vng  vss vss sky130_fd_pr__nfet_01v8 w=3.44 l=4 ad=1 as=1 pd=7.46 ps=7.46
 * ^ 0.86 of an M1 unit: the threshold while hd = 1
 XMHS  hk   vng  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMHW  hkc  hdb  hk  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* ^ ~0.03 of a unit more while hd = 0: about 30 mV of supply hysteresis, so a
+* ^ ~0.024 of a unit more while hd = 0 (tt): 38 to 45 mV of supply hysteresis over the
+*   corners (headroom bench, extracted), so a
 *   supply resting near the trip, or ripple on it, cannot hold std high
 XMHIP hdb  hd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMHIN hdb  hd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

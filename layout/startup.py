@@ -6,14 +6,14 @@ PORTS = ("vdd", "vss", "pd", "inj", "vpc", "vng", "vnc", "st", "std")
 
 N, P = "nfet_01v8", "pfet_01v8"
 R35 = "res_high_po_0p35"
-CD = 21.5            # um, side of Cd's MIM unit (as in the schematic)
+CD = 20.5            # um, side of Cd's MIM unit (as in the schematic)
 
 # MOS in one row, left to right in the schematic's order: drain, gate,
 # source, body, W, L (um). Resistors, stacked on their sides: left end,
 # right end, body, L.
 DEVICES = [
     # current sense and threshold load
-    ("XMS",   N, "sa",   "vng", "vss", "vss", 2, 2),
+    ("XMS",   N, "sa",   "vng", "vss", "vss", 4, 4),
     ("XMSC",  N, "sns",  "vnc", "sa",  "vss", 2, 1),
     ("XML1",  P, "lm",   "vss", "vdd", "vdd", 0.5, 20),
     ("XML2",  P, "sns",  "vss", "lm",  "vdd", 0.5, 20),
@@ -45,19 +45,19 @@ DEVICES = [
     # delay: clear of Cd, the core-current copy and its mirror, the charge switches
     ("XMDN",  N, "d",    "st",  "vss", "vss", 2, 0.15),
     ("XMDN2", N, "d",    "hdb", "vss", "vss", 2, 0.15),
-    ("XMDS1", N, "ds1",  "vng", "vss", "vss", 2, 2),
-    ("XMDS2", N, "ds2",  "vng", "ds1", "vss", 2, 2),
-    ("XMDS3", N, "ds3",  "vng", "ds2", "vss", 2, 2),
-    ("XMDS4", N, "ds4",  "vng", "ds3", "vss", 2, 2),
-    ("XMDS5", N, "ds",   "vng", "ds4", "vss", 2, 2),
+    ("XMDS1", N, "ds1",  "vng", "vss", "vss", 4, 4),
+    ("XMDS2", N, "ds2",  "vng", "ds1", "vss", 4, 4),
+    ("XMDS3", N, "ds3",  "vng", "ds2", "vss", 4, 4),
+    ("XMDS4", N, "ds4",  "vng", "ds3", "vss", 4, 4),
+    ("XMDS5", N, "ds",   "vng", "ds4", "vss", 4, 4),
     ("XMDSC", N, "dm",   "vnc", "ds",  "vss", 2, 1),
-    ("XMDM",  P, "dm",   "dm",  "vdd", "vdd", 4, 2),
-    ("XMDC",  P, "dq",   "dm",  "vdd", "vdd", 4, 2),
+    ("XMDM",  P, "dm",   "dm",  "vdd", "vdd", 6, 3),
+    ("XMDC",  P, "dq",   "dm",  "vdd", "vdd", 6, 3),
     ("XMDP",  P, "dr",   "st",  "dq",  "vdd", 0.84, 0.5),
     ("XMDP2", P, "d",    "hdb", "dr",  "vdd", 0.84, 0.5),
     # level detector d -> db, its load, keeper and pull-ups
     ("XMDK",  N, "db",   "d",   "vss", "vss", 2.5, 6),
-    ("XMDL",  P, "dl",   "dm",  "vdd", "vdd", 4, 2),
+    ("XMDL",  P, "dl",   "dm",  "vdd", "vdd", 6, 3),
     ("XMDLS", P, "db",   "de",  "dl",  "vdd", 0.84, 0.5),
     ("XMDKP", P, "d",    "db",  "vdd", "vdd", 1, 0.5),
     ("XMDU1", P, "db",   "enb", "vdd", "vdd", 0.42, 0.5),
@@ -71,14 +71,14 @@ DEVICES = [
     ("XMRFN", N, "rn",   "de",  "vdd", "vss", 0.42, 0.5),
     # headroom replica and its comparator
     ("XRH1",  R35, "hs", "vdd", "vss", 88),
-    ("XMHP",  P, "hp",   "hp",  "hs",  "vdd", 10, 2),
+    ("XMHP",  P, "hp",   "hp",  "hs",  "vdd", 15, 3),
     ("XRH2",  R35, "hq", "vdd", "vss", 88),
-    ("XMHQ",  P, "hd",   "hp",  "hq",  "vdd", 10, 2),
+    ("XMHQ",  P, "hd",   "hp",  "hq",  "vdd", 15, 3),
     ("XMHIP", P, "hdb",  "hd",  "vdd", "vdd", 0.84, 0.5),
     ("XMHC",  N, "hp",   "vnc", "hn",  "vss", 2, 1),
-    ("XMHM",  N, "hn",   "vng", "vss", "vss", 2, 2),
+    ("XMHM",  N, "hn",   "vng", "vss", "vss", 4, 4),
     ("XMHKC", N, "hd",   "vnc", "hkc", "vss", 2, 1),
-    ("XMHK",  N, "hkc",  "vng", "vss", "vss", 1.72, 2),
+    ("XMHK",  N, "hkc",  "vng", "vss", "vss", 3.44, 4),
     ("XMHS",  N, "hk",   "vng", "vss", "vss", 0.5, 20),
     ("XMHW",  N, "hkc",  "hdb", "hk",  "vss", 0.42, 0.15),
     ("XMHIN", N, "hdb",  "hd",  "vss", "vss", 0.42, 0.5),
