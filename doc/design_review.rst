@@ -173,6 +173,16 @@ the design notes (*tahgm: design notes*).
      - ``signoff sim signoff/tahgm.toml gm --corner tt --samples 300``
        (outside CI, note 31); the locked row gmr_mismatch (30 samples) in
        CI
+   * - R19
+     - ready waits on the passives' corner (Rd·Cd), not on the settling it
+       guards: 3.97 µs at ss from the zero state, 4.03 µs on restart
+     - medium
+     - Cd charged by a copy of the core current (Icore/20, taken on vng
+       behind vnc) until d passes the reference line's Vgs; still cleared
+       by st, by the headroom replica and by pd (note 36): worst ready
+       3.11 µs over start-up, restart and brown-out
+     - rows startup_fast_ready, restart_ready and brownout_ready at every
+       corner (ready high with an output off by more than 1 % prints 999)
    * - R20
      - a clocked consumer on one output moves the others through the
        shared cascode gate line icas

@@ -648,6 +648,89 @@ at one corner.
   script's first version refused ngspice's repeated time points (time must
   not decrease, and may repeat).
 
+## 36. Ready waited on the passives' corner, not on the settling it guards (design review R19)
+
+- Seen: extracted blocks, from the true zero state (note 30): ready 2.85 to
+  3.97 µs after the supply passes 1.62 V, restart up to 4.03 µs and
+  brown-out up to 3.55 µs (all at ss); std's delay was 2.05 (ss_cold_low)
+  to 3.53 (ss_hot_low) times the outputs' settling after the release.
+- Cause: std's delay was Rd·Cd, which follows the passives' corner, while
+  the reference line charges as Cref·Vref/Icore. Not all of the settling is
+  C/I either: its last percent is Cf through the filter bypass's
+  on-resistance, which follows the transistors and the supply. On the
+  schematic at ss, −40 °C, the cap corner high to low shortened the
+  settling and a C/I delay by the same 1.26; the resistor corner high to
+  low raised Icore 1.5 times (7.26 to 10.90 µA) and shortened the C/I delay
+  1.41 times but the settling only 9 %.
+- Fix: Cd (one MIM unit, 20.5 µm) is charged by Ic = Icore/20 once st and
+  hdb have both released, until d passes the reference line's own Vgs: a
+  detector NMOS of the mirror's unit (W=2.5 L=6) at a fifth of the
+  reference's density, loaded by a copy of the core current, so db falls
+  as d passes the reference's Vgs less 60 to 100 mV; a Schmitt trigger
+  then gives de. t = Cd·Vtrip/Ic ≈ 1.1 pF (the MIM, the detector's gate,
+  d's wiring, extracted) × 0.67 V / 0.5 µA ≈ 1.5 µs at tt: C/I like the
+  settling, MIM against MIM at each cap corner, and a trip that follows
+  Vref. The copy is five M1 units in series on vng behind a cascode on vnc
+  (current that has passed the whole loop, as the sense) into a PMOS diode
+  of the core's unit with 1:1 copies; it takes nothing from vpg. A keeper
+  holds d at vdd once db has fallen, the detector's load is then off, and
+  st, hdb and pd clear Cd as before (a 20 ns pd pulse: de falls in 14 ns
+  at ss). The drawn start-up is 27 799 µm² (30 873 with Rd and four Cd
+  units).
+- Attempts, extracted unless said:
+  1. A PMOS copy on vpg (W=4 L=4) charging Cd, a detector on 2 units behind
+     vpc, which needed a vpg port. Cd 23 µm: ready 2.37 / 3.64 / 1.50 / 3.43
+     / 2.31 / 1.78 µs (tt, ss, ff, ff_cold, ss_cold_low, ss_hot_low), restart
+     up to 3.70: over 3.3 µs. Cd 20.5 µm met both targets (ready ≤ 3.11 µs
+     over the three benches, at least 1.41 times the settling), but the
+     supply-rejection stretch row fell to 24.1 dB (ss_cold_low): the copy's
+     triode channel with Cd on its drain was capacitance from vpg to ground.
+     Dropped.
+  2. A copy on vng from single devices (schematic): one W=2 L=10 NMOS ran
+     about 1.4 times its nominal share at ss and the delay's ratio drifted
+     0.60 to 0.80 over the corners (ready 999 at ss and ss_cold_low); a
+     W=20 L=2 PMOS diode against a W=4 L=2 copy gave 999 at four corners
+     (the two widths likely sit in different model bins; not confirmed).
+  3. The final structure with the copy switched off by db, Cd 24.5 µm: the
+     100 µs ramp at ff_cold read 999, an output −1.22 % after ready, since
+     the copy kicked vng as it turned off. Left on, Cd 24.5 µm: ready up to
+     3.68 µs, restart 3.73 µs; Cd 21.5 µm on the first core met both
+     (ready at most 3.05 µs).
+  4. On note 31's grown core (more gate capacitance on vpg and vng), Cd
+     21.5 µm gave ready 3.32 µs at ss on the 1 µs ramp; Cd 20.5 µm, with the
+     copy on the grown core's units, gives the figures below.
+- Result (`signoff sim signoff/tahgm.toml startup restart brownout`,
+  extracted, each corner), ready in µs after the supply passes 1.62 V, the
+  worst window of each bench; the outputs' settling beside it:
+
+  | bench | tt | ss | ff | ff_cold | ss_cold_low | ss_hot_low |
+  |---|---|---|---|---|---|---|
+  | startup, 1 µs ramp: outputs / ready | 1.04 / 2.00 | 1.81 / 3.11 | 0.78 / 1.26 | 1.21 / 2.78 | 1.46 / 2.00 | 1.06 / 1.54 |
+  | restart: ready | 1.79 | 2.94 | 1.11 | 2.35 | 2.02 | 1.58 |
+  | brown-out: ready | 1.52 | 2.40 | 0.95 | 2.44 | 1.48 | 1.02 |
+
+  Worst 3.11 µs (was 4.10 µs on the grown core with Rd·Cd); the 100 µs
+  ramp 0 / 0 µs at every corner; ready was never high with an output off by
+  more than 1 % (no 999). Iq at tt 46.9 µA (the copy and detector add
+  0.5 µA). On the schematic ready follows the outputs by as little as
+  0.11 µs at ss_cold_low (no wiring on d there, about 0.11 pF extracted);
+  the targets are the extracted view's.
+
+## 37. The start-up bench's reference point fell to a transient operating point at 0 V
+
+- Seen: `signoff sim signoff/tahgm.toml startup --schematic` with attempt 1
+  of note 36: 999 at ss and ss_cold_low, the outputs millions of percent
+  from the "operating point".
+- Cause: without a nodeset (note 30), gmin and source stepping converge or
+  not depending on the netlist's order; ngspice's last resort, a transient
+  operating point, evaluated the supply's PWL at t = 0 (0 V) and ran only
+  10 µs.
+- Fix: for the operating point the supply's PWL is altered to the full
+  supply and the transient operating point runs 30 µs (`optran 1 1 1 10n
+  30u 0`); `reset` restores the ramp before the run. With note 33's
+  `noopiter`, no final run needed the last resort; where it was forced at
+  ss its point agreed with a converged dc sweep to 1.6·10⁻⁶ of the current.
+
 ## Crossings outside CI
 
 `make crossings` runs, at each crossing of the specification's ranges,
