@@ -17,7 +17,7 @@ DRAWN   = tahgm_core tahgm_startup tahgm_filter tahgm_mirror
 # target that simulates depends on the GDS, rebuilt when the drawing changes
 GDS     = $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: sim startup restart brownout noise mismatch model longrun crossings test check clean layout layout-png drc lvs pex datasheet
+.PHONY: sim startup restart brownout kickback noise mismatch model longrun crossings test check clean layout layout-png drc lvs pex datasheet
 
 # DC and AC benches at one corner and temperature (no mismatch samples)
 sim: $(GDS)
@@ -37,6 +37,10 @@ noise: $(GDS)
 # supply dips to 1.1 V and 1.25 V and back, pd low
 brownout: $(GDS)
 	$(SIM) brownout --corner $(CORNER) -j $(JOBS)
+
+# a clocked consumer on output 2: the other outputs' disturbance
+kickback: $(GDS)
+	$(SIM) kickback --corner $(CORNER) -j $(JOBS)
 
 # fixed-seed mismatch run of the gm bench at typical (30 samples)
 mismatch: $(GDS)

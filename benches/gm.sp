@@ -44,6 +44,10 @@ vr ra 0 dc 0.07
 .include running_state.inc
 .control
 set num_threads=1
+* fewer, larger gmin steps and a 30 us transient operating point as the last
+* resort: the default stepping failed at ss, -40 C, on the schematic and its
+* fallback rested away from the running point (design notes, note 38)
+optran 1 1 1 10n 30u 0
 op
 let rv = v(ra)
 let ri = -i(vr)

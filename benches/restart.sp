@@ -32,14 +32,21 @@ cw4 iout4 0 0.5p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* where the DC solver fails (seen at ss, -40 C, on the schematic) its last
+* resort, a transient operating point, starts from the sources' t = 0 values:
+* pd low in the pd source's waveform too, and 30 us for the start-up to bring
+* the core up (design notes, note 38); reset restores the waveform
+optran 1 1 1 10n 30u 0
+alter @vpd[pwl] = [ 0 0 1 0 ]
 op
 let i1 = -i(v1)
 let i2 = -i(v2)
 let i3 = -i(v3)
 let i4 = -i(v4)
 wrdata restart_op.dat i1 i2 i3 i4
+reset
 * the run starts in power-down: the pd source's DC value becomes the supply's
-let vddv = v(vs)
+let vddv = @vsup[dc]
 alter @vpd[dc] = vddv
 run
 let vdd = v(vdd)

@@ -111,7 +111,10 @@ def points_for(vdd0, t0):
 def control(points, prefix, i0_probe, osdi=None, noise="noise2.dat"):
     """The .control block: one operating point a point, each written to
     PREFIX_POINT.dat (currents sinking into the IP positive)."""
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    # optran: fewer, larger gmin steps and a 30 us transient operating point as
+    # the solver's last resort (design notes, note 38)
+    lines = [".control", "set num_threads=1", "optran 1 1 1 10n 30u 0", "set wr_singlescale",
+             "set wr_vecnames"]
     if osdi:
         lines.append(f"pre_osdi {osdi}")
     for name, vdd, temp, vo, pd in points:

@@ -18,13 +18,14 @@ below is simulated on their extracted netlists.
  vdd ──┬──────────────┬──────────────────────────┬───────────────────┐
  pd ───┤ tahgm_core   │ vng,vnc ──► tahgm_startup │                   │
        │ k=4 beta     │ vpc,vnc ◄── hold (st)     │ inj ──► vpg       │
-       │ multiplier,  │  sense copy, Schmitt, RC delay (cleared by st │
-       │ wide-swing   │  or by the headroom replica), pd ──► st, std  │
-       │ cascodes, R, │                           │                   │
+       │ multiplier,  │  sense copy, Schmitt, delay charged by a core │
+       │ wide-swing   │  current copy (cleared by st or by the        │
+       │ cascodes, R, │  headroom replica), pd ──► st, std            │
        │ vdd─C─n2     │                           │                   │
        │ iref 10 µA ──┼──► tahgm_filter (Rf ∥ bypass on std, Cf) ──► vngf
        │ icas  2 µA ──┼──► tahgm_mirror: reference (4 units), cascode  │
-       └──────────────┘    bias, 4 outputs of 4 units, 2 sense legs    │
+       └──────────────┘    bias, 4 outputs of 4 units, each cascode  │
+                           gate behind 100 kΩ, 2 sense legs           │
                              iout1..iout4 (10 µA sinks)               │
                              isense1,2 ──► tahgm_ready ◄── vpg,vpc,std,pd
                                              └──► ready
@@ -212,7 +213,10 @@ vpc come from the core's own bias legs, never from the supply, so the leg
 currents do not follow VDD. The PMOS-diode leg needs VDD ≥ V_SG,p +
 V_DS(MNC2) + V_DS(M2) + I·R; the outputs reach 99 % of final at 1.30 to
 1.50 V over the corners and crossings (bench headroom, v99_v; *tahgm: review
-table*, R7).
+table*, R7). The devices are sized for gm·R under mismatch (*tahgm: design
+notes*, note 31): M1 and M2 units W = 4 L = 4, the PMOS unit of every leg
+W = 6 L = 3 (the ready block's copies use it too), R four res_high_po_2p85
+segments; σ(gm·R) is 1.24 % over 300 fixed-seed samples at tt, extracted.
 
 | port | direction | what it is | level |
 |---|---|---|---|
@@ -231,10 +235,13 @@ on vng behind a cascode on vnc, so only current that has passed the whole
 loop counts, against a weak PMOS load. While that current is below the
 threshold a Schmitt trigger holds st = 1: the injection device pulls vpg down
 through inj, and small devices hold vpc low and vnc high so that every
-cascode conducts. std is st delayed by Rd·Cd into a second Schmitt trigger;
-Cd is also cleared while the headroom replica (a copy of the core's
-PMOS-diode leg with Rh added to its supply need) lacks headroom, so a
-brown-out re-arms std. pd arms st and std and gates off the injection and
+cascode conducts. std is held for a delay that tracks the core's settling
+once st falls: Cd is charged by a copy of the core current (Icore/20, taken
+on vng behind vnc) until it passes the reference line's own Vgs, so the
+delay goes as C/I, as the charge of the reference line does (*tahgm: design
+notes*, note 36). Cd is cleared while st = 1, and while the headroom replica
+(a copy of the core's PMOS-diode leg with Rh added to its supply need) lacks
+headroom, so a brown-out re-arms std. pd arms st and std and gates off the injection and
 the hold, so nothing fights the core's pd switches, and holds the
 replica's comparator at "no headroom", so that in power-down the IP draws
 leakage only (*tahgm: design notes*, note 29).
@@ -269,7 +276,11 @@ takes the core current (10 µA into iref) and copies it to four cascoded
 10 µA sinks and two cascoded 2.5 µA sense legs for the ready comparator; the
 outputs and sense legs sit on vngf, the filtered copy of the reference gate.
 The cascode gate line is icas itself: 2 µA from the core into a weak diode,
-a bias of the mirror's own, apart from the core's. Every current-setting
+a bias of the mirror's own, apart from the core's. Each output cascode's gate
+reaches icas through its own 100 kΩ res_high_po, and the drawing runs the
+gate and drain tracks between vss shields, so a consumer that kicks its own
+pin (a clocked comparator's tail) does not move the other outputs (bench
+kickback; *tahgm: design notes*, note 35). Every current-setting
 device is one unit of W = 2.5 L = 6 (15 µm²), its own instance, so ratios
 are unit counts at every corner. An output is 4 units (60 µm²): with
 gm/I = 8.4 /V at tt (*tahgm: design notes*, note 12),
@@ -325,7 +336,7 @@ SIGNOFF OPEN at best, as it does now.
     make check      # the tests (pytest), the layout, then signoff run on each configuration in signoff/
 
 You can also run `make sim CORNER=ss TEMP=-40`, `make startup RAMP=1u` and
-`make startup RAMP=100u`, `make restart`, `make brownout`, `make noise`,
+`make startup RAMP=100u`, `make restart`, `make brownout`, `make kickback`, `make noise`,
 `make mismatch`, `make test`; `make model` (the compiled Verilog-A model),
 `make longrun` (long records on the model, outside CI), `make datasheet`
 (`doc/datasheet.md` and its plots); `make layout` (GDS into `build/gds/`),

@@ -731,7 +731,39 @@ at one corner.
   `noopiter`, no final run needed the last resort; where it was forced at
   ss its point agreed with a converged dc sweep to 1.6·10⁻⁶ of the current.
 
+## 38. Operating points at ss, −40 °C, on the schematic, after the three changes
+
+- Seen: `signoff sim signoff/tahgm.toml BENCHES --schematic`, everything of
+  notes 30 to 37 in: at ss only, gm at −40 °C printed gmr 999 (output 1's
+  replica at 270 µA), restart 999 on both releases (reference point at
+  62 pA) and the model bench err_pct 170 %. In each the DC solver's
+  dynamic gmin, true gmin and source stepping failed, and ngspice's last
+  resort, a transient operating point, settled elsewhere. Every other
+  corner, and every corner on the extracted blocks, converged.
+- Cause, restart: that transient operating point starts from the sources'
+  t = 0 values, and the pd source's waveform starts high, so it settled in
+  power-down. Cause, gm: the replica's source sits on a 1 µF bench
+  capacitor, which a short transient cannot settle.
+- Fix: `optran 1 1 1 10n 30u 0` before the operating point in the gm and
+  restart decks and in the model bench's decks (fewer, larger gmin steps,
+  and 30 µs for the last resort); the restart deck holds pd low in its
+  waveform for the operating point and `reset` restores it before the run.
+  Restart at ss on the schematic now reads 1.10–1.61 / 2.33–2.42 µs and the
+  model bench 0.98 %; the extracted figures are unchanged (gm tt 0.99402,
+  ss 1.0072; restart ss 2.94 µs; model tt 0.277 %).
+- Still open on the schematic: gm at ss, −40 °C, run by signoff, still
+  fails its DC solve and prints 999; the same run.sp run by hand with the
+  same command line converges (true gmin stepping completes, gmr 1.0072 as
+  on the extracted blocks). The cause of the difference was not found. The
+  rows are judged on the extracted blocks, where it converges; the
+  schematic column of the README marks it.
+
 ## Crossings outside CI
+
+The table below was made before notes 30 to 38 (the zero-state start-up
+bench, the grown core, the isolated output cascodes, the tracking ready
+delay); `make crossings` was not run again after them, and the kickback
+bench is not among its benches.
 
 `make crossings` runs, at each crossing of the specification's ranges,
 every drawn block's own bench on that block alone (core_loopgain,
