@@ -169,7 +169,7 @@ the design notes (*tahgm: design notes*).
      - σ budgeted term by term; M1, M2 and MN4 units W=4 L=4, the PMOS unit
        (and the ready block's copies) W=6 L=3, R as res_high_po_2p85
        segments; every W/L kept; the start-up's copies follow (notes 31,
-       32): σ 1.24 % over 300 samples
+       32): σ 1.23 % over 300 samples
      - ``signoff sim signoff/tahgm.toml gm --corner tt --samples 300``
        (outside CI, note 31); the locked row gmr_mismatch (30 samples) in
        CI

@@ -68,26 +68,40 @@ the plots.
 
 | row | limit | tt, extracted | worst, extracted (where) | worst, schematic (where) | bench |
 |---|---|---|---|---|---|
-| gm·R of the replica | 0.9–1.1 | 0.996 | 0.965 (ss_cold_low 125 °C) to 1.016 (ff_cold 125 °C) | 0.965 to 1.016 (same) | gm |
-| gm·R spread against tt | ±10 % | | −3.1 % / +2.0 % | −3.1 % / +2.0 % | gm |
-| gm·R, 30 fixed-seed mismatch samples at tt | 0.9–1.1 | | 0.920–1.032 | 0.960–1.026 | gm |
+| gm·R of the replica | 0.9–1.1 | 0.994 | 0.969 (ss_cold_low 125 °C) to 1.014 (ff_cold 125 °C) | 0.969 to 1.014 (same); ss −40 °C not measured: its operating point fails on the schematic (note 38) | gm |
+| gm·R spread against tt | ±10 % | | −2.5 % / +2.0 % | −2.5 % / +2.0 % | gm |
+| gm·R, 30 fixed-seed mismatch samples at tt | 0.9–1.1 | | 0.973–1.013 | 0.976–1.009 | gm |
 | output current | 9.5–10.5 µA | 10.08 µA | (tt only) | 10.08 µA | gm |
-| line, 1.62–1.98 V | < 1 % | 0.14 % | 0.37 % (ff_cold) | 0.32 % (ff_cold) | line |
-| start-up, 1 µs ramp: outputs / ready | < 5 µs | 0.47 / 2.90 µs | 1.20 (ss_cold_low) / 4.05 µs (ss) | 0.99 / 3.39 µs (ss) | startup |
-| start-up, 100 µs ramp: outputs / ready | < 5 µs | 0 / 0 µs | 0 / 0 µs at every corner (settled before the supply passes 1.62 V) | 0 / 0 µs | startup |
-| restart from power-down, then after a 20 ns pd pulse: outputs / ready | < 5 µs | 1.04 / 2.87 µs | 1.78 / 4.03 µs (ss) | 1.75 / 3.38 µs (ss) | restart |
-| brown-out recovery (dips to 1.1 V and 1.25 V): outputs / ready (project rows) | < 5 µs | 0.34 / 2.65 µs | 0.80 / 3.55 µs (ss) | 0.76 / 3.09 µs (ss) | brownout |
-| headroom replica: rising trip (project row) | < 1.62 V | 1.518 V | 1.575 V (ss_hot_low) | 1.567 V (ss_hot_low) | headroom |
-| headroom replica: falling trip above the outputs' 99 % point (project row) | > 0 mV | 70 mV | 28 mV (ss) | 29 mV (ss) | headroom |
-| headroom replica: hysteresis (project row) | ≥ 15 mV | 45 mV | 42 mV (ss_cold_low) | 29 mV (ss_cold_low) | headroom |
+| line, 1.62–1.98 V | < 1 % | 0.11 % | 0.31 % (ff_cold) | 0.27 % (ff_cold) | line |
+| start-up from the zero-current state, 1 µs ramp: outputs / ready | < 5 µs | 1.04 / 2.00 µs | 1.81 / 3.11 µs (ss) | 1.67 / 2.74 µs (ss) | startup |
+| start-up from the zero-current state, 100 µs ramp: outputs / ready | < 5 µs | 0 / 0 µs | 0 / 0 µs at every corner (settled before the supply passes 1.62 V) | 0 / 0 µs | startup |
+| restart from power-down, then after a 20 ns pd pulse: outputs / ready | < 5 µs | 0.88 / 1.79 µs | 1.61 / 2.94 µs (ss) | 1.61 / 2.42 µs (ss) | restart |
+| brown-out recovery (dips to 1.1 V and 1.25 V): outputs / ready (project rows) | < 5 µs | 0.34 / 1.52 µs | 0.83 (ss) / 2.44 µs (ff_cold) | 0.79 (ss) / 2.11 µs (ff_cold) | brownout |
+| headroom replica: rising trip (project row) | < 1.62 V | 1.507 V | 1.558 V (ss_cold_low) | 1.550 V (ss_hot_low) | headroom |
+| headroom replica: falling trip above the outputs' 99 % point (project row) | > 0 mV | 63 mV | 25 mV (ss) | 28 mV (ss) | headroom |
+| headroom replica: hysteresis (project row) | ≥ 15 mV | 43 mV | 40 mV (ss_cold_low) | 26 mV (ss_cold_low) | headroom |
 | released injection device at 125 °C | < 10 nA | 0.021 nA | 0.026 nA (ff_cold) | 0.026 nA (ff_cold) | idle |
-| quiescent current, outputs excluded | < 70 µA | 46.4 µA | (tt only) | 46.4 µA | idle |
-| output noise 1 kHz–10 MHz | < 20 nA | 8.4 nA | 11.2 nA (ss_hot_low) | 11.3 nA (ss_hot_low) | noise |
-| output compliance 0.45–1.62 V | < 1 % | | 0.040 % (ss, the row's only corner) | 0.039 % (ss) | compliance |
-| core loop gain | < 1 | 0.57 | 0.59 (ss_hot_low) | 0.59 (ss_hot_low) | loopgain |
-| model agreement: Verilog-A model against the transistors, worst output over points the fit did not use | ≤ 3 % | 0.11 % | 1.51 % (ss_cold_low, at 125 °C) | 1.51 % (ss_cold_low, at 125 °C) | model |
-| mismatch, output 2 against 3, 3σ of 30 samples (stretch) | ±2 % | 1.75 % | (tt only) | 1.48 % | gm |
-| supply rejection at 1 MHz (stretch) | ≥ 30 dB | 37.1 dB | 29.96 dB (ff_cold), 29.98 dB (ss_hot_low): missed | 24.8 dB (ff_cold): missed | psrr |
+| quiescent current, outputs excluded | < 70 µA | 46.8 µA | (tt only) | 46.8 µA | idle |
+| output noise 1 kHz–10 MHz | < 20 nA | 7.6 nA | 9.8 nA (ss_hot_low) | 9.9 nA (ss_hot_low) | noise |
+| output compliance 0.45–1.62 V | < 1 % | | 0.036 % (ss, the row's only corner) | 0.036 % (ss) | compliance |
+| core loop gain | < 1 | 0.56 | 0.59 (ss_hot_low) | 0.59 (ss_hot_low) | loopgain |
+| a clocked consumer on output 2: the other outputs' peak-to-peak (project row) | ≤ 10 % | 0.009 % | 0.031 % (ss_hot_low) | 0.011 % (ss_hot_low) | kickback |
+| a clocked consumer on output 2: the other outputs' mean shift (project row) | ≤ 0.1 % | 1·10⁻⁶ % | 1.3·10⁻⁵ % (ss_hot_low) | 2.3·10⁻⁵ % (ss_hot_low) | kickback |
+| model agreement: Verilog-A model against the transistors, worst output over points the fit did not use | ≤ 3 % | 0.28 % | 1.21 % (ss_cold_low) | 1.21 % (ss_cold_low) | model |
+| mismatch, output 2 against 3, 3σ of 30 samples (stretch) | ±2 % | 1.88 % | (tt only) | 1.84 % | gm |
+| supply rejection at 1 MHz (stretch) | ≥ 30 dB | 32.3 dB | 26.1 dB (ss_cold_low), 26.6 dB (ff_cold), 26.6 dB (ss_hot_low), 29.1 dB (ss): missed | 23.2 dB (ff_cold): missed | psrr |
+
+σ(gm·R) over 300 fixed-seed samples at tt, extracted (`signoff sim
+signoff/tahgm.toml gm --corner tt --samples 300`, outside CI): 0.963–1.027, mean 0.995, σ 1.23 % (2.00 % before note 31); output 2 against 3, 3σ of the same 300 samples, −1.72 % / +1.71 %
+(*tahgm: design notes*, note 31).
+
+The start-up rows start from the true zero-current state: the deck holds no
+nodeset, sets `.ic` 0 V on every gate line and latch node, and the timing
+script refuses a run whose gate lines are not at 0 V before the ramp
+(note 30). Ready is held by a delay that tracks the core's settling (note
+36). The schematic column's restart, gm and model figures at ss are from
+`signoff sim signoff/tahgm.toml gm restart model --corner ss --schematic`
+after note 38's change; the rest of that column from the run above.
 
 The drawn blocks, each judged alone by its own configuration
 (`signoff run signoff/CELL.toml`: drc in KLayout and Magic, lvs, pex, and
@@ -95,10 +109,10 @@ one row on the block's extracted netlist at tt, ss and ff):
 
 | block | area | row | limit | worst, extracted | picture |
 |---|---|---|---|---|---|
-| tahgm_core | 5 788 µm² | core loop gain at −40 and 125 °C | < 1 | 0.584 (ff 125 °C) | `doc/tahgm_core.png` |
-| tahgm_startup | 30 330 µm² | released injection device at 125 °C, sense inputs at the running levels | < 10 nA | 0.026 nA (ff) | `doc/tahgm_startup.png` |
+| tahgm_core | 6 821 µm² | core loop gain at −40 and 125 °C | < 1 | 0.586 (ff 125 °C) | `doc/tahgm_core.png` |
+| tahgm_startup | 27 799 µm² | released injection device at 125 °C, sense inputs at the running levels | < 10 nA | 0.026 nA (ff) | `doc/tahgm_startup.png` |
 | tahgm_filter | 6 506 µm² | time constant at −40 and 125 °C, loaded with its gates | < 0.5 µs | 0.399 µs (ss 125 °C) | `doc/tahgm_filter.png` |
-| tahgm_mirror | 3 622 µm² | output compliance at ss, −40 °C, fed from its reference and cascode legs | < 1 % | 0.035 % | `doc/tahgm_mirror.png` |
+| tahgm_mirror | 6 706 µm² | output compliance at ss, −40 °C, fed from its reference and cascode legs | < 1 % | 0.035 % | `doc/tahgm_mirror.png` |
 
 Planted faults, each a patch applied to a copy (`tests/faults/`):
 
@@ -126,7 +140,7 @@ into `build/model/tahgm.osdi`. In ngspice:
     pre_osdi build/model/tahgm.osdi
     .endc
     n1 vdd vss pd iout1 iout2 iout3 iout4 ready tahgm_m
-    .model tahgm_m tahgm i0=10.082u vdd0=1.8 t0=27 av=3.78e-3 at=2.277e-3 ...
+    .model tahgm_m tahgm i0=10.077u vdd0=1.8 t0=27 av=3.045e-3 at=2.450e-3 ...
 
 Each output k sinks
 
@@ -157,14 +171,14 @@ Fitted at tt (`signoff sim signoff/tahgm.toml model --corner tt`, extracted):
 
 | parameter | what it is | value at tt |
 |---|---|---|
-| i0 | reference-leg current at vdd0, t0 | 10.082 µA |
+| i0 | reference-leg current at vdd0, t0 | 10.077 µA |
 | vdd0, t0 | the corner's supply and temperature | 1.8 V, 27 °C |
-| av | supply coefficient | 0.378 %/V |
-| at | temperature coefficient at t0 | 2277 ppm/K |
+| av | supply coefficient | 0.305 %/V |
+| at | temperature coefficient at t0 | 2450 ppm/K |
 | g1..g4 | output conductance | 4.59 nS each |
-| sw | white current noise | (2.28 pA/√Hz)² |
-| kf | flicker current noise, A² (S = kf/f) | (1.43 nA/√Hz at 1 Hz)² |
-| iq, ipd | supply current running (outputs excluded), in power-down | 46.43 µA, 0.55 nA |
+| sw | white current noise | (2.23 pA/√Hz)² |
+| kf | flicker current noise, A² (S = kf/f) | (0.88 nA/√Hz at 1 Hz)² |
+| iq, ipd | supply current running (outputs excluded), in power-down | 46.83 µA, 0.52 nA |
 | r1..r4 | output ratio to the reference | 1 |
 | vk, vmin, vs, tau, taur, rout | knee, headroom, gate width, lags, ready's resistance (fixed) | 0.1 V, 1.45 V, 10 mV, 0.3 µs, 0.55 µs, 1 kΩ |
 
@@ -173,13 +187,13 @@ model` (extracted) and with `--schematic`:
 
 | corner | tt | ss | ff | ff_cold | ss_cold_low | ss_hot_low |
 |---|---|---|---|---|---|---|
-| extracted | 0.11 % | 0.05 % | 0.57 % | 0.10 % | 1.51 % | 0.89 % |
-| schematic | 0.11 % | 0.05 % | 0.56 % | 0.26 % | 1.51 % | 0.89 % |
+| extracted | 0.28 % | 0.07 % | 0.80 % | 0.05 % | 1.21 % | 0.89 % |
+| schematic | 0.28 % | 0.98 % | 0.79 % | 0.19 % | 1.21 % | 0.89 % |
 
 What the model leaves out: the zero-current state (it always starts), the
 start-up's and ready's timing (fixed lags, not fitted), mismatch, and the
 shape of the noise spectrum: its integrated noise over 1 kHz–10 MHz
-equals the transistors' (8.42 nA at tt), but its density lies below
+equals the transistors' (7.55 nA at tt), but its density lies below
 theirs between about 10 kHz and 1 MHz and above it past 1 MHz, where the
 gate filter rolls theirs off (note 26).
 
@@ -187,12 +201,13 @@ gate filter rolls theirs off (note 26).
 through the model bench, then run it on a 1 ms supply ramp (timed by
 `tools/startup_timing.py`) and from −40 to 125 °C at 1.62, 1.8 and
 1.98 V. Every result, a failure too, goes to `build/longrun/results.txt`.
-Last run 2026-12-25 14:13 UTC, with the model fitted on the extracted
-blocks: the outputs and
-ready were settled before the supply passed 1.62 V at every corner (t_out
-and t_ready 0 µs); output 2 ran from 8.48 to 12.23 µA over −40 to 125 °C at
-tt and 1.8 V, with the ss fit 7.26 to 10.45 µA and the ff fit 10.40 to
-15.00 µA over the three supplies.
+Last run 2026-12-25 18:13 UTC, with the model fitted on the extracted
+blocks: the outputs and ready were settled before the supply passed
+1.62 V at every corner (t_out and t_ready 0 µs; the ramp starts from the
+model's core state at 0, which the timing script checks as it checks the
+transistors' gate lines); output 2 ran from 8.37 to 12.41 µA over −40 to
+125 °C at tt and 1.8 V, with the ss fit 7.09 to 10.45 µA and the ff fit
+10.41 to 15.42 µA over the three supplies.
 
 ## Blocks
 
@@ -216,7 +231,7 @@ V_DS(MNC2) + V_DS(M2) + I·R; the outputs reach 99 % of final at 1.30 to
 table*, R7). The devices are sized for gm·R under mismatch (*tahgm: design
 notes*, note 31): M1 and M2 units W = 4 L = 4, the PMOS unit of every leg
 W = 6 L = 3 (the ready block's copies use it too), R four res_high_po_2p85
-segments; σ(gm·R) is 1.24 % over 300 fixed-seed samples at tt, extracted.
+segments; σ(gm·R) is 1.23 % over 300 fixed-seed samples at tt, extracted.
 
 | port | direction | what it is | level |
 |---|---|---|---|

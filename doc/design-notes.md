@@ -529,7 +529,9 @@ at one corner.
   kept; the gm bench's replica and copy of R follow the core's unit and R.
 - Result, same command: 0.955–1.029, mean 0.995, σ 1.24 % (the lowest
   sample 3.2σ below the mean, 5.5 % above the limit). CI's 30 samples:
-  0.970–1.017 (was 0.920–1.034).
+  0.970–1.017 (was 0.920–1.034). With notes 35 and 36 in (their devices
+  draw their own samples, so the set differs), the same command gives
+  0.963–1.027, mean 0.995, σ 1.23 %; CI's 30 samples 0.973–1.013.
 - Cost: vpg's gates 1.59 to 3.47 pF, vng's 0.64 to 2.21 pF (tt operating
   point, extracted). Start-up ready at ss 3.97 to 4.07 µs, restart ready
   after the 20 ns pulse 4.03 to 4.10 µs; the outputs settle sooner (ss
