@@ -713,7 +713,7 @@ at one corner.
 
   Worst 3.11 µs (was 4.10 µs on the grown core with Rd·Cd); the 100 µs
   ramp 0 / 0 µs at every corner; ready was never high with an output off by
-  more than 1 % (no 999). Iq at tt 46.9 µA (the copy and detector add
+  more than 1 % (no 999). Iq at tt 46.8 µA (the copy and detector add
   0.5 µA). On the schematic ready follows the outputs by as little as
   0.11 µs at ss_cold_low (no wiring on d there, about 0.11 pF extracted);
   the targets are the extracted view's.
