@@ -77,7 +77,8 @@ def test_known_sine_and_offset(tmp_path):
 def test_per_output_figures_keep_the_sign(tmp_path):
     case(tmp_path, {"i1": (0.1e-6, -7e-9), "i3": (0.3e-6, 2e-9), "i4": QUIET})
     from tools.wrdata import read_table
-    res = kb.measure_table(read_table(tmp_path / "kickback.dat", COLUMNS))
+    path = tmp_path / "kickback.dat"
+    res = kb.measure_table(read_table(path, COLUMNS), path)
     assert res["i1"][0] == pytest.approx(2.0, rel=2e-3)
     assert res["i1"][1] == pytest.approx(-0.07, rel=2e-3)
     assert res["i3"][0] == pytest.approx(6.0, rel=2e-3)

@@ -92,11 +92,10 @@ def disturbance(t, x, start, rises):
     return 100 * pp / before, 100 * (mean - before) / before
 
 
-def measure_table(tab):
+def measure_table(tab, path):
     """{output: (pp_pct, mean_pct) or None} from a read table."""
     t = tab["time"]
-    if len(t) < 2 or np.any(np.diff(t) < 0) or t[-1] <= t[0]:
-        raise DataError("time does not run forward")
+    wrdata.check_time(t, path)
     start, rises = clock(t, tab["vclk"])
     period = (rises[-1] - rises[0]) / (len(rises) - 1)
     wrdata.progress(TOOL, f"clock starts at {start * 1e6:.6g} us, "
@@ -110,7 +109,7 @@ def measure(argv):
     folder = wrdata.run_dir(argv[0] if argv else None)
     path = os.path.join(folder, "kickback.dat")
     try:
-        results = measure_table(wrdata.read_table(path, COLUMNS))
+        results = measure_table(wrdata.read_table(path, COLUMNS), path)
     except DataError as exc:
         if str(exc).startswith(path):
             raise

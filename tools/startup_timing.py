@@ -91,12 +91,6 @@ STARTUP_COLUMNS = ("time", "vsrc") + OUTS + ("ready",)
 RESTART_COLUMNS = ("time", "vdd", "vpd") + OUTS + ("ready",)
 
 
-def check_time(t, path):
-    """The scale must run forward and span some time."""
-    if len(t) < 2 or np.any(np.diff(t) < 0) or t[-1] <= t[0]:
-        raise DataError(f"{path}: time does not run forward")
-
-
 def ramp_t0(t, vsrc):
     """(t0, vdd, start): the instant the source's ramp passes 1.62 V, vdd,
     and the index of the last sample at 0 V before the ramp."""
@@ -258,7 +252,7 @@ def read_run(folder, name, columns):
     tab = wrdata.read_table(data_path, columns)
     op = wrdata.single_row(wrdata.read_table(op_path, OUTS), op_path, OUTS)
     t = tab["time"]
-    check_time(t, data_path)
+    wrdata.check_time(t, data_path)
     wrdata.progress(TOOL, f"read {name}.dat ({wrdata.count(len(t), 'row')}, {t[0] * 1e6:.6g}..{t[-1] * 1e6:.6g} us), "
                           f"{name}_op.dat (1 row) in {folder}")
     return tab, op, t, data_path

@@ -97,6 +97,13 @@ def single_row(table, path, columns):
     return [float(table[name][0]) for name in columns]
 
 
+def check_time(t, path):
+    """A transient's scale must not run backwards (ngspice may repeat a time
+    point) and must span some time."""
+    if len(t) < 2 or np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise DataError(f"{path}: time does not run forward")
+
+
 def run_dir(arg=None):
     """The run folder: the argument if given, else $SIGNOFF_DIR."""
     folder = arg if arg else os.environ.get("SIGNOFF_DIR", "")
