@@ -2,7 +2,8 @@
 * The leaf blocks are wired here as in ip/tahgm.spice, except for a 0 V
 * ammeter between tahgm_startup's inj and the core's vpg. The run is a
 * transient from the zero-current state, both figures means over its last
-* 5 us: a failed operating point cannot stand in for the running state.
+* 5 us: a failed operating point cannot stand in for the running state. Iq is
+* taken with ready high, so that it counts ready's pull-down (note 39).
 .param vdd=1.8
 
 vsup vs 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -36,13 +37,13 @@ cw4 iout4 0 0.5p
 
 .option method=gear
 .tran 10n 30u uic
-.save i(vsup) i(vinj) i(v1) i(v2) i(v3) i(v4)
+.save i(vsup) i(vinj) i(v1) i(v2) i(v3) i(v4) v(ready) v(vdd)
 
 .control
 set num_threads=1
 run
 * uniform 10 ns steps, so that means over the last 5 us are plain averages
-linearize i(vsup) i(vinj) i(v1) i(v2) i(v3) i(v4)
+linearize i(vsup) i(vinj) i(v1) i(v2) i(v3) i(v4) v(ready) v(vdd)
 let n = length(time)
 let lo = n - 501
 let hi = n - 1
@@ -54,6 +55,11 @@ foreach k 2 3 4
   if ik < imin
     let imin = ik
   end
+end
+let rdymin = minimum(v(ready)[lo,hi]) / mean(v(vdd)[lo,hi])
+if rdymin < 0.9
+  echo "idle: ready below 0.9 of the supply over the last 5 us: its pull-down is not counted"
+  let imin = 0
 end
 if imin < 2e-6
   echo "iq_ua = 999"

@@ -24,6 +24,10 @@ rpd pdin pd 1k
 xdut vdd 0 pd iout1 iout2 iout3 iout4 ready tahgm
 xinvn rdyb ready 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xinvp rdyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* extra load from ready to the supply, 0 in every row; `--at cready=20f` tries a
+* consumer's PMOS gate (design notes, note 39)
+.param cready=0
+cready ready vdd {cready}
 v1 iout1 0 dc 1.0
 v2 iout2 0 dc 1.0
 v3 iout3 0 dc 1.0

@@ -2,7 +2,8 @@
 
     python3 tests/make_cases.py [OUTDIR]       OUTDIR defaults to tests/cases
 
-Writes startup_good/, startup_hang/, startup_chatter/ and startup_charged/,
+Writes startup_good/, startup_hang/, startup_chatter/, startup_charged/ and
+startup_ready_follows/,
 each holding startup.dat (`time vsrc i1 i2 i3 i4 ready vpg vng`) and
 startup_op.dat (`v-sweep
 i1 i2 i3 i4`, one row) in ngspice's wrdata layout (wr_singlescale,
@@ -24,6 +25,10 @@ breakpoints:
                      then high again from t0 + 4.5 us
     startup_charged  as startup_good, but vng starts at 0.71 V, as a deck
                      whose nodesets became initial conditions did
+    startup_ready_follows  as startup_good, but ready is 0.61 * vsrc while
+                     vsrc <= 1.4 V (below vdd / 2 throughout), as the ready
+                     chain gave with no gate of it in gain (review table,
+                     R24): t_ready_us passes, ready_ramp reads 0.61
 
 There is no randomness: a second run writes the same bytes.
 """
@@ -49,13 +54,17 @@ EDGE = 1e-9           # s, ready edge
 
 OUTS = ("i1", "i2", "i3", "i4")
 CASE_LIST = {
-    # name: (outputs settle?, ready rising instants after t0, falling instants, vng charged?)
-    "startup_good": (True, (4.5e-6,), (), False),
-    "startup_hang": (False, (), (), False),
-    "startup_chatter": (True, (1.7e-6, 4.5e-6), (1.8e-6,), False),
-    "startup_charged": (True, (4.5e-6,), (), True),
+    # name: (outputs settle?, ready rising instants after t0, falling instants, vng charged?,
+    #        ready follows the supply during the ramp?)
+    "startup_good": (True, (4.5e-6,), (), False, False),
+    "startup_hang": (False, (), (), False, False),
+    "startup_chatter": (True, (1.7e-6, 4.5e-6), (1.8e-6,), False, False),
+    "startup_charged": (True, (4.5e-6,), (), True, False),
+    "startup_ready_follows": (True, (4.5e-6,), (), False, True),
 }
 VNG_CHARGED = 0.71    # V, vng at t = 0 in a deck whose nodesets became initial conditions
+FOLLOW = 0.61         # ready / vsrc while the chain has no gain
+FOLLOW_UNTIL = 1.4    # V, the supply up to which ready follows it
 
 
 def step(t, t_on, v):
@@ -63,7 +72,7 @@ def step(t, t_on, v):
     return v * np.clip((t - t_on) / EDGE, 0, 1)
 
 
-def write_case(folder, settles, ready_on, ready_off, charged):
+def write_case(folder, settles, ready_on, ready_off, charged, follows):
     edges = [T0 + x for x in (*ready_on, *ready_off)]
     n = int(round((T0 + RUN) / DT))
     t = np.union1d(DT * np.arange(n + 1), [RAMP, *edges, *(e + EDGE for e in edges)])
@@ -77,6 +86,8 @@ def write_case(folder, settles, ready_on, ready_off, charged):
         ready += step(t, T0 + x, VDD)
     for x in ready_off:
         ready -= step(t, T0 + x, VDD)
+    if follows:
+        ready += np.where(vsrc <= FOLLOW_UNTIL, FOLLOW * vsrc, 0.0)
     vpg = 0.4 * vsrc
     vng = np.full_like(t, VNG_CHARGED) if charged else vpg
     folder.mkdir(parents=True, exist_ok=True)
@@ -90,8 +101,8 @@ def main(argv):
         print("usage: make_cases.py [OUTDIR]", file=sys.stderr)
         return 1
     out_dir = Path(argv[0]) if argv else CASES
-    for name, (settles, ready_on, ready_off, charged) in CASE_LIST.items():
-        write_case(out_dir / name, settles, ready_on, ready_off, charged)
+    for name, case in CASE_LIST.items():
+        write_case(out_dir / name, *case)
     return 0
 
 

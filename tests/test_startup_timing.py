@@ -4,7 +4,7 @@ Synthetic run folders in ngspice's wrdata layout on irregular time grids
 (fixed seed) with the ramp and edge corners as samples, as ngspice puts its
 breakpoints. Outputs settle as F * (1 - exp(-(t - ts) / tau)), so the last
 instant outside +-1 % is ts + tau * ln(100). The committed run folders in
-cases/ (startup_good, startup_hang, startup_chatter) are the same waveforms
+cases/ (startup_good, startup_hang, startup_chatter, startup_ready_follows) are the same waveforms
 on a coarse 0.1 us grid.
 """
 
@@ -103,7 +103,8 @@ def startup(folder):
 def test_exponential_settling_known_answer(tmp_path):
     startup_case(tmp_path)
     fig = figures(run_cli("startup", tmp_path))
-    assert [name for name, _ in fig] == ["t_out_us", "t_ready_us"]
+    assert [name for name, _ in fig] == ["t_out_us", "t_ready_us", "ready_ramp"]
+    assert fig[2][1] == 0.0
     assert fig[0][1] == pytest.approx(1 + 0.5 * LN100, rel=0.02)
     assert fig[1][1] == pytest.approx(4.5, rel=0.02)
     assert fig[0][1] == pytest.approx(1 + 0.5 * LN100, rel=1e-3)
@@ -178,7 +179,7 @@ def test_settled_before_t0_gives_zero(tmp_path):
                       dt=20e-9)
     assert t0 == pytest.approx(100e-6 * 1.62 / 1.98)
     fig = figures(run_cli("startup", tmp_path))
-    assert fig == [("t_out_us", 0.0), ("t_ready_us", 0.0)]
+    assert fig == [("t_out_us", 0.0), ("t_ready_us", 0.0), ("ready_ramp", 0.0)]
 
 
 # ---- start-up: failing circuits ------------------------------------------------
@@ -191,18 +192,21 @@ def test_settled_before_t0_gives_zero(tmp_path):
 ])
 def test_hung_start_up_fails(tmp_path, outs, op):
     startup_case(tmp_path, outs=outs, op=op, ready_on=())
-    assert figures(run_cli("startup", tmp_path)) == [("t_out_us", 999), ("t_ready_us", 999)]
+    # at their operating point throughout (outs2), no sample is judged: 999
+    ramp = 999 if outs == op else 0.0
+    assert figures(run_cli("startup", tmp_path)) == [("t_out_us", 999), ("t_ready_us", 999),
+                                                     ("ready_ramp", ramp)]
 
 
 def test_hung_start_up_fails_even_with_ready_high(tmp_path):
     startup_case(tmp_path, outs=(0.0,) * 4, ready_on=(1e-6,))
-    assert startup(tmp_path) == {"t_out_us": 999, "t_ready_us": 999}
+    assert startup(tmp_path) == {"t_out_us": 999, "t_ready_us": 999, "ready_ramp": 1.0}
 
 
 def test_starved_core_fails(tmp_path):
     """Settles flat at 8 uA while the operating point says 21 uA."""
     startup_case(tmp_path, finals=(8e-6,) * 4, op=(21e-6,) * 4)
-    assert startup(tmp_path) == {"t_out_us": 999, "t_ready_us": 999}
+    assert startup(tmp_path) == {"t_out_us": 999, "t_ready_us": 999, "ready_ramp": 1.0}
 
 
 @pytest.mark.parametrize("ratio, passes", [(1.005, True), (0.995, True),
@@ -219,7 +223,7 @@ def test_not_flat_at_the_end_fails(tmp_path):
     tab = np.loadtxt(tmp_path / "startup.dat", skiprows=1)
     tab[:, 3] *= 1 + 0.005 * np.sin(2 * np.pi * tab[:, 0] / 0.2e-6)   # +-0.5 % ripple on i2
     write_startup(tmp_path, tab[:, 0], tab[:, 1], tab[:, 2:6].T, tab[:, 6])
-    assert startup(tmp_path) == {"t_out_us": 999, "t_ready_us": 999}
+    assert startup(tmp_path) == {"t_out_us": 999, "t_ready_us": 999, "ready_ramp": 0.0}
 
 
 def test_chattering_ready_high_while_output_low_fails(tmp_path):
@@ -255,6 +259,87 @@ def test_ready_below_half_supply_is_low(tmp_path):
     tab[:, 6] = 0.89                      # just under vdd / 2 = 0.9 V
     write_startup(tmp_path, tab[:, 0], tab[:, 1], tab[:, 2:6].T, tab[:, 6])
     assert startup(tmp_path)["t_ready_us"] == 999
+
+
+# ---- start-up: ready held low through the supply ramp (review table, R24) ------
+
+def ramp_ready(folder, shape, **kw):
+    """startup_case with shape(t, vsrc) added to ready (ready_on default kept)."""
+    startup_case(folder, **kw)
+    tab = np.loadtxt(folder / "startup.dat", skiprows=1)
+    t, vsrc = tab[:, 0], tab[:, 1]
+    write_startup(folder, t, vsrc, tab[:, 2:6].T, tab[:, 6] + shape(t, vsrc),
+                  gates={name: tab[:, 7 + k] for k, name in enumerate(GATES)})
+
+
+def test_ready_ramp_known_answer_against_the_instantaneous_supply(tmp_path):
+    """ready = 0.3 * vsrc while 0.4 <= vsrc <= 0.9 V (half the final 1.8 V):
+    0.3 of the instantaneous supply, which against the final supply would read
+    0.15; ready = vsrc below 0.4 V is not judged."""
+    ramp_ready(tmp_path, lambda t, v: np.where(v < 0.4, v, np.where(v <= 0.9, 0.3 * v, 0.0)))
+    fig = startup(tmp_path)
+    assert fig["ready_ramp"] == pytest.approx(0.3, rel=1e-6)
+    assert fig["t_ready_us"] == pytest.approx(4.5, rel=0.02)
+
+
+def bump(t_mid, ratio, width=0.05e-6):
+    """ready = ratio * vsrc within width of t_mid, 0 elsewhere."""
+    return lambda t, v: np.where(np.abs(t - t_mid) <= width, ratio * v, 0.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.25, 0.6), (0.6, 0.25)])
+def test_ready_ramp_takes_the_larger_of_two_peaks_in_either_order(tmp_path, first, second):
+    a, b = bump(0.5e-6, first), bump(0.8e-6, second)
+    ramp_ready(tmp_path, lambda t, v: a(t, v) + b(t, v))
+    assert startup(tmp_path)["ready_ramp"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_ready_ramp_ignores_ready_once_the_outputs_are_right(tmp_path):
+    """ready = vsrc from t0 + 4.5 us (outputs within 1 %): not judged; a bump
+    of 0.1 during the ramp is the figure."""
+    ramp_ready(tmp_path, bump(0.5e-6, 0.1))
+    assert startup(tmp_path)["ready_ramp"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_ready_ramp_of_a_run_whose_outputs_never_settle(tmp_path):
+    """Outputs hung at 0: every sample from 0.4 V on is judged, ready at 0.7
+    of the supply after the ramp is the figure."""
+    ramp_ready(tmp_path, lambda t, v: np.where(t > 2e-6, 0.7 * v, 0.0), outs=(0.0,) * 4,
+               ready_on=())
+    fig = startup(tmp_path)
+    assert fig["ready_ramp"] == pytest.approx(0.7, rel=1e-6)
+    assert fig["t_out_us"] == 999
+
+
+def test_ready_ramp_with_no_judged_sample_fails(tmp_path):
+    """Outputs at their operating point from the start: nothing to judge, so
+    a failing value, not 0."""
+    startup_case(tmp_path, outs=OP4)
+    result = run_cli("startup", tmp_path)
+    assert figures(result)[2] == ("ready_ramp", 999)
+    assert "ready_ramp cannot be judged and prints 999" in result.stderr
+
+
+def test_ready_ramp_garbled_ready_value_fails(tmp_path):
+    startup_case(tmp_path)
+    path = tmp_path / "startup.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[30].split()
+    fields[6] = "nan"
+    lines[30] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    result = run_cli("startup", tmp_path)
+    assert result.returncode != 0 and "startup.dat:31:" in result.stderr
+    assert result.stdout == ""
+
+
+def test_case_ready_follows_the_supply():
+    """The committed case of R24: ready at 0.61 of the supply during the ramp,
+    below vdd / 2 throughout, so t_ready_us passes and ready_ramp does not."""
+    result = run_cli("startup", CASES / "startup_ready_follows")
+    fig = figures(result)
+    assert fig[1] == ("t_ready_us", pytest.approx(4.5, rel=0.02))
+    assert fig[2] == ("ready_ramp", pytest.approx(0.61, rel=1e-6))
 
 
 # ---- start-up: the run must start from the zero-current state (review table, R17)
@@ -303,15 +388,16 @@ def test_case_good():
     fig = figures(result)
     assert fig[0] == ("t_out_us", pytest.approx(1 + 0.5 * LN100, rel=0.02))
     assert fig[1] == ("t_ready_us", pytest.approx(4.5, rel=0.02))
+    assert fig[2] == ("ready_ramp", 0.0)
     assert "startup_timing: the source's ramp to 1.8 V passes 1.62 V at t0 = 0.9 us" \
         in result.stderr.splitlines()
 
 
 @pytest.mark.parametrize("case, expected, why", [
-    ("startup_hang", [("t_out_us", 999), ("t_ready_us", 999)],
+    ("startup_hang", [("t_out_us", 999), ("t_ready_us", 999), ("ready_ramp", 0.0)],
      "output 1 ends at 0 uA, below 2 uA: t_out_us and t_ready_us print 999"),
     ("startup_chatter", [("t_out_us", pytest.approx(1 + 0.5 * LN100, rel=0.02)),
-                         ("t_ready_us", 999)],
+                         ("t_ready_us", 999), ("ready_ramp", 1.0)],
      "ready is high while an output is outside +-1 %: t_ready_us prints 999"),
 ])
 def test_case_fails(case, expected, why):

@@ -58,8 +58,15 @@ t_ready_us: ready is high above vdd / 2. The last rising edge (linearly
     not high at the end, or if it is high at any sample where an output is
     outside +-1 % of its final.
 
+ready_ramp (startup only): ready held low through the supply ramp (review
+table, R24). The largest ratio ready / vsrc, against the source's own
+instantaneous supply, over the samples where vsrc >= 0.4 V and any output
+is more than 1 % from its operating point (not from the run's final, so a
+hung run is judged over its whole ramp). A run with no such sample cannot
+be judged and prints ready_ramp = 999.
+
 Figures print as `t_out_us = X` then `t_ready_us = Y`, once per window in
-time order. A bench error (missing or bad table, bad supply, too few
+time order; startup then prints `ready_ramp = Z`. A bench error (missing or bad table, bad supply, too few
 releases or samples) exits 1 with nothing on stdout. Progress (the tables
 read, each window's reference instant, and the reason for each 999) goes to
 stderr.
@@ -85,6 +92,7 @@ BAND = 0.01           # settled: within +-1 % of final
 PD_LOW = 0.01         # vpd still low: within 1 % of its swing of the low level
 FAIL = 999.0          # failing value: over the 5 us limit
 GATE_TOL = 0.01       # V, a gate line "at 0 V" before the supply ramps
+V_RAMP_FROM = 0.4     # V, ready is judged against the supply from here up
 
 OUTS = ("i1", "i2", "i3", "i4")
 STARTUP_COLUMNS = ("time", "vsrc") + OUTS + ("ready",)
@@ -149,6 +157,22 @@ def unsettled(stats, op):
         if abs(final - op_k) > OP_TOL * op_k:
             return f"output {k} ends {100 * (final - op_k) / op_k:+.3g} % from its operating point"
     return ""
+
+
+def ready_ramp(t, vsrc, outs, ready, op):
+    """The largest ready / vsrc where vsrc >= 0.4 V and an output is more
+    than 1 % from its operating point; 999 where no sample is judged."""
+    idx = np.flatnonzero((vsrc >= V_RAMP_FROM) & outside(outs, op))
+    if len(idx) == 0:
+        wrdata.progress(TOOL, f"no sample with the supply at {V_RAMP_FROM:g} V or more and an "
+                              f"output off its operating point: ready_ramp cannot be judged "
+                              f"and prints {FAIL:g}")
+        return FAIL
+    ratio = ready[idx] / vsrc[idx]
+    k = int(np.argmax(ratio))
+    wrdata.progress(TOOL, f"ready_ramp {ratio[k]:.4g}: ready {ready[idx[k]]:.4g} V at a supply "
+                          f"of {vsrc[idx[k]]:.4g} V, {t[idx[k]] * 1e6:.6g} us")
+    return float(ratio[k])
 
 
 def outside(outs, finals):
@@ -270,8 +294,9 @@ def measure_startup(folder):
     wrdata.progress(TOOL, f"the source's ramp to {vdd:.6g} V passes {V_SPEC} V at "
                           f"t0 = {t0 * 1e6:.6g} us")
     outs = [tab[name] for name in OUTS]
+    ratio = ready_ramp(t, tab["vsrc"], outs, tab["ready"], op)
     t_out, t_ready = time_window(t, outs, tab["ready"], vdd / 2, op, t0)
-    return [("t_out_us", t_out), ("t_ready_us", t_ready)]
+    return [("t_out_us", t_out), ("t_ready_us", t_ready), ("ready_ramp", ratio)]
 
 
 def measure_restart(folder):
