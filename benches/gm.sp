@@ -26,6 +26,9 @@ xrep5 rd rg iout1 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 vrd rd 0 dc 1.8
 vrg rg 0 dc 1.8 ac 1
 crs iout1 0 1u
+* a guess for the replica's source, which only the capacitor holds: a transient
+* operating point could not charge 1 uF to it
+.nodeset v(iout1)=1.0
 v2 iout2 0 dc 1.0
 v3 iout3 0 dc 1.0
 v4 iout4 0 dc 1.0
