@@ -95,7 +95,7 @@ drc lvs pex: $(GDS)
 # own bench and the whole circuit's benches at each crossing, on the drawn
 # blocks' extracted netlists; one table a crossing in build/crossings/
 CROSSINGS = ss ss_cold_low ss_hot_low ff ff_hot_high ff_hot_1v62 ff_cold ff_cold_low tt_cold tt_hot
-CROSS_BENCHES = core_loopgain startup_leak filter_tau mirror_compliance gm line startup restart brownout headroom idle loopgain noise model
+CROSS_BENCHES = core_loopgain startup_leak filter_tau mirror_compliance gm line startup restart brownout headroom idle loopgain noise kickback model
 crossings: $(GDS)
 	@mkdir -p build/crossings; set -e; for c in $(CROSSINGS); do \
 	  signoff sim crossings/tahgm_crossings.toml $(CROSS_BENCHES) --corner $$c --samples 0 -j $(JOBS) \

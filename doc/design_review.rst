@@ -4,7 +4,9 @@ tahgm: review table
 The project's one table of what its design reviews found: the plan's
 review (R1 to R11), the review of the first circuit before drawing (R12 to
 R16), the review of the drawn design (R17 to R20; R21 to R23 belong to the
-drawing of the whole macro and are not built yet), and three cases found by reading the plan and the specification
+drawing of the whole macro and are not built yet), the review of the design
+with its margins (R24 and R28; R25 to R27 belong to the modes and are not
+built yet), and three cases found by reading the plan and the specification
 (C1 to C3). Each row gives the failing case, its severity (high: a binding
 row fails or the circuit does not work; medium: a row fails at a crossing
 or a check stops working; low: a budget or a figure is off), what the
@@ -189,11 +191,43 @@ the design notes (*tahgm: design notes*).
      - medium
      - each output cascode's gate reaches icas through its own 100 kΩ
        res_high_po; gate and drain tracks between vss shields in the
-       mirror's drawing. The bench's in-range consumer moved the others by
-       0.14 to 0.51 % before the fix, not the review's 19 to 49 %, which
-       only a consumer dragging its pin out of range approached (note 35)
+       mirror's drawing. The review's 19 to 49 % came from a consumer out
+       of range: its diode was an NMOS from the pin to ground, which a sink
+       cannot bias, and its tail dragged output 2's pin between 0.20 and
+       0.76 V (the design review's correction to R20). The bench's in-range
+       consumer, a PMOS diode and 4:1 PMOS tail, moved the others by 0.14
+       to 0.51 % before the fix and at most 0.03 % after it; on the
+       out-of-range case the fix gives 12 % rather than 42 % (note 35)
      - bench ``kickback``, the project's rows kickback_pp (≤ 10 %) and
        kickback_mean (≤ 0.1 %) at every corner; ``tests/test_kickback.py``
+   * - R24
+     - ready rises with the supply while every output is still at zero:
+       below about 0.7 V of supply no gate of the ready chain has gain, so
+       ready follows leakage and its load's coupling to the supply, 0.43
+       to 0.67 of the supply above 0.4 V on the 1 µs ramp and 0.61 on the
+       100 µs ramp at ss; 0.95 with 20 fF from ready to the supply. Every
+       check compared ready with half the final supply and missed it
+     - high
+     - a pull-down on ready that needs no working logic: 4 × 100.5 kΩ
+       res_high_po_0p35 from ready to vss in ``tahgm_ready``, which holds
+       ready at R·C·dV/dt against femtofarads and nanoamperes and costs
+       VDD/R (4.5 µA at tt) only while ready is high. Worst after the fix
+       0.017 (1 µs ramp, ff), 0.049 with 20 fF to the supply (note 39)
+     - the project's rows ready_ramp_fast and ready_ramp_slow (ready /
+       supply ≤ 0.2 from 0.4 V until the outputs are within 1 %) at every
+       corner; ``tools/startup_timing.py``'s ready_ramp and its tests, the
+       case ``startup_ready_follows``; the quiescent-current row iq, taken
+       with ready high
+   * - R28
+     - the vdd shield of R21 alone does not close supply rejection: the
+       error that XCN2 cancels follows MNC2's headroom, 0.16 V of Vds
+       against a Vdsat of 0.09 V at ss, −40 °C, 1.62 V, so XCN2's best
+       size is 6.0 to 6.5 µm at 1.8 and 1.98 V and 9 to 10 µm at 1.62 V
+     - medium
+     - not built: MNC2's headroom at 1.62 V first, then the shield and
+       XCN2 sized on the extracted macro (the drawing of the whole macro)
+     - the stretch row psrr (printed, gates nothing), pending as
+       psrr_stretch with its figure
    * - C1
      - start-up threshold at fast transistors, cold, high supply, R high
        (threshold near the final sense current)

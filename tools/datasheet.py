@@ -622,6 +622,8 @@ PORTS = [
     (r"iout[2-4]", "output", "10 µA NMOS sink, cascoded; output voltage 0.45 to 1.62 V (compliance row)"),
     (r"ready", "output", "bias-ready: high once every output is within 1 % of its final value; "
                          "low in power-down and at once on any collapse of the core current; "
+                         "held low from a supply of 0.4 V until the outputs are right by a 402 kΩ "
+                         "pull-down, whatever its load (ready_ramp rows); "
                          "the benches load it with one kit inverter's input"),
 ]
 
@@ -985,7 +987,8 @@ def startup_noise_lines(root, runs, pngs):
         "",
         f"The supply ramps from 0 V to its corner's vdd in {RAMP_TEXT} (after 0.1 µs at 0 V), every node "
         "from 0 V, pd low. You can use the outputs once ready is high; the start-up rows above time "
-        "both from the instant the supply passes 1.62 V.",
+        "both from the instant the supply passes 1.62 V, and the ready_ramp rows hold ready below 0.2 "
+        "of the instantaneous supply from 0.4 V until every output is within 1 %.",
         "",
         f"![start-up waveforms]({pngs['startup']})",
         "",

@@ -41,7 +41,7 @@ are not drawn). Leaf blocks: `tahgm_core`, `tahgm_startup`,
 | vdd, vss | supply | 1.62 to 1.98 V |
 | pd | in | power-down, active high: core off, outputs off, ready low |
 | iout1..iout4 | out | 10 µA NMOS sinks, cascoded; output 1 biases the consumer's replica |
-| ready | out | bias-ready: high once the outputs agree with the core current |
+| ready | out | bias-ready: high once the outputs agree with the core current; low from a supply of 0.4 V until then, whatever its load |
 
 ## Results
 
@@ -68,25 +68,26 @@ the plots.
 
 | row | limit | tt, extracted | worst, extracted (where) | worst, schematic (where) | bench |
 |---|---|---|---|---|---|
-| gm·R of the replica | 0.9–1.1 | 0.994 | 0.969 (ss_cold_low 125 °C) to 1.014 (ff_cold 125 °C) | 0.969 to 1.014 (same); ss −40 °C not measured: its operating point fails on the schematic (note 38) | gm |
+| gm·R of the replica | 0.9–1.1 | 0.994 | 0.969 (ss_cold_low 125 °C) to 1.014 (ff_cold 125 °C) | 0.969 to 1.014 (same); 1.007 at ss −40 °C (note 40) | gm |
 | gm·R spread against tt | ±10 % | | −2.5 % / +2.0 % | −2.5 % / +2.0 % | gm |
-| gm·R, 30 fixed-seed mismatch samples at tt | 0.9–1.1 | | 0.973–1.013 | 0.976–1.009 | gm |
+| gm·R, 30 fixed-seed mismatch samples at tt | 0.9–1.1 | | 0.973–1.015 | 0.975–1.012 | gm |
 | output current | 9.5–10.5 µA | 10.08 µA | (tt only) | 10.08 µA | gm |
 | line, 1.62–1.98 V | < 1 % | 0.11 % | 0.31 % (ff_cold) | 0.27 % (ff_cold) | line |
-| start-up from the zero-current state, 1 µs ramp: outputs / ready | < 5 µs | 1.04 / 2.00 µs | 1.81 / 3.11 µs (ss) | 1.67 / 2.74 µs (ss) | startup |
+| start-up from the zero-current state, 1 µs ramp: outputs / ready | < 5 µs | 1.04 / 2.00 µs | 1.82 / 3.13 µs (ss) | 1.66 / 2.74 µs (ss) | startup |
 | start-up from the zero-current state, 100 µs ramp: outputs / ready | < 5 µs | 0 / 0 µs | 0 / 0 µs at every corner (settled before the supply passes 1.62 V) | 0 / 0 µs | startup |
+| ready held low through the supply ramp: ready / supply from 0.4 V until the outputs are within 1 %, 1 µs / 100 µs ramp (project rows) | ≤ 0.2 | 0.005 / 0.00005 | 0.017 (ff) / 0.013 (ff) | 0.017 (ff) / 0.013 (ff) | startup |
 | restart from power-down, then after a 20 ns pd pulse: outputs / ready | < 5 µs | 0.88 / 1.79 µs | 1.61 / 2.94 µs (ss) | 1.61 / 2.42 µs (ss) | restart |
 | brown-out recovery (dips to 1.1 V and 1.25 V): outputs / ready (project rows) | < 5 µs | 0.34 / 1.52 µs | 0.83 (ss) / 2.44 µs (ff_cold) | 0.79 (ss) / 2.11 µs (ff_cold) | brownout |
 | headroom replica: rising trip (project row) | < 1.62 V | 1.507 V | 1.558 V (ss_cold_low) | 1.550 V (ss_hot_low) | headroom |
 | headroom replica: falling trip above the outputs' 99 % point (project row) | > 0 mV | 63 mV | 25 mV (ss) | 28 mV (ss) | headroom |
 | headroom replica: hysteresis (project row) | ≥ 15 mV | 43 mV | 40 mV (ss_cold_low) | 26 mV (ss_cold_low) | headroom |
 | released injection device at 125 °C | < 10 nA | 0.021 nA | 0.026 nA (ff_cold) | 0.026 nA (ff_cold) | idle |
-| quiescent current, outputs excluded | < 70 µA | 46.8 µA | (tt only) | 46.8 µA | idle |
+| quiescent current, outputs excluded, ready high (its pull-down counted) | < 70 µA | 51.3 µA | (tt only) | 51.3 µA | idle |
 | output noise 1 kHz–10 MHz | < 20 nA | 7.6 nA | 9.8 nA (ss_hot_low) | 9.9 nA (ss_hot_low) | noise |
 | output compliance 0.45–1.62 V | < 1 % | | 0.036 % (ss, the row's only corner) | 0.036 % (ss) | compliance |
 | core loop gain | < 1 | 0.56 | 0.59 (ss_hot_low) | 0.59 (ss_hot_low) | loopgain |
 | a clocked consumer on output 2: the other outputs' peak-to-peak (project row) | ≤ 10 % | 0.009 % | 0.031 % (ss_hot_low) | 0.011 % (ss_hot_low) | kickback |
-| a clocked consumer on output 2: the other outputs' mean shift (project row) | ≤ 0.1 % | 1·10⁻⁶ % | 1.3·10⁻⁵ % (ss_hot_low) | 2.3·10⁻⁵ % (ss_hot_low) | kickback |
+| a clocked consumer on output 2: the other outputs' mean shift (project row) | ≤ 0.1 % | 1·10⁻⁶ % | 0.0015 % (ff; within the deck's reltol of 0.01 %) | 2.3·10⁻⁵ % (ss_hot_low) | kickback |
 | model agreement: Verilog-A model against the transistors, worst output over points the fit did not use | ≤ 3 % | 0.28 % | 1.21 % (ss_cold_low) | 1.21 % (ss_cold_low) | model |
 | mismatch, output 2 against 3, 3σ of 30 samples (stretch) | ±2 % | 1.88 % | (tt only) | 1.84 % | gm |
 | supply rejection at 1 MHz (stretch) | ≥ 30 dB | 32.3 dB | 26.1 dB (ss_cold_low), 26.6 dB (ff_cold), 26.6 dB (ss_hot_low), 29.1 dB (ss): missed | 23.2 dB (ff_cold): missed | psrr |
@@ -99,9 +100,12 @@ The start-up rows start from the true zero-current state: the deck holds no
 nodeset, sets `.ic` 0 V on every gate line and latch node, and the timing
 script refuses a run whose gate lines are not at 0 V before the ramp
 (note 30). Ready is held by a delay that tracks the core's settling (note
-36). The schematic column's restart, gm and model figures at ss are from
-`signoff sim signoff/tahgm.toml gm restart model --corner ss --schematic`
-after note 38's change; the rest of that column from the run above.
+36), and held low through the supply ramp by a pull-down that needs no
+working logic (note 39): before it, ready rose to 0.43–0.67 of the supply
+while every output was at zero. With 20 fF more from ready to the supply
+(`signoff sim signoff/tahgm.toml startup --at cready=20f`, outside CI)
+ready_ramp is at most 0.049 (ff_cold, 1 µs ramp). Both columns come from
+the runs named above, made after notes 39 and 40.
 
 The drawn blocks, each judged alone by its own configuration
 (`signoff run signoff/CELL.toml`: drc in KLayout and Magic, lvs, pex, and
@@ -125,14 +129,15 @@ Planted faults, each a patch applied to a copy (`tests/faults/`):
 What is still open, and why, is listed in `signoff/pending`, which CI
 prints: the supply-rejection stretch row, missed by 3.9 dB (26.1 dB at
 ss_cold_low) after three recorded attempts and the larger PMOS units of
-note 31 (note 34; the planned cure is vpg's and vpc's routes over a vdd
-shield, with the macro); the drawing of tahgm_ready and of the whole IP as
+note 31 (note 34; the planned cure, with the macro, is MNC2's headroom at
+1.62 V first, then vpg's and vpc's routes over a vdd shield and XCN2
+re-sized: review table, R28); the drawing of tahgm_ready and of the whole IP as
 one macro, whose locked limits are copied but not yet configured. The
-crossings of the specification's ranges (`make crossings`, outside CI) all
-passed when last run, before notes 30 to 38; they were not run again after
-them. You find their table, and every design failure met so far with its
-cause and fix, in *tahgm: design notes*, and the review findings (R1–R20
-and the review cases), each with the test or run that shows it, in
+crossings of the specification's ranges (`make crossings`, outside CI,
+now with the kickback bench) were run again on 2026-12-25 after notes 39
+and 40: every figure passes at every crossing. You find their table,
+and every design failure met so far with its cause and fix, in *tahgm: design notes*, and the review findings (R1–R20,
+R24 and R28, and the review cases), each with the test or run that shows it, in
 *tahgm: review table* (both in `doc/`).
 
 ## Model
@@ -183,7 +188,7 @@ Fitted at tt (`signoff sim signoff/tahgm.toml model --corner tt`, extracted):
 | g1..g4 | output conductance | 4.59 nS each |
 | sw | white current noise | (2.23 pA/√Hz)² |
 | kf | flicker current noise, A² (S = kf/f) | (0.88 nA/√Hz at 1 Hz)² |
-| iq, ipd | supply current running (outputs excluded), in power-down | 46.83 µA, 0.52 nA |
+| iq, ipd | supply current running (outputs excluded, ready high), in power-down | 51.29 µA, 0.52 nA |
 | r1..r4 | output ratio to the reference | 1 |
 | vk, vmin, vs, tau, taur, rout | knee, headroom, gate width, lags, ready's resistance (fixed) | 0.1 V, 1.45 V, 10 mV, 0.3 µs, 0.55 µs, 1 kΩ |
 
@@ -330,8 +335,14 @@ NOT std AND NOT pd, buffered. A collapse of either current, or a pd pulse,
 drops ready at once; a keeper on isense1 keeps ready low when every current
 is near zero (*tahgm: design notes*, note 4); std holds it low through
 start-up, since the outputs and the core rise together and the window alone
-cannot tell a settled output. It draws the copies' 2 + 3 µA and the keeper's
-current; the logic draws nothing static.
+cannot tell a settled output. Below about 0.7 V of supply no gate of the
+chain has gain, so ready has a pull-down that needs none: 402 kΩ of
+res_high_po_0p35 from ready to vss, which holds it below 0.02 of the
+supply from 0.4 V up while the outputs rise, and below 0.05 with 20 fF
+more from ready to the supply (*tahgm: design notes*, note 39). It draws
+the copies' 2 + 3 µA, the keeper's current, and VDD/402 kΩ (4.5 µA at tt)
+through the pull-down while ready is high; the logic draws nothing
+static.
 
 | port | direction | what it is | level |
 |---|---|---|---|

@@ -753,36 +753,143 @@ at one corner.
   Restart at ss on the schematic now reads 1.10–1.61 / 2.33–2.42 µs and the
   model bench 0.98 %; the extracted figures are unchanged (gm tt 0.99402,
   ss 1.0072; restart ss 2.94 µs; model tt 0.277 %).
-- Still open on the schematic: gm at ss, −40 °C, run by signoff, still
-  fails its DC solve and prints 999; the same run.sp run by hand with the
-  same command line converges (true gmin stepping completes, gmr 1.0072 as
-  on the extracted blocks). The cause of the difference was not found. The
-  rows are judged on the extracted blocks, where it converges; the
-  schematic column of the README marks it.
+- Left open then, and corrected in note 40: gm at ss, −40 °C, on the
+  schematic still failed its DC solve under signoff and printed 999. This
+  note said that the same run.sp converged when run by hand; that hand run
+  lacked signoff's start-up file (its `.spiceinit` sets `ngbehavior=hsa`),
+  so ngspice read the kit in another compatibility mode. Run by hand with
+  the file, it fails exactly as under signoff (note 40).
+
+## 39. Ready rose with the supply while every output was at zero (design review R24)
+
+- Seen: the start-up waveforms from the zero-current state. On a 20 µs
+  ramp at ss, at a supply of 0.5 V, every node of the ready chain
+  (isense1, isense2, ok1, nok, r0, rb) sat between 0.47 and 0.77 of the
+  supply and ready at 0.61. The new figure ready_ramp (the largest ready /
+  supply from 0.4 V until the outputs are within 1 % of their operating
+  point, `tools/startup_timing.py`) on main c53c9b1, `signoff sim
+  signoff/tahgm.toml startup` (extracted blocks, schematic ready block):
+
+  | ramp | tt | ss | ff | ff_cold | ss_cold_low | ss_hot_low |
+  |---|---|---|---|---|---|---|
+  | 1 µs | 0.635 | 0.615 | 0.428 | 0.641 | 0.615 | 0.667 |
+  | 100 µs | 0.006 | 0.612 | 0.076 | 0.638 | 0.612 | 0.017 |
+  | 1 µs, 20 fF ready to vdd | 0.948 | 0.946 | 0.847 | 0.952 | 0.946 | 0.931 |
+  | 100 µs, 20 fF ready to vdd | 0.674 | 0.945 | 0.081 | 0.948 | 0.945 | 0.024 |
+
+  Every timing check compared ready with half the final supply, so
+  t_ready_us was unchanged and no row saw it.
+- Cause: below about 0.7 V (ss, −40 °C: |Vtp| about 1.1 V, Vtn about
+  0.65 V) no gate of the chain has gain, so no node is driven: ready is
+  set by the ratio of the output stage's subthreshold leakages and by the
+  capacitive divider of its junctions and its load between the supply and
+  ground. It follows its load, and a consumer's PMOS gate couples it to
+  the supply. The logic cannot hold it low where the logic does not work.
+- Attempt 1, the fix: a pull-down that needs no gain. 4 × res_high_po_0p35
+  l = 100 (100.5 kΩ each at tt, 402 kΩ) from ready to vss in
+  `tahgm_ready`. A resistor conducts at any supply: against the coupling
+  of the load on a ramp it holds ready at R·C·dV/dt (25 fF on the 1 µs
+  ramp to 1.62 V, about 16 mV), and against leakage at R·I_leak (15 nA at
+  ff, 125 °C: 5 mV). In operation the output stage's PMOS (W = 2,
+  L = 0.15) drives it high with a drop of well under 1 %, and it draws
+  VDD/R only while ready is high: Iq at tt 46.8 → 51.3 µA (limit 70), now
+  taken with ready above 0.9 of the supply (the idle deck prints 999
+  otherwise). No MOS device can do this: at 0.4 V every one of them is in
+  weak inversion, and a supply-low detector would need the gain that is
+  missing. Counted against the alternatives: a larger R halves the static
+  current but doubles ready's level on the ramp; 402 kΩ keeps the
+  20 fF case at 0.05 on the 1 µs ramp, a quarter of the limit.
+- After, same command (rows ready_ramp_fast and ready_ramp_slow, max 0.2):
+
+  | ramp | tt | ss | ff | ff_cold | ss_cold_low | ss_hot_low |
+  |---|---|---|---|---|---|---|
+  | 1 µs | 0.0047 | 0.0033 | 0.017 | 0.0045 | 0.0025 | 0.0047 |
+  | 100 µs | 0.00005 | 0.00008 | 0.013 | 0.0001 | 0.00006 | 0.0009 |
+  | 1 µs, 20 fF ready to vdd | 0.040 | 0.038 | 0.048 | 0.049 | 0.029 | 0.032 |
+  | 100 µs, 20 fF ready to vdd | 0.0004 | 0.0004 | 0.013 | 0.0005 | 0.0003 | 0.0012 |
+
+  The 20 fF rows come from `signoff sim signoff/tahgm.toml startup --at
+  cready=20f`: the start-up deck's `cready` (0 in every row) puts a
+  capacitor from ready to the supply; the rows run with the deck's load
+  unchanged. The worst ready time is unchanged: 3.11 µs before and 3.13 µs
+  after on the 1 µs ramp at ss (startup), 2.94 µs restart and 2.44 µs
+  brown-out before and after; ready still falls in the 20 ns pd pulse
+  (restart) and stays low in the dips (brownout), both timed by the same
+  script, which fails a window where ready is high with an output off by
+  more than 1 %. The start-up block did not change.
+
+## 40. The schematic gm point at ss, −40 °C: the ready chain had no guess
+
+- Seen: note 38's open item, reproduced by hand with signoff's start-up
+  file (`SPICE_USERINIT_DIR=build/signoff/tahgm.sim.gm/spice ngspice -b
+  run.sp` in a copy of the run folder of `signoff sim signoff/tahgm.toml
+  gm --corner ss --at temp=-40 --schematic`, on main c53c9b1): dynamic
+  gmin, true gmin and source stepping fail, and the transient operating
+  point leaves output 1 at 270.76 µA, since the replica's source sits on
+  the bench's 1 µF and 30 µs cannot charge it.
+- Cause: the benches' running-state guess (`benches/running_state.inc`)
+  guessed the core, filter and start-up latches but not the ready chain,
+  five logic stages in series from isense1 and isense2 to ready; with
+  those nodes left between their states the stepping did not converge.
+  A guess of the replica's source alone (iout1 at 1.0 V) changed nothing.
+- Fix, in the benches: the running state guesses the ready chain too
+  (isense1 low, isense2 high, ok1 high, nok low, r0 high, rb low, ready
+  high), and the gm deck guesses the replica's source at 1.0 V. With the
+  first, the same hand run converges at once (gmr 1.0073, output 1
+  7.0927 µA, no stepping) on the pre-change ready block as well; the
+  second keeps a fallback away from 270 µA. The gm bench's DC solve then
+  converged at every corner and temperature on both views: in `signoff
+  run signoff/tahgm.toml --only spec` (extracted) no gm run log holds a
+  transient operating point, and three (tt, ff and ff_cold at −40 °C)
+  needed true gmin stepping after dynamic gmin failed; in `signoff sim
+  signoff/tahgm.toml gm ... --schematic` no gm run log holds a stepping
+  message at all. Schematic gm·R 0.969 (ss_cold_low, 125 °C) to 1.014
+  (ff_cold, 125 °C), 1.0073 at ss, −40 °C. Note 39's resistor on ready
+  alone also let this point converge, but the guess is what keeps it from
+  resting on the netlist's order. Every bench that includes the running
+  state (gm, restart, brownout, noise, psrr, kickback and the model
+  bench) was run again at every corner on both views (README, Results).
+  Of all their run logs only one still ends in a transient operating
+  point: the model bench's power-down point at ff_cold on the schematic,
+  before this change as after it, where the guess of the running state
+  disagrees with pd = 1; that point settles in power-down (0.21 nA) as
+  it should.
 
 ## Crossings outside CI
 
-The table below was made before notes 30 to 38 (the zero-state start-up
-bench, the grown core, the isolated output cascodes, the tracking ready
-delay); `make crossings` was not run again after them, and the kickback
-bench is not among its benches.
+Run on 2026-12-25, 21:27 to 22:03 UTC, by `make crossings JOBS=8` on the
+circuit and benches of commit 43af2d9 (notes 39 and 40 in), with the
+kickback bench added to the crossings' benches by the commit that carries
+this table; tt_hot was run again on its own with the same command line
+(`signoff sim crossings/tahgm_crossings.toml BENCHES --corner tt_hot
+--samples 0`) after the make run stopped before it.
 
 `make crossings` runs, at each crossing of the specification's ranges,
 every drawn block's own bench on that block alone (core_loopgain,
 startup_leak, filter_tau, mirror_compliance) and the whole circuit's
 benches (gm, line, startup at both ramps, restart, brownout, headroom,
-idle, loopgain, noise) and the model bench, on the extracted netlists of
-the four drawn blocks, and writes build/crossings/CROSSING.txt. The model
-row was run on its own (`signoff sim crossings/tahgm_crossings.toml model
---corner CROSSING --samples 0`), before note 29 added XMHPD to the
-start-up; the other rows before the model existed. Each column below is one
-crossing, and you get it with `signoff sim crossings/tahgm_crossings.toml
-BENCHES --corner CROSSING --samples 0`. The gm bench runs at −40, 27 and
-125 °C and the idle bench at 125 °C at every crossing (their rows' own
-temperatures), so those two cells give the range over those temperatures
-with the crossing's process, supply and passives. Startup is the worse of its two ramps (the
-100 µs ramp gives 0 µs everywhere). Every figure passes its limit at every
-crossing; "pass" is not repeated in the cells.
+idle, loopgain, noise, kickback) and the model bench, on the extracted
+netlists of the four drawn blocks and the schematic of tahgm_ready, and
+writes build/crossings/CROSSING.txt. Each column below is one crossing,
+and you get it with `signoff sim crossings/tahgm_crossings.toml BENCHES
+--corner CROSSING --samples 0`. The gm bench runs at −40, 27 and 125 °C
+and the idle bench's injection figure at 125 °C at every crossing (their
+rows' own temperatures), so the gm cell gives the range over those
+temperatures with the crossing's process, supply and passives. Startup's
+times are the worse of its two ramps (the 100 µs ramp gives 0 µs
+everywhere); ready_ramp is given for each ramp.
+
+Outcome: every binding figure passes its limit at every crossing, and so
+do the project's rows; "pass" is not repeated in the cells. Two rows of
+the specification are defined at typical only and print as missed
+elsewhere, which is not a failure: iout_tt (the nominal current, which
+follows the corner as gm = 1/R requires) and iq. The quiescent current is
+listed for the designer: with passives low at 125 °C the core runs at
+15.4 to 15.8 µA and Iq reaches 75 to 77 µA (ff, ff_hot_1v62,
+ss_hot_low), of which about 5.8 µA at 1.98 V is ready's pull-down (note
+39); without it they would read about 71.5 µA (VDD/R subtracted, not run). The
+specification states Iq at typical (51.3 µA), so no row or pending entry
+follows from it.
 
 Crossings: ss = ss −40 °C 1.62 V passives high; ss_cold_low = ss −40 °C
 1.62 V passives low; ss_hot_low = ss 125 °C 1.62 V passives low; ff = ff
@@ -794,22 +901,27 @@ ff_cold are corners of signoff/tahgm.toml, so CI runs every row there too.
 
 | bench, figure | limit | ss | ss_cold_low | ss_hot_low | ff | ff_hot_high | ff_hot_1v62 | ff_cold | ff_cold_low | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| core_loopgain, lg | < 1 | 0.553 | 0.578 | 0.593 | 0.584 | 0.552 | 0.585 | 0.549 | 0.573 | 0.562 | 0.569 |
-| startup_leak, inj_na | < 10 nA | 0.000394 | 0.000394 | 0.0181 | 0.0262 | 0.0262 | 0.0252 | 0.000778 | 0.000778 | 0.000586 | 0.0212 |
+| core_loopgain, lg | < 1 | 0.544 | 0.57 | 0.59 | 0.586 | 0.553 | 0.586 | 0.544 | 0.565 | 0.553 | 0.568 |
+| startup_leak, inj_na | < 10 nA | 0.00038 | 0.00038 | 0.0181 | 0.0261 | 0.0261 | 0.0252 | 0.000762 | 0.000762 | 0.000571 | 0.0212 |
 | filter_tau, tau_us | < 0.5 µs | 0.366 | 0.227 | 0.248 | 0.256 | 0.412 | 0.256 | 0.377 | 0.235 | 0.298 | 0.325 |
 | mirror_compliance, dev_pct | < 1 % | 0.0352 | 0.0352 | 0.269 | 0.167 | 0.167 | 0.167 | 0.0622 | 0.0622 | 0.045 | 0.203 |
-| gm, gmr | 0.9–1.1 | 1.002–1.009 | 0.965–0.991 | 0.965–0.991 | 0.980–0.999 | 1.012–1.016 | 0.980–0.998 | 1.012–1.016 | 0.980–0.999 | 0.994–1.005 | 0.994–1.005 |
-| line, line_pct | < 1 % | 0.193 | 0.162 | 0.107 | 0.11 | 0.134 | 0.109 | 0.367 | 0.247 | 0.212 | 0.0969 |
-| startup, t_out_us | < 5 µs | 1.16 | 1.19 | 0.933 | 0.669 | 0.86 | 0.703 | 0.699 | 0.497 | 0.5 | 0.826 |
-| startup, t_ready_us | < 5 µs | 4 | 2.74 | 2.67 | 2.32 | 3.62 | 2.51 | 3.42 | 2.2 | 2.94 | 2.97 |
-| restart, t_out_us | < 5 µs | 1.78 | 1.38 | 0.936 | 0.767 | 1.21 | 0.833 | 1.32 | 0.786 | 1.1 | 1.01 |
-| restart, t_ready_us | < 5 µs | 4 | 2.73 | 2.68 | 2.25 | 3.55 | 2.56 | 3.33 | 2.11 | 2.88 | 2.96 |
-| brownout, t_out_us | < 5 µs | 0.794 | 0.688 | 0 | 0.00214 | 0.299 | 0 | 0.566 | 0.31 | 0.424 | 0.00262 |
-| brownout, t_ready_us | < 5 µs | 3.53 | 2.31 | 2.22 | 2.15 | 3.38 | 2.18 | 3.25 | 2.06 | 2.69 | 2.69 |
-| headroom, hd_up_v | < 1.62 V | 1.51 | 1.57 | 1.57 | 1.56 | 1.46 | 1.56 | 1.5 | 1.56 | 1.53 | 1.51 |
-| headroom, margin_mv | > 0 mV | 29.4 | 38.7 | 99.7 | 138 | 120 | 138 | 30.4 | 57.4 | 42.9 | 115 |
-| headroom, hyst_mv | ≥ 15 mV | 42.3 | 39.3 | 41 | 47.2 | 48.1 | 47.2 | 46 | 42.9 | 42.5 | 44.2 |
-| idle, inj_na | < 10 nA | 0.0181 | 0.0181 | 0.0181 | 0.0261 | 0.0262 | 0.0251 | 0.0262 | 0.0261 | 0.0212 | 0.0212 |
-| loopgain, lg | < 1 | 0.553 | 0.578 | 0.593 | 0.584 | 0.553 | 0.585 | 0.549 | 0.573 | 0.561 | 0.569 |
-| noise, noise_na | < 20 nA | 6.86 | 9.26 | 11.2 | 10.7 | 8.11 | 10.7 | 6.6 | 8.85 | 7.65 | 9.3 |
-| model, err_pct | ≤ 3 % | 0.0532 | 1.51 | 0.891 | 0.565 | 0.156 | 0.646 | 0.104 | 1.17 | 0.490 | 0.345 |
+| gm, gmr | 0.9–1.1 | 1.003–1.007 | 0.969–0.988 | 0.969–0.988 | 0.978–0.994 | 1.009–1.014 | 0.978–0.993 | 1.009–1.014 | 0.978–0.994 | 0.994–1.002 | 0.994–1.002 |
+| line, line_pct | < 1 % | 0.159 | 0.128 | 0.0801 | 0.086 | 0.108 | 0.0866 | 0.312 | 0.21 | 0.174 | 0.073 |
+| startup, t_out_us | < 5 µs | 1.82 | 1.46 | 1.06 | 0.775 | 1.17 | 0.838 | 1.21 | 0.743 | 1.06 | 1.04 |
+| startup, t_ready_us | < 5 µs | 3.12 | 2 | 1.54 | 1.25 | 1.92 | 1.37 | 2.78 | 1.74 | 2.35 | 1.67 |
+| startup, ready_ramp (1u ramp) | ≤ 0.2 | 0.0033 | 0.00254 | 0.00467 | 0.017 | 0.0214 | 0.0165 | 0.00447 | 0.00353 | 0.00384 | 0.00872 |
+| startup, ready_ramp (100u ramp) | ≤ 0.2 | 8.42e-05 | 6.38e-05 | 0.000889 | 0.0129 | 0.0161 | 0.0129 | 9.58e-05 | 7.22e-05 | 8.13e-05 | 0.00412 |
+| restart, t_out_us | < 5 µs | 1.61 | 1.27 | 0.897 | 0.622 | 1.01 | 0.762 | 1.03 | 0.579 | 0.886 | 0.89 |
+| restart, t_ready_us | < 5 µs | 2.94 | 2.02 | 1.58 | 1.11 | 1.77 | 1.45 | 2.35 | 1.44 | 2.06 | 1.53 |
+| brownout, t_out_us | < 5 µs | 0.831 | 0.754 | 0.119 | 0.105 | 0.473 | 0 | 0.683 | 0.381 | 0.475 | 0.0025 |
+| brownout, t_ready_us | < 5 µs | 2.4 | 1.48 | 1.02 | 0.951 | 1.45 | 0.96 | 2.44 | 1.41 | 1.88 | 1.2 |
+| headroom, hd_up_v | < 1.62 V | 1.5 | 1.56 | 1.56 | 1.56 | 1.45 | 1.56 | 1.49 | 1.55 | 1.52 | 1.49 |
+| headroom, margin_mv | > 0 mV | 24.5 | 36.3 | 100 | 129 | 104 | 129 | 26.5 | 51.4 | 37 | 105 |
+| headroom, hyst_mv | ≥ 15 mV | 43.8 | 40 | 41.1 | 46.5 | 47.5 | 46.5 | 46.3 | 42.7 | 43.2 | 44.1 |
+| idle, inj_na | < 10 nA | 0.0181 | 0.018 | 0.018 | 0.026 | 0.0261 | 0.025 | 0.0261 | 0.026 | 0.0212 | 0.0212 |
+| idle, iq_ua (the crossing's own temperature) | (< 70 µA at tt only) | 36.6 | 53.9 | 77.2 | 77.3 | 51.9 | 75.4 | 36.9 | 54 | 43.6 | 61.6 |
+| loopgain, lg | < 1 | 0.545 | 0.57 | 0.59 | 0.586 | 0.553 | 0.586 | 0.544 | 0.568 | 0.555 | 0.568 |
+| noise, noise_na | < 20 nA | 6.12 | 7.88 | 9.82 | 9.68 | 7.6 | 9.67 | 6.02 | 7.74 | 6.77 | 8.48 |
+| kickback, pp_pct | ≤ 10 % | 0.00868 | 0.0164 | 0.0305 | 0.0155 | 0.00635 | 0.0143 | 0.00812 | 0.0108 | 0.00942 | 0.00933 |
+| kickback, mean_pct | ≤ 0.1 % | 8.6e-07 | 3.11e-06 | 1.32e-05 | 0.00152 | 7.31e-07 | 3.07e-06 | 1.56e-06 | 2.03e-06 | 1.49e-06 | 1.17e-06 |
+| model, err_pct | ≤ 3 % | 0.0656 | 1.21 | 0.894 | 0.802 | 0.476 | 0.875 | 0.0509 | 1.14 | 0.433 | 0.616 |
