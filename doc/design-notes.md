@@ -887,7 +887,7 @@ follows the corner as gm = 1/R requires) and iq. The quiescent current is
 listed for the designer: with passives low at 125 °C the core runs at
 15.4 to 15.8 µA and Iq reaches 75 to 77 µA (ff, ff_hot_1v62,
 ss_hot_low), of which about 5.8 µA at 1.98 V is ready's pull-down (note
-39); without it they would read about 71.5 µA (VDD/R subtracted, not run). The
+39); before note 39 the model bench's operating points read 72.0 µA at ff and 72.6 µA at ss_hot_low (the datasheet's model table as last generated before it). The
 specification states Iq at typical (51.3 µA), so no row or pending entry
 follows from it.
 
