@@ -4,7 +4,7 @@
 * latches are guessed too, or the solver is left between their states
 * (design notes, notes 9 and 24), and so is the ready chain, whose gates in
 * series otherwise left gmin and source stepping to fail at ss, -40 C, on the
-* schematic (note 38).
+* schematic (notes 38 and 40).
 .nodeset v(xdut.vpg)={vdd-1.23} v(xdut.vpc)={vdd-1.34} v(xdut.vng)=0.72 v(xdut.vnc)=0.97
 + v(xdut.iref)=0.75 v(xdut.vngf)=0.75 v(xdut.icas)=1.02 v(xdut.st)=0 v(xdut.std)=0
 + v(xdut.xsu.s1)={vdd} v(xdut.xsu.sns)=0.1 v(xdut.xsu.en)=0 v(xdut.xsu.enb)={vdd} v(xdut.xsu.pdl)={vdd}

@@ -48,7 +48,7 @@ XMU2P ready rb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMU2N ready rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- pull-down on ready that needs no working logic: below about 0.7 V of supply no gate
 * of the chain has gain and ready would follow leakage and its load's coupling to the
-* supply; 4 x 100.5 kOhm (tt) holds it at R*C*dV/dt, 10 mV for 25 fF on a 1 us ramp,
+* supply; 4 x 100.5 kOhm (tt) holds it at R*C*dV/dt, 16 mV for 25 fF on a 1 us ramp,
 * and costs VDD/R (4.5 uA at tt) only while ready is high ----
 XRPD1 ready rp1 vss sky130_fd_pr__res_high_po_0p35 l=100
 XRPD2 rp1   rp2 vss sky130_fd_pr__res_high_po_0p35 l=100
