@@ -68,9 +68,8 @@ be judged and prints ready_ramp = 999.
 Figures print as `t_out_us = X` then `t_ready_us = Y`, once per window in
 time order; startup then prints `ready_ramp = Z`. A bench error (missing or
 bad table, bad supply, too few releases or samples) exits 1 with nothing on
-stdout. Progress (the tables
-read, each window's reference instant, and the reason for each 999) goes to
-stderr.
+stdout. Progress (the tables read, each window's reference instant, and
+the reason for each 999) goes to stderr.
 """
 
 import os
