@@ -4,8 +4,8 @@ Synthetic run folders in ngspice's wrdata layout on irregular time grids
 (fixed seed) with the ramp and edge corners as samples, as ngspice puts its
 breakpoints. Outputs settle as F * (1 - exp(-(t - ts) / tau)), so the last
 instant outside +-1 % is ts + tau * ln(100). The committed run folders in
-cases/ (startup_good, startup_hang, startup_chatter, startup_ready_follows) are the same waveforms
-on a coarse 0.1 us grid.
+cases/ (startup_good, startup_hang, startup_chatter, startup_ready_follows)
+are the same waveforms on a coarse 0.1 us grid.
 """
 
 import math

@@ -90,7 +90,7 @@ FLAT = 0.002          # tail max - min within 0.2 % of final
 OP_TOL = 0.01         # final within 1 % of the operating point
 BAND = 0.01           # settled: within +-1 % of final
 PD_LOW = 0.01         # vpd still low: within 1 % of its swing of the low level
-FAIL = 999.0          # failing value: over the 5 us limit
+FAIL = 999.0          # failing value: over the 5 us limits and the 0.2 of ready_ramp
 GATE_TOL = 0.01       # V, a gate line "at 0 V" before the supply ramps
 V_RAMP_FROM = 0.4     # V, ready is judged against the supply from here up
 
