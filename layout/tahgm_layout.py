@@ -261,7 +261,8 @@ def drawers():
     sys.path.insert(0, str(Path(__file__).resolve().parent))
     found = {}
     for cell, module in (("tahgm_core", "core"), ("tahgm_mirror", "mirror"),
-                         ("tahgm_filter", "filter"), ("tahgm_startup", "startup")):
+                         ("tahgm_filter", "filter"), ("tahgm_startup", "startup"),
+                         ("tahgm_ready", "ready")):
         if (Path(__file__).resolve().parent / f"{module}.py").exists():
             found[cell] = __import__(module).draw
     return found
