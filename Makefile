@@ -12,12 +12,15 @@ SIM     = signoff sim $(CONFIG)
 PYTHON ?= python3
 # Python with the klayout module (the kit's flow sets PYTHON_EXE)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
-DRAWN   = tahgm_core tahgm_startup tahgm_filter tahgm_mirror
-# every bench simulates the drawn blocks from their extracted GDS, so each
-# target that simulates depends on the GDS, rebuilt when the drawing changes
-GDS     = $(DRAWN:%=build/gds/%.gds)
+DRAWN   = tahgm_core tahgm_startup tahgm_filter tahgm_mirror tahgm_ready
+# every bench simulates the drawn blocks and the macro (tahgm, the five blocks
+# and their routes) from their extracted GDS, so each target that simulates
+# depends on the GDS, rebuilt when the drawing changes
+GDS     = $(DRAWN:%=build/gds/%.gds) build/gds/tahgm.gds
+LEF     = build/lef/tahgm.lef
+MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim startup restart brownout kickback noise mismatch model longrun crossings test check clean layout layout-png drc lvs pex datasheet
+.PHONY: sim startup restart brownout kickback noise mismatch model longrun crossings test check clean layout layout-png drc lvs pex datasheet lef route-caps
 
 # DC and AC benches at one corner and temperature (no mismatch samples)
 sim: $(GDS)
@@ -75,21 +78,38 @@ longrun: model $(GDS)
 	  else echo "FAILED at $$c (logs in $$d)" | tee -a $$out; fail=1; fi; \
 	done; echo "longrun finished $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $$out; cat $$out; exit $$fail
 
-# the drawn blocks: GDS into build/gds/ (never committed), then signoff's
-# checks on each block's own configuration (signoff/CELL.toml)
+# the drawn blocks and the macro: GDS into build/gds/ (never committed), then
+# signoff's checks on each block's own configuration (signoff/CELL.toml) and
+# the macro's (signoff/tahgm_macro.toml)
 # `make layout` always redraws (a planted fault patches a layout module);
 # the GDS files are remade by any target that needs them once a module changes
 layout:
 	$(KLAYOUT_PY) layout/tahgm_layout.py
-$(GDS) &: layout/*.py
+$(GDS) &: layout/*.py ip/tahgm.spice
 	$(KLAYOUT_PY) layout/tahgm_layout.py
 
-# the committed pictures of the drawn blocks, doc/CELL.png
+# the macro's LEF abstract, written by Magic from the GDS (never committed)
+lef: $(LEF)
+$(LEF): build/gds/tahgm.gds layout/tahgm_lef.tcl
+	@mkdir -p build/lef
+	$(MAGIC) layout/tahgm_lef.tcl > build/lef/magic.log 2>&1 || { tail -20 build/lef/magic.log; exit 1; }
+	@grep -q "^MACRO tahgm" $@ || { echo "no MACRO tahgm in $@"; exit 1; }
+
+# the committed pictures of the drawn blocks and the macro, doc/CELL.png
 layout-png:
 	$(KLAYOUT_PY) layout/tahgm_layout.py --png
 
-drc lvs pex: $(GDS)
-	@set -e; for c in $(DRAWN); do signoff run signoff/$$c.toml --only $@; done
+drc lvs pex: $(GDS) $(LEF)
+	@set -e; for c in $(DRAWN) tahgm_macro; do signoff run signoff/$$c.toml --only $@; done
+
+# benches/route_caps.inc (committed): the routes' capacitance from the
+# extracted macro less the blocks' own, for the benches that wire the blocks
+# themselves; `make check` fails when the committed file is stale
+EXTRACT = for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c > /dev/null || exit 1; done; \
+	  signoff extract signoff/tahgm_macro.toml tahgm > /dev/null
+route-caps: $(GDS) $(LEF)
+	@$(EXTRACT)
+	$(PYTHON) tools/route_caps.py write
 
 # the crossings of the specification's ranges, run outside CI: each block's
 # own bench and the whole circuit's benches at each crossing, on the drawn
@@ -117,7 +137,9 @@ datasheet: $(GDS)
 test:
 	$(PYTHON) -m pytest -v tests
 
-check: test $(GDS)
+check: test $(GDS) $(LEF)
+	@$(EXTRACT)
+	$(PYTHON) tools/route_caps.py check
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c -j $(JOBS); \

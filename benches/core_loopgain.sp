@@ -20,12 +20,10 @@ xmr2 irefd irefd 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58
 xmr3 irefd irefd 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
 xmr4 irefd irefd 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
 xmb icas icas 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* the top's route estimates on the core's lines (ip/tahgm.spice)
-cwpg vpg 0 40f
-cwpc vpc 0 40f
-cwng vng 0 20f
-cwnc vnc 0 20f
-cwc icas 0 30f
+* the routes of the core's lines, from the extracted macro (tools/route_caps.py); the
+* routes of the other blocks' nets go to ground
+.include route_caps.inc
+xroutes vdd 0 pd vpg vpc vng vnc iref icas 0 0 0 0 0 0 0 0 0 tahgm_routes
 idel 0 vng dc 0
 
 * without a guess near the running state the solver may settle at zero current

@@ -13,14 +13,9 @@ xsu vdd 0 pd vpg vpc vng vnc st std tahgm_startup
 xfil vdd 0 pd iref vngf std tahgm_filter
 xmir 0 iref icas vngf iout1 iout2 iout3 iout4 isense1 isense2 tahgm_mirror
 xrdy vdd 0 pd std vpg vpc isense1 isense2 ready tahgm_ready
-* the top's route estimates (ip/tahgm.spice)
-cwpg vpg 0 40f
-cwpc vpc 0 40f
-cwng vng 0 20f
-cwnc vnc 0 20f
-cwstd std 0 30f
-cwg vngf 0 30f
-cwc icas 0 30f
+* the routes between the blocks, from the extracted macro (tools/route_caps.py)
+.include route_caps.inc
+xroutes vdd 0 pd vpg vpc vng vnc iref icas vngf std isense1 isense2 ready iout1 iout2 iout3 iout4 tahgm_routes
 xinvn rdyb ready 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xinvp rdyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 v1 iout1 0 dc 1.0

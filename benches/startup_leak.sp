@@ -24,12 +24,10 @@ xpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 ipg vpg 0 dc 10u pwl(0 0 1u 10u)
 xpg vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=10
 vinj vpg inj dc 0
-* the top's route estimates (ip/tahgm.spice)
-cwpg vpg 0 40f
-cwpc vpc 0 40f
-cwng vng 0 20f
-cwnc vnc 0 20f
-cwstd std 0 30f
+* the routes of the start-up's nets, from the extracted macro (tools/route_caps.py);
+* the other routes go to ground
+.include route_caps.inc
+xroutes vdd 0 pd vpg vpc vng vnc 0 0 0 std 0 0 0 0 0 0 0 tahgm_routes
 
 .option method=gear
 .tran 10n 40u uic

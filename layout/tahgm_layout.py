@@ -262,7 +262,7 @@ def drawers():
     found = {}
     for cell, module in (("tahgm_core", "core"), ("tahgm_mirror", "mirror"),
                          ("tahgm_filter", "filter"), ("tahgm_startup", "startup"),
-                         ("tahgm_ready", "ready")):
+                         ("tahgm_ready", "ready"), ("tahgm", "macro")):
         if (Path(__file__).resolve().parent / f"{module}.py").exists():
             found[cell] = __import__(module).draw
     return found

@@ -74,7 +74,8 @@ def log(message):
 
 def probe_wiring(top_path):
     """The top's .subckt tahgm, renamed tahgm_probe, with a 0 V ammeter vi0
-    from the core's iref port to the net that the mirror and filter read."""
+    from the core's iref port to the net that the mirror and filter read,
+    and the routes between the blocks (tahgm_routes, benches/route_caps.inc)."""
     text = Path(top_path).read_text()
     match = re.search(r"^\.subckt\s+tahgm\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not match:
@@ -90,6 +91,8 @@ def probe_wiring(top_path):
     fields[fields.index("iref", 1)] = "iref_core"
     body[cores[0]] = " ".join(fields)
     body.append("vi0 iref_core iref dc 0")
+    body.append("xroutes vdd vss pd vpg vpc vng vnc iref icas vngf std isense1 isense2 ready "
+                "iout1 iout2 iout3 iout4 tahgm_routes")
     return "\n".join([f".subckt tahgm_probe {match.group(1).strip()}"] + body + [".ends tahgm_probe"]) + "\n"
 
 
@@ -178,7 +181,8 @@ def main():
         every = fit_points + checks
 
         deck = ["* tahgm model bench: the transistors at the fit and check points",
-                f".include {header}", f".include {netlist}", probe_wiring(ROOT / "ip" / "tahgm.spice"),
+                f".include {header}", f".include {netlist}",
+                f".include {ROOT / 'benches' / 'route_caps.inc'}", probe_wiring(ROOT / "ip" / "tahgm.spice"),
                 "xdut vdd 0 pd iout1 iout2 iout3 iout4 ready tahgm_probe", SOURCES, READY_LOAD,
                 f".include {ROOT / 'benches' / 'running_state.inc'}",
                 control(every, "tr", "i(v.xdut.vi0)")]
