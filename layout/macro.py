@@ -23,6 +23,7 @@ ip/tahgm.spice, and each block's port order from its own ip/CELL.spice; a
 net on one block only (pdb, st) is not routed.
 """
 
+import itertools
 import re
 
 import klayout.db as db
@@ -48,6 +49,7 @@ SHIELD_GAP = 2000
 # bypass opened; isense1 and isense2 are the ready comparator's nodes
 LOGIC = ("isense1", "isense2", "pd", "std", "ready")
 LOGIC_GAP = 3000
+SPINE_COST = 50000        # nm of lane that a net's second channel (and spine) is worth
 GUARD = "vss guard"       # a vss track between the analog and the logic lines
 W_TRACK, W_WIDE, SPACE = 400, 1000, 400
 LANE_W = 400
@@ -56,6 +58,7 @@ SPACE_LOW = 140           # met1 and met2 spacing, and a little more
 PAD, PAD_ACROSS = 370, 280  # met2 under a port's via2 (and via1): the via2's 200 nm cut
                             # with 85 nm at its ends and 40 nm at its sides
 EXT = 20000               # how far a port's shape may be extended to reach a free column
+STUB_W = 400              # a stub of the port's metal across its shape (at most as wide as the shape is long)
 SHIELD_MARGIN = 300       # shield beyond its track on each side
 
 
@@ -120,20 +123,22 @@ class Leaf:
                 self.ports.setdefault(s.text.string, (metal, box))
 
     def candidates(self, net):
-        """Via stack centres for port `net`, on grid, each with the axis it
-        lies on: along the labelled shape's long axis (both axes for a
-        shape under 1 um), centred across it, and on past its ends by up to
-        EXT, where the top cell extends the shape on its own metal."""
+        """Via stack centres for port `net`, on grid, as (x, y, horizontal,
+        long axis): along the labelled shape's long axis, centred across
+        it, and on past its ends by up to EXT, where the top cell extends
+        the shape on its own metal; then across it, through its centre,
+        where the top cell adds a stub of its metal from the shape to the
+        stack."""
         metal, box = self.ports[net]
         pts = []
         horizontal = box.width() >= box.height()
-        for along in ((True, False) if max(box.width(), box.height()) < 1000 else (horizontal,)):
-            if along:
+        for long_axis in (True, False):
+            if horizontal == long_axis:
                 y = on_grid(box.center().y)
-                pts += [(on_grid(x), y, True) for x in range(box.left - EXT, box.right + EXT + 1, 100)]
+                pts += [(on_grid(x), y, True, long_axis) for x in range(box.left - EXT, box.right + EXT + 1, 100)]
             else:
                 x = on_grid(box.center().x)
-                pts += [(x, on_grid(y), False) for y in range(box.bottom - EXT, box.top + EXT + 1, 100)]
+                pts += [(x, on_grid(y), False, long_axis) for y in range(box.bottom - EXT, box.top + EXT + 1, 100)]
         return metal, box, pts
 
     def access(self, net, up, avoid=(), reach=None):
@@ -148,15 +153,23 @@ class Leaf:
         other = self.region[metal].not_interacting(own)
         other_m2 = self.region["met2"] if metal == "met1" else other
         best = None
-        for x, y, along in pts:
+        for x, y, along, long_axis in pts:
             # the met2 under the stack: PAD along the shape, PAD_ACROSS across it
             hx, hy = (PAD // 2, PAD_ACROSS // 2) if along else (PAD_ACROSS // 2, PAD // 2)
             pad = db.Box(x - hx, y - hy, x + hx, y + hy)
-            if along:
+            if long_axis and along:
                 ext = db.Box(min(box.left, x - hx), box.bottom, max(box.right, x + hx), box.top)
-            else:
+            elif long_axis:
                 ext = db.Box(box.left, min(box.bottom, y - hy), box.right, max(box.top, y + hy))
-            grown = max(ext.width(), ext.height()) - max(box.width(), box.height())
+            elif along:
+                w = min(STUB_W, box.height())
+                ext = db.Box(min(box.left, x - hx), y - w // 2, max(box.right, x + hx), y + w // 2)
+            else:
+                w = min(STUB_W, box.width())
+                ext = db.Box(x - w // 2, min(box.bottom, y - hy), x + w // 2, max(box.top, y + hy))
+            inside = box.contains(pad.p1) and box.contains(pad.p2)
+            grown = 0 if inside else (max(ext.width(), ext.height()) - max(box.width(), box.height())
+                                      if long_axis else max(ext.width(), ext.height()))
             added = db.Region(ext) - own
             if metal == "met2":
                 added += db.Region(pad) - own
@@ -221,6 +234,11 @@ class Macro:
         quiet = lambda n: n not in LOGIC and n not in WIDE
         return LOGIC_GAP if (a in LOGIC and quiet(b)) or (b in LOGIC and quiet(a)) else 0
 
+    def lane_length(self, cell, up, got):
+        """A lane's length inside its block, from the port's stack to the edge."""
+        bb = self.leaves[cell].bbox
+        return abs((bb.top if up else bb.bottom) - got[1])
+
     @staticmethod
     def with_guard(ns):
         """The nets in track order, with the vss guard between the analog
@@ -274,15 +292,17 @@ class Macro:
                 can[(cell, port)] = [(up, got) for up, got in can[(cell, port)] if got]
                 if not can[(cell, port)]:
                     raise RuntimeError(f"{cell}: no free met3 lane from port {port}, up or down")
-            reach = {}
-            for (cell, port), ways in can.items():
-                for up, _ in ways:
-                    k = row_of[cell] + (1 if up else 0)
-                    reach[k] = reach.get(k, 0) + 1
-            best = max(reach, key=lambda k: reach[k])
-            for (cell, port), ways in can.items():
-                pick = [w for w in ways if row_of[cell] + (1 if w[0] else 0) == best] or ways
-                up, got = pick[0]
+            # the ways that cost least: the lanes' length in the blocks, and
+            # SPINE_COST once if the net needs more than one channel
+            keys = list(can)
+            best = None
+            for pick in itertools.product(*(can[k] for k in keys)):
+                chans = {row_of[c] + (1 if up else 0) for (c, _), (up, _) in zip(keys, pick)}
+                cost = sum(self.lane_length(c, up, got) for (c, _), (up, got) in zip(keys, pick))
+                cost += SPINE_COST if len(chans) > 1 else 0
+                if best is None or cost < best[0]:
+                    best = (cost, pick)
+            for (cell, port), (up, got) in zip(keys, best[1]):
                 want[(cell, port)] = (net, up, False)
                 take(cell, up, got)
         # 2. channels: channel k lies below row k (k = len(FLOORPLAN): above the top row)
