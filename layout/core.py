@@ -144,7 +144,7 @@ class Core:
 
 
 # XCN2 (n2 to vdd, w = l = CN2 um): one MIM unit right of the resistor
-CN2 = 7.2
+CN2 = 6.5
 
 
 def layer_box(b, unit, key):
