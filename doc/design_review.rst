@@ -3,8 +3,7 @@ tahgm: review table
 
 The project's one table of what its design reviews found: the plan's
 review (R1 to R11), the review of the first circuit before drawing (R12 to
-R16), the review of the drawn design (R17 to R20; R21 to R23 belong to the
-drawing of the whole macro and are not built yet), the review of the design
+R16), the review of the drawn design (R17 to R23), the review of the design
 with its margins (R24 and R28; R25 to R27 belong to the modes and are not
 built yet), and three cases found by reading the plan and the specification
 (C1 to C3). Each row gives the failing case, its severity (high: a binding
@@ -12,8 +11,10 @@ row fails or the circuit does not work; medium: a row fails at a crossing
 or a check stops working; low: a budget or a figure is off), what the
 design does about it, and the bench, run or test that shows it. "Run"
 means ``signoff run`` or ``signoff sim`` of ``signoff/tahgm.toml``; its
-rows run on the extracted netlists of the four drawn blocks (core,
-start-up, filter, mirror) and the schematic of tahgm_ready. You find the
+rows run on the extracted netlist of the macro (the five drawn blocks and
+their routes together), or, for the benches that wire the blocks
+themselves (idle, loopgain, the model bench), on each block's extracted
+netlist with the macro's route capacitances. You find the
 figures, and the runs that made them, in the README's results table and in
 the design notes (*tahgm: design notes*).
 
@@ -200,6 +201,40 @@ the design notes (*tahgm: design notes*).
        out-of-range case the fix gives 12 % rather than 42 % (note 35)
      - bench ``kickback``, the project's rows kickback_pp (≤ 10 %) and
        kickback_mean (≤ 0.1 %) at every corner; ``tests/test_kickback.py``
+   * - R21
+     - supply rejection rests on a cancellation against an estimate: XCN2
+       cancels the current that vpg's estimated route capacitance takes to
+       ground
+     - medium
+     - the routes are drawn and extracted (the macro); vpg's and vpc's
+       tracks run over a met2 vdd shield beside the vdd track; XCN2
+       re-sized on the extracted macro (7.2 → 6.5 µm). A capacitor from vpg
+       to vdd moves no corner, so vpg's route is not the 1 MHz path; the
+       row stays missed, best 24.8 dB at ff_cold (notes 41 and 42)
+     - the stretch row psrr (printed, gates nothing), pending as
+       psrr_stretch with its figure
+   * - R22
+     - the macro cannot carry every row by itself: idle, loopgain and the
+       model bench wire the five blocks in their own decks
+     - low
+     - those benches, and each block's own bench, take the routes'
+       capacitance from the macro's extraction less the blocks' own
+       (``tools/route_caps.py`` writes ``benches/route_caps.inc``); their
+       rows are labelled "extracted blocks"; Iq is also read on the macro
+       (bench macro_idle); inj stays on the block (startup_leak, idle)
+     - ``make check`` fails when the committed route capacitances differ
+       from a fresh extraction; the project's row iq_macro at tt;
+       ``tests/test_route_caps.py``
+   * - R23
+     - the start-up is drawn as one 500 µm row (30 330 µm² then, 27 799 µm²
+       before the fold), against a macro budget of 25 000 µm²
+     - low
+     - folded into five rows, devices unchanged: 6 419 µm² (note 43). The
+       macro is still over its budget: the five blocks' boxes alone add up
+       to 37 300 µm²
+     - ``signoff run signoff/tahgm_startup.toml`` (drc, lvs,
+       startup_leak); the macro's goal ``tahgm.area_um2``, pending with its
+       figure
    * - R24
      - ready rises with the supply while every output is still at zero:
        below about 0.7 V of supply no gate of the ready chain has gain, so
@@ -224,8 +259,11 @@ the design notes (*tahgm: design notes*).
        against a Vdsat of 0.09 V at ss, −40 °C, 1.62 V, so XCN2's best
        size is 6.0 to 6.5 µm at 1.8 and 1.98 V and 9 to 10 µm at 1.62 V
      - medium
-     - not built: MNC2's headroom at 1.62 V first, then the shield and
-       XCN2 sized on the extracted macro (the drawing of the whole macro)
+     - tried on the extracted macro: MNC1 and MNC2 three times wider
+       (Vdsat about 0.06 V) leave the spread as it was, the 1.62 V corners
+       still wanting more capacitance and ff_cold less (best worst
+       23.3 dB); the diagnosis does not hold there. XCN2 sized on the
+       macro instead, 6.5 µm (note 42)
      - the stretch row psrr (printed, gates nothing), pending as
        psrr_stretch with its figure
    * - C1

@@ -855,6 +855,125 @@ at one corner.
   disagrees with pd = 1; that point settles in power-down (0.21 nA) as
   it should.
 
+## 41. The macro's first routes: ready rose in the bypass's kick, and the outputs coupled to each other
+
+The macro (`layout/macro.py`, architecture: fifth block drawn, and the
+whole IP as one macro) places the five drawn blocks in three rows with a
+horizontal channel below and above each row and a spine of vertical
+tracks at the left: from each block port a met3 lane runs straight up or
+down out of the block, in a column where the block has no met3, to the
+net's met4 track in the channel; a net in two channels, or a port of the
+macro, has a met3 spine track. Every run below is on the extracted macro
+(`signoff sim signoff/tahgm.toml BENCH --corner C`), which every bench
+that instantiates tahgm now simulates.
+
+- Seen, first drawing (tracks in the nets' alphabetical order, each port
+  to the channel most of its net's ports reach): the 1 µs start-up at tt
+  printed t_ready_us = 999 and ready_ramp = 0.997. Ready rose at 2.97 µs
+  with every output 1.5 % low, 40 ns after std fell.
+- Cause: std's route ran beside vngf's and iref's. The flat extraction
+  gave 6.96 fF from std to vngf and 6.34 fF to iref (1.2 fF and 0.6 fF in
+  the filter alone), the largest part from the filter's std lane 0.4 µm
+  from its out lane over 46 µm. When std falls it opens the filter's
+  bypass and, through that capacitance, pulls vngf down by 1.8 mV across
+  Cf's 7.2 pF; ready rises on the same edge. With the estimated loads of
+  the blocks' netlists (std 30 fF to ground) no bench could see it.
+- Fix, in the routes: the lines that swing rail to rail (isense1,
+  isense2, pd, std, ready) take the last tracks of every channel and of
+  the spine, behind a 3 µm gap and a vss guard track; their lanes keep
+  3 µm from the analog lines' lanes; each net's ports take the ways out
+  of their blocks with the least lane length (a second channel and the
+  spine counted as 50 µm), which sends the filter's std lane 20 µm down
+  to its own channel instead of 64 µm up past Cf. After: std to vngf
+  4.1 fF, and around ready's rise the outputs stay within −0.38 % (tt)
+  and −0.65 % (ff_cold) of their operating point; t_ready 1.97 µs (tt),
+  2.75 µs (ff_cold).
+- Seen next: kickback_pp 13.6 % at tt (limit 10 %). The four outputs ran
+  on adjacent spine tracks to the macro's top edge: 18 to 22 fF from one
+  output to the next, so output 2's clocked drain (0.65 V at 200 MHz)
+  drove the others' pins. Fix: a port of the macro on one block of the
+  bottom row leaves straight down to the bottom edge, under the mirror,
+  with no track or spine (5 fF each); kickback_pp 0.39 % (tt).
+- Seen, once: lvs of tahgm_macro failed with vpc in two pieces and the
+  start-up's vdd open. A port reached across its shape (a lane column off
+  the labelled bus) had its via stack drawn with no metal back to the
+  shape. Fix: such a stack gets a stub of the port's metal from the shape,
+  checked against the block's own shapes like any extension.
+- Seen, supply rejection (the psrr bench, before note 42): with vpg's
+  track beside icas's (38.5 fF) 22.0 dB at ss_cold_low; with every
+  channel and the spine ordered vss, vdd, vpg, vpc and a 2 µm gap before
+  the other lines, 25.9 dB there.
+- The blocks' benches that wire the leaf blocks themselves (idle,
+  loopgain, the model bench, and each block's own bench) no longer carry
+  the estimates: `tools/route_caps.py` writes `benches/route_caps.inc`,
+  each route's capacitance to vdd and to vss (with its coupling to other
+  lines) as the macro's extraction less the blocks' own, and `make check`
+  fails when the committed file differs from a fresh extraction by more
+  than 0.1 fF.
+
+## 42. Supply rejection on the drawn routes: three attempts (design review R21 and R28)
+
+Every figure from the psrr bench (1 MHz) on the extracted macro, with its
+routes: `signoff run signoff/tahgm.toml` for the configured circuit, and
+for the sweeps copies of that run's psrr decks rerun with signoff's
+start-up file, one element added or changed in the macro's extracted
+netlist (a capacitor from a net to vdd or vss, or a device's width).
+
+| attempt | tt | ss | ff | ff_cold | ss_cold_low | ss_hot_low | worst |
+|---|---|---|---|---|---|---|---|
+| before, blocks with estimated routes (note 34) | 32.3 | 29.1 | 38.0 | 26.6 | 26.1 | 26.6 | 26.1 |
+| 1: routes over a vdd shield, PMOS lines beside vdd (note 41), XCN2 7.2 µm | 27.5 | 25.4 | 31.2 | 22.4 | 27.6 | 27.3 | 22.4 |
+| 2: XCN2 re-sized on the macro, 6.5 µm (configured) | 30.3 | 27.2 | 34.6 | 24.8 | 25.2 | 25.7 | 24.8 |
+| 3: MNC1 and MNC2 three times wider (R28), XCN2 6.5 µm + 20 fF | 28.5 | 26.7 | 32.0 | 23.4 | 24.0 | 23.3 | 23.3 |
+
+- Attempt 1 (R21): vpg's and vpc's channel and spine tracks lie over a
+  met2 vdd shield, and beside the vdd track. Their routes' capacitance
+  (`benches/route_caps.inc`): vpg 7.5 fF to vdd and 28.7 fF to vss and
+  other lines, vpc 4.6 fF and 29.4 fF. The figures fell: a capacitor from
+  vpg to vdd (0 to 120 fF added) moves no corner by 0.05 dB, so vpg's
+  route is not the 1 MHz path; the nets that are, found by adding 30 fF at
+  each, are XCN2's n2, MP2's drain a2 and, less, vpc and the reference
+  line. Which of the macro's shapes moved them from note 34's figures was
+  not traced.
+- Attempt 2: an added capacitor at n2 swept from −60 to +30 fF: ff_cold
+  wants −60 fF (26.4 dB at best), ss_cold_low and ss_hot_low +30 fF (30.7
+  and 30.6 dB). The balance, −20 fF, is XCN2 at 6.5 µm (configured): the
+  worst corner 22.4 → 24.8 dB. No single size brings ff_cold to 30 dB.
+- Attempt 3 (R28's cure, MNC2's headroom): MNC1 and MNC2 three times as
+  wide (W 8 → 24 µm, Vdsat about 0.06 V) in the extracted netlist, and the
+  n2 capacitor swept again: the 1.62 V corners want more capacitance, not
+  less (best worst 23.3 dB). R28's diagnosis does not hold on the macro:
+  the spread follows the corners' passives and transistors, not MNC2's
+  knee. Two more readings: XCN2 as a fixed capacitor (no MIM corner) gives
+  at best 25.9 dB (90 fF), so the MIM's corner costs about 1 dB; and 30 fF
+  from vdd to vngf, iref, icas, a1, a5 or vnc moves ff_cold and the
+  1.62 V corners in the same opposite directions as XCN2 does.
+- Outcome: the stretch row stays missed, best 24.8 dB (ff_cold, attempt 2,
+  configured), printed by signoff and listed in `signoff/pending`. What
+  is left: the error at ff_cold is not cancelled by any one capacitance at
+  the core, the reference line or the gate lines; its best in any of these
+  sweeps is 27.1 dB (attempt 3's netlist, −20 fF at n2).
+
+## 43. Drawing the folded start-up and the ready block
+
+`signoff run signoff/tahgm_startup.toml --only drc,lvs` (DRC has no
+corner), while folding the start-up into five rows (design review R23):
+
+- nwell.2a (1.27 µm) and Magic's hvi.5 failed with PMOS 0.4 µm apart;
+  abutting their wells then failed nsdm.1 (the tap implants 0.11 µm
+  apart). Fix: PMOS 0.4 µm apart with an nwell bridge across the gap, so
+  the wells merge and the implants stay 0.51 µm apart.
+- With abutting PMOS, a join drawn through the zero-width gap between
+  them sat 40 nm from a ring tie (m2.2). Fix: every gap is at least
+  0.4 µm, enough for a join.
+- A 0.4 × 0.4 µm met3 island under Cd's top-plate drop failed m3.6
+  (0.24 µm²). Fix: a 0.34 × 0.8 µm drop.
+
+The block went from 461.5 × 60.2 µm (27 799 µm²) to 94.6 × 67.8 µm
+(6 419 µm²), its devices unchanged. tahgm_ready, drawn by the same
+script (one row, the keeper's six L = 20 µm devices in a line under the
+pull-down's resistors, 257.4 × 42.1 µm), passed drc and lvs at once.
+
 ## Crossings outside CI
 
 Run on 2026-12-25, 21:27 to 22:03 UTC, by `make crossings JOBS=8` on the
