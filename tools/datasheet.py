@@ -9,12 +9,18 @@ project's root (DIR, default the folder above tools/). It reads:
   (verdict, the checks left out, the spec check's items, the faults check,
   the inputs) and spec/table.md (each row's limit, worst, where, least,
   greatest, status) and spec/values.csv (the values behind each row);
-- the last `signoff run` of each drawn block's configuration,
-  build/signoff/CELL/report.json and spec/table.md (drc, lvs, pex, the block's
-  row, its area), for each cell that signoff/tahgm.toml gives a layout;
-- signoff/tahgm.toml with its include (corners, rows, cells and layouts),
-  every signoff/*.toml for its [[fault]] entries and each fault's patch
-  header, signoff/pending, and the .subckt line of ip/tahgm.spice;
+- the last `signoff run` of each drawn cell's own configuration,
+  build/signoff/NAME/report.json and spec/table.md (drc, lvs, pex, and lef
+  where the configuration gives the cell a LEF; its rows; its area
+  CELL.area_um2; for the macro its [[goal]] on the area), and its picture
+  doc/CELL.png, for each cell that signoff/tahgm.toml gives a layout: the
+  configuration is signoff/CELL.toml, and signoff/tahgm_macro.toml for the
+  macro tahgm, whose LEF gives each port's metal and place (PIN, LAYER, RECT)
+  and whose run leaves its extracted netlist;
+- signoff/tahgm.toml with its include (corners, rows, cells and layouts,
+  benches and their decks), every signoff/*.toml for its [[fault]] entries and
+  each fault's patch header, signoff/pending, and the .subckt line of
+  ip/tahgm.spice;
 - the datasheet's own runs, build/signoff/tahgm_datasheet.sim.BENCH/spec/BENCH/RUN/
   of datasheet/tahgm_datasheet.toml: gm_temp (gm_op.dat, gm_ac.dat, through
   tools/gmr.py) at every corner and at TEMPS, startup_wave (startup.dat) at
@@ -22,15 +28,21 @@ project's root (DIR, default the folder above tools/). It reads:
   pdcurrent (`ipd_ua = X` and `ipd_peak_ua = X` in run.log, pdcurrent.dat)
   at tt, ss and ff. The Makefile's datasheet target makes exactly these runs.
 
-A row's view names the netlists it was judged on: "extracted" when every
-block was simulated from its layout, "extracted (ready block schematic)" when
-the drawn blocks were and tahgm_ready was not (signoff's own table calls that
-mix "the schematic"), "schematic" when no block was, and "model" for a row on
-the model bench. A block counts as drawn in a run when the configuration
+A row's view names the netlists it was judged on, from the X lines of its
+bench's deck: "extracted macro" for a deck that instantiates tahgm (the
+macro's extraction, blocks and routes together), "extracted blocks" for one
+that instantiates the leaf blocks (each block's own extraction, with the
+routes' capacitance from the macro in benches/route_caps.inc), "model" for
+the model bench's command (tools/model_bench.py), and "schematic" when none
+of the cells that the bench uses was drawn in the run; a leaf block not drawn
+is named, as in "extracted blocks (ready block schematic)". A deck that
+instantiates neither or both, or a bench with no deck other than the model
+bench, is an error. A cell counts as drawn in a run when the configuration
 gives it a layout and the report lists that layout among its inputs.
 
 Anything missing or unreadable (a file, a report section, a table line, a
-row without its table line, a run folder, a bench's failing 999) is an error:
+row without its table line, a run folder, a bench's failing 999, a port of
+the macro with no PIN in its LEF) is an error:
 a message on stderr, exit status 1, and no datasheet.md written. Progress
 goes to stdout.
 """
@@ -58,7 +70,11 @@ from tools import gmr, noise_int, wrdata  # noqa: E402
 CONFIG = "signoff/tahgm.toml"
 DS_CONFIG = "datasheet/tahgm_datasheet.toml"
 TOP = "ip/tahgm.spice"
+MACRO = "tahgm"                            # the whole IP drawn as one cell
+MACRO_CONFIG = "signoff/tahgm_macro.toml"  # its own configuration (the blocks': signoff/CELL.toml)
+MODEL_COMMAND = "tools/model_bench.py"     # the model bench's command, the one bench with no deck
 PENDING = "signoff/pending"
+ROUTE_CAPS = "benches/route_caps.inc"     # the routes' capacitance for the benches that wire the blocks
 TEMPS = (-40.0, 0.0, 27.0, 85.0, 125.0)   # degC, as `make datasheet` passes them
 PLOT_CORNERS = ("tt", "ss", "ff")          # gm and power-down plots
 REF = ("tt", 27.0)                         # the output current's reference point
@@ -280,17 +296,83 @@ def and_list(words):
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def view_name(bench, cells, drawn):
-    """The view of a row on `bench`, when `drawn` of `cells` ran from layouts."""
-    if bench == "model":
+def deck_instances(root, rel):
+    """[(line number, subcircuit)] of the deck's X lines: the title line, comment
+    lines and .control blocks are left out, continuation lines joined, inline
+    comments ($ or ;) cut; the subcircuit is the last word that is no
+    parameter (no '=', not 'params:'), in lower case as ngspice reads it."""
+    lines, control = [], False
+    for n, line in enumerate(read_text(root, rel).splitlines()[1:], 2):
+        text = re.split(r"\s[$;]", " " + line)[0].strip()
+        word = text.split()[0].lower() if text else ""
+        if control or word == ".control":
+            control = word != ".endc"
+            continue
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
+        else:
+            lines.append((n, text))
+    found = []
+    for n, text in lines:
+        words = [w for w in text.split() if "=" not in w and w.lower() != "params:"]
+        if len(words) > 1 and words[0][0] in "xX":
+            found.append((n, words[-1].lower()))
+    return found
+
+
+def bench_kind(root, bench, cells):
+    """What a [[bench]] runs on: "macro" when its deck instantiates the macro
+    (MACRO), "blocks" when it instantiates leaf cells (the other `cells`), and
+    "model" for the model bench's command; anything else is an error."""
+    name = bench.get("name", "?")
+    if "deck" not in bench:
+        if MODEL_COMMAND in bench.get("command", "").split():
+            return "model"
+        raise DatasheetError(f"bench {name}: no deck, and its command is not the model bench's "
+                             f"({MODEL_COMMAND}): its view is unknown")
+    used = {sub for _, sub in deck_instances(root, bench["deck"])}
+    leaves = sorted(used & {cell.lower() for cell in cells if cell != MACRO})
+    if MACRO in used and leaves:
+        raise DatasheetError(f"{bench['deck']} (bench {name}): instantiates {MACRO} and the leaf "
+                             f"block{'s' if len(leaves) > 1 else ''} {and_list(leaves)}: a bench runs "
+                             "on the macro or on the blocks, not both")
+    if MACRO in used:
+        return "macro"
+    if leaves:
+        return "blocks"
+    raise DatasheetError(f"{bench['deck']} (bench {name}): no X line instantiates {MACRO} or a leaf "
+                         f"block ({', '.join(c for c in cells if c != MACRO)}): its view is unknown")
+
+
+def bench_kinds(root, config):
+    """{bench name: kind} of every [[bench]] of a configuration."""
+    cells = config.get("library", {}).get("cells", [])
+    return {bench["name"]: bench_kind(root, bench, cells) for bench in config.get("bench", [])}
+
+
+def view_name(kind, cells, drawn):
+    """The view of a row on a bench of `kind` (macro, blocks or model), when
+    `drawn` of `cells` ran from layouts. A bench on the macro runs on the
+    macro's extraction, blocks and routes together; a bench on the blocks on
+    each leaf block's own, with the routes' capacitance from the macro."""
+    if kind not in ("macro", "blocks", "model"):
+        raise DatasheetError(f"unknown bench kind '{kind}'")
+    if kind == "model":
         return "model"
-    schematic = [short_cell(cell) for cell in cells if cell not in drawn]
-    if not [cell for cell in cells if cell in drawn]:
+    if kind == "macro" and MACRO in drawn:
+        return "extracted macro"
+    leaves = [cell for cell in cells if cell != MACRO]
+    if not [cell for cell in leaves if cell in drawn]:
         return "schematic"
+    schematic = [short_cell(cell) for cell in leaves if cell not in drawn]
+    # the macro's bench without a drawn macro: the top's wiring, no routes
+    routes = ", no routes" if kind == "macro" else ""
     if not schematic:
-        return "extracted"
+        return f"extracted blocks{routes}"
     blocks = "block" if len(schematic) == 1 else "blocks"
-    return f"extracted ({and_list(schematic)} {blocks} schematic)"
+    return f"extracted blocks ({and_list(schematic)} {blocks} schematic{routes})"
 
 
 def drawn_cells(config, report=None, origin=""):
@@ -740,6 +822,7 @@ class Project:
     joined: list          # [(spec, TableRow)]
     items: dict           # the spec check's items by row name
     values: dict          # row name -> [(where, value, netlist) of each value]
+    kinds: dict           # bench name -> macro, blocks or model
 
     @property
     def corner_names(self):
@@ -753,6 +836,24 @@ class Project:
 
     def span(self, key):
         return min(c[key] for c in self.corners), max(c[key] for c in self.corners)
+
+    def view(self, bench):
+        return view_name(self.kinds[bench], self.cells, self.drawn)
+
+    @property
+    def model_view(self):
+        """The transistors that the model bench fits and compares: its cells."""
+        bench = next(b for b in self.config["bench"] if self.kinds[b["name"]] == "model")
+        cells = bench.get("cell") or self.cells
+        return view_name("blocks", [cells] if isinstance(cells, str) else cells, self.drawn)
+
+
+def spec_bench(spec, kinds):
+    """The bench of a row: its figure's first part."""
+    bench = spec["figure"].split(".")[0]
+    if bench not in kinds:
+        raise DatasheetError(f"{CONFIG}: row {spec['name']}'s figure {spec['figure']} names no [[bench]]")
+    return bench
 
 
 def read_project(root):
@@ -781,42 +882,222 @@ def read_project(root):
     for spec, row in joined:
         if row.state != "not measured" and not values.get(spec["name"]):
             raise DatasheetError(f"values.csv: no value of row {spec['name']}, which table.md gives a worst")
+    kinds = bench_kinds(root, config)
+    for spec, _ in joined:
+        spec_bench(spec, kinds)
+    if "model" not in kinds.values():
+        raise DatasheetError(f"{CONFIG}: no model bench ({MODEL_COMMAND})")
+    say("views from the decks: " + "; ".join(
+        f"{kind} {', '.join(b for b, k in kinds.items() if k == kind)}" for kind in ("macro", "blocks", "model")))
     return Project(config, corners, cells, drawn_cells(config, report, report_rel), report, report_rel,
-                   report_date, joined, items, values)
+                   report_date, joined, items, values, kinds)
+
+
+def block_config(cell):
+    """A drawn cell's own configuration: the macro's, else signoff/CELL.toml."""
+    return MACRO_CONFIG if cell == MACRO else f"signoff/{cell}.toml"
+
+
+def cell_entry(config, cell, key):
+    """A key of the cell's [[cell]] table, else of [library] with {cell} filled in."""
+    value = next((c[key] for c in config.get("cell", []) if c.get("name") == cell and key in c),
+                 config.get("library", {}).get(key))
+    if isinstance(value, str):
+        return value.replace("{cell}", cell)
+    return [item.replace("{cell}", cell) for item in value] if value else value
+
+
+@dataclass
+class Block:
+    """A drawn cell, judged alone by its own configuration's last run."""
+    cell: str
+    config_rel: str
+    config: dict
+    report: dict
+    report_rel: str
+    date: str
+    area: float
+    checks: dict          # drc, lvs, pex (and lef where the configuration gives one): "status: text"
+    rows: list            # [(spec, TableRow)]
+    picture: str          # link from DOC
+    layout: str
+    lefs: list
+
+
+def cell_check(report, check, cell, origin):
+    """"status: text" of a check's item on the cell, or of its items CELL/PART
+    together (each part's text after its name; the first status that is not
+    pass, else pass)."""
+    items = check_items(report, check, origin)
+    if cell in items:
+        return f"{items[cell]['status']}: {items[cell]['text']}"
+    parts = [(name.split("/", 1)[1], item) for name, item in items.items() if name.startswith(cell + "/")]
+    if not parts:
+        raise DatasheetError(f"{origin}: check '{check}' has no item '{cell}' or '{cell}/...'")
+    status = next((item["status"] for _, item in parts if item["status"] != "pass"), "pass")
+    return f"{status}: " + "; ".join(f"{part} {item['text']}" for part, item in parts)
+
+
+def read_block(root, cell, doc):
+    rel = block_config(cell)
+    config = load_config(root, rel)
+    if cell not in config.get("library", {}).get("cells", []):
+        raise DatasheetError(f"{rel}: [library] cells has no {cell}, which {CONFIG} draws")
+    name = config_name(root, rel)
+    report_rel = f"build/signoff/{name}/report.json"
+    report = read_report(root, report_rel)
+    say(f"read {report_rel}: verdict {report['verdict']}")
+    lefs = cell_entry(config, cell, "lef") or []
+    lefs = [lefs] if isinstance(lefs, str) else lefs
+    checks = {check: cell_check(report, check, cell, report_rel)
+              for check in ("drc", "lvs", "pex") + (("lef",) if lefs else ())}
+    area = report["figures"].get(f"{cell}.area_um2")
+    if area is None:
+        raise DatasheetError(f"{report_rel}: no figure {cell}.area_um2")
+    table_rel = f"build/signoff/{name}/spec/table.md"
+    specs = config.get("spec", [])
+    rows = join_rows(specs, parse_table(root, table_rel), table_rel) if specs else []
+    picture = os.path.join(root, "doc", f"{cell}.png")
+    if not os.path.isfile(picture):
+        raise DatasheetError(f"doc/{cell}.png: no layout picture (make layout-png draws it)")
+    return Block(cell, rel, config, report, report_rel, file_date(root, report_rel), area, checks, rows,
+                 os.path.relpath(picture, os.path.abspath(doc)), cell_entry(config, cell, "layout") or "", lefs)
 
 
 def read_blocks(root, drawn, doc):
-    """[(cell, report, report date, area, {drc, lvs, pex: text}, [(spec, TableRow)], picture link)]."""
-    blocks = []
-    for cell in drawn:
-        rel = f"signoff/{cell}.toml"
-        name = config_name(root, rel)
-        report_rel = f"build/signoff/{name}/report.json"
-        report = read_report(root, report_rel)
-        say(f"read {report_rel}: verdict {report['verdict']}")
-        checks = {}
-        for check in ("drc", "lvs", "pex"):
-            item = check_items(report, check, report_rel).get(cell)
-            if item is None:
-                raise DatasheetError(f"{report_rel}: check '{check}' has no item '{cell}'")
-            checks[check] = f"{item['status']}: {item['text']}"
-        area = report["figures"].get(f"{cell}.area_um2")
-        if area is None:
-            raise DatasheetError(f"{report_rel}: no figure {cell}.area_um2")
-        table_rel = f"build/signoff/{name}/spec/table.md"
-        rows = join_rows(load_config(root, rel).get("spec", []), parse_table(root, table_rel), table_rel)
-        picture = os.path.join(root, "doc", f"{cell}.png")
-        if not os.path.isfile(picture):
-            raise DatasheetError(f"doc/{cell}.png: no layout picture (make layout-png draws it)")
-        blocks.append((cell, report, file_date(root, report_rel), area, checks, rows,
-                       os.path.relpath(picture, os.path.abspath(doc))))
-    return blocks
+    """[Block] of every drawn cell, in the configuration's order."""
+    return [read_block(root, cell, doc) for cell in drawn]
+
+
+# ---- the macro: its LEF, pins and area goal ---------------------------------------
+
+
+def lef_macro(root, rel, macro):
+    """(size (w, h), {pin: [(layer, (x0, y0, x1, y1))]}) of `MACRO macro` in a
+    LEF, rectangles moved by the macro's ORIGIN so that (0, 0) is its lower
+    left corner. Error if the file, the macro, its SIZE or a pin's RECT is missing."""
+    tokens = re.sub(r"#[^\n]*", " ", read_text(root, rel)).replace(";", " ; ").split()
+
+    def end_of(start, name):
+        for i in range(start, len(tokens) - 1):
+            if tokens[i] == "END" and tokens[i + 1] == name:
+                return i
+        raise DatasheetError(f"{rel}: no 'END {name}'")
+    starts = [i for i in range(len(tokens) - 1) if tokens[i] == "MACRO" and tokens[i + 1] == macro]
+    if len(starts) != 1:
+        raise DatasheetError(f"{rel}: {len(starts)} 'MACRO {macro}', expected 1")
+    body = tokens[starts[0] + 2:end_of(starts[0] + 2, macro)]
+    pins, outside, i = {}, [], 0
+    while i < len(body):
+        if body[i] == "PIN" and i + 1 < len(body):
+            name = body[i + 1]
+            stop = next((j for j in range(i + 2, len(body) - 1) if body[j] == "END" and body[j + 1] == name), None)
+            if stop is None:
+                raise DatasheetError(f"{rel}: PIN {name} has no 'END {name}'")
+            if name in pins:
+                raise DatasheetError(f"{rel}: PIN {name} twice")
+            pins[name] = lef_shapes(body[i + 2:stop], f"{rel}: PIN {name}")
+            i = stop + 2
+        else:
+            outside.append(body[i])
+            i += 1
+    statements = " ".join(outside).split(";")
+    size = [s.split() for s in statements if s.split()[:1] == ["SIZE"]]
+    origin = [s.split() for s in statements if s.split()[:1] == ["ORIGIN"]]
+    try:
+        width, height = float(size[0][1]), float(size[0][3])
+        ox, oy = (float(origin[0][1]), float(origin[0][2])) if origin else (0.0, 0.0)
+    except (IndexError, ValueError):
+        raise DatasheetError(f"{rel}: MACRO {macro} has no 'SIZE W BY H' or a garbled ORIGIN") from None
+    moved = {pin: [(layer, (x0 + ox, y0 + oy, x1 + ox, y1 + oy)) for layer, (x0, y0, x1, y1) in shapes]
+             for pin, shapes in pins.items()}
+    return (width, height), moved
+
+
+def lef_shapes(tokens, origin):
+    """[(layer, rect)] of a PIN's PORT statements (LAYER and RECT, MASK and
+    the other keys skipped); a pin without a RECT, or a POLYGON, is an error."""
+    shapes, layer = [], None
+    for statement in " ".join(tokens).split(";"):
+        words = [w for w in statement.split() if w not in ("PORT", "END")]
+        if not words:
+            continue
+        if words[0] == "LAYER":
+            layer = words[1] if len(words) > 1 else None
+        elif words[0] == "POLYGON":
+            raise DatasheetError(f"{origin}: a POLYGON, which the datasheet does not read")
+        elif words[0] == "RECT":
+            numbers = words[3:] if words[1:2] == ["MASK"] else words[1:]
+            try:
+                x0, y0, x1, y1 = map(float, numbers)
+            except ValueError:
+                raise DatasheetError(f"{origin}: garbled RECT '{statement.strip()}'") from None
+            if layer is None:
+                raise DatasheetError(f"{origin}: a RECT before any LAYER")
+            shapes.append((layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
+    if not shapes:
+        raise DatasheetError(f"{origin}: no RECT")
+    return shapes
+
+
+def edges(rect, size):
+    """The sides of the macro that a rectangle reaches."""
+    (x0, y0, x1, y1), (width, height), tol = rect, size, 1e-6
+    sides = [("left", x0 <= tol), ("bottom", y0 <= tol), ("right", x1 >= width - tol), ("top", y1 >= height - tol)]
+    return [side for side, reached in sides if reached]
+
+
+def pin_rows(ports, size, pins, rel):
+    """[(port, metal, position, edge)] of each port, in the ports' order, from
+    the LEF's pins; a port with no pin, or a pin that is no port, is an error."""
+    missing = [port for port in ports if port not in pins]
+    if missing:
+        raise DatasheetError(f"{rel}: no PIN {', '.join(missing)} (port{'s' if len(missing) > 1 else ''} of "
+                             f".subckt {MACRO} in {TOP})")
+    extra = [pin for pin in pins if pin not in ports]
+    if extra:
+        raise DatasheetError(f"{rel}: PIN {', '.join(extra)} is no port of .subckt {MACRO} in {TOP}")
+    rows = []
+    for port in ports:
+        shapes = pins[port]
+        metals = list(dict.fromkeys(layer for layer, _ in shapes))
+        where = "; ".join(f"x {x0:.3f} to {x1:.3f}, y {y0:.3f} to {y1:.3f}" for _, (x0, y0, x1, y1) in shapes)
+        sides = list(dict.fromkeys(side for _, rect in shapes for side in edges(rect, size)))
+        rows.append((port, ", ".join(metals), where, and_list(sides) if sides else "inside"))
+    return rows
+
+
+def goal_text(block, figure, value, unit):
+    """The value against the configuration's [[goal]] on `figure`: the goals
+    check's verdict when the run has one, else against the goal's bounds."""
+    goals = [g for g in block.config.get("goal", []) if g.get("figure") == figure]
+    if not goals:
+        return "no [[goal]] on it"
+    goal = goals[0]
+    bounds = " and ".join(f"{word} {goal[key]:,.0f} {unit}".replace(",", " ")
+                          for key, word in (("min", "at least"), ("max", "at most")) if key in goal)
+    head = f"its goal of {bounds} (a [[goal]] of `{block.config_rel}`)"
+    if "goals" in block.report["checks"]:
+        items = check_items(block.report, "goals", block.report_rel)
+        item = items.get(figure) or next((it for it in items.values() if figure in it.get("text", "")), None)
+        if item is None:
+            raise DatasheetError(f"{block.report_rel}: the goals check has no item on {figure}")
+        return f"{head}: the run's goals check gives {item['status']}, {item['text']}"
+    met = goal.get("min", -math.inf) <= value <= goal.get("max", math.inf)
+    by = ""
+    if "max" in goal and value > goal["max"]:
+        by = f", {100 * (value / goal['max'] - 1):.0f} % over"
+    elif "min" in goal and value < goal["min"]:
+        by = f", {100 * (1 - value / goal['min']):.0f} % under"
+    left = "the run left it out" if "goals" in block.report["not_run"] else "the run has none"
+    return (f"{head}: {'met' if met else 'missed'}{by}, judged here against the configuration's bound, "
+            f"since no goals check judged it ({left})")
 
 
 @dataclass
 class Runs:
     """The datasheet's own runs: their folders and what they hold."""
-    view: str
+    views: dict           # bench -> its view
     gm_runs: dict
     gm: dict
     su_runs: dict
@@ -829,7 +1110,13 @@ class Runs:
 
 def read_runs(root, project):
     names = project.corner_names
-    view = view_name("", project.cells, drawn_cells(load_config(root, DS_CONFIG)))
+    ds_config = load_config(root, DS_CONFIG)
+    kinds, drawn = bench_kinds(root, ds_config), drawn_cells(ds_config)
+    views = {}
+    for bench in DS_BENCHES:
+        if bench not in kinds:
+            raise DatasheetError(f"{DS_CONFIG}: no [[bench]] {bench}")
+        views[bench] = view_name(kinds[bench], project.cells, drawn)
     gm_runs = sim_runs(root, "gm_temp", names, [(c, t) for c in names for t in TEMPS], "temp")
     gm = gm_data(root, gm_runs)
     say(f"read {len(gm_runs)} gm_temp runs")
@@ -842,10 +1129,11 @@ def read_runs(root, project):
     pd_runs = sim_runs(root, "pdcurrent", names, [(c, None) for c in PLOT_CORNERS])
     pd = pd_data(root, pd_runs)
     say(f"read {len(pd_runs)} pdcurrent runs")
-    return Runs(view, gm_runs, gm, su_runs, startup, noise_run, spectra, pd_runs, pd)
+    return Runs(views, gm_runs, gm, su_runs, startup, noise_run, spectra, pd_runs, pd)
 
 
 SIM = f"signoff sim {DS_CONFIG}"
+DS_BENCHES = ("gm_temp", "startup_wave", "noise_spectrum", "pdcurrent")
 TEMP_LIST = ",".join(f"{t:g}" for t in TEMPS)
 COMMANDS = {
     "gm": f"{SIM} gm_temp --at temp={TEMP_LIST}",
@@ -918,25 +1206,52 @@ def head_lines(root, project, command):
     ]
 
 
+def view_text(view, project):
+    """What a view's runs were simulated on, for the Specification section."""
+    gds = project.drawn.get(MACRO, "")
+    if view == "extracted macro":
+        return (f"the netlist extracted from the whole macro (`{gds}`), its blocks and the routes "
+                "between them together")
+    if view == "extracted blocks":
+        return ("each leaf block's own extraction, with the routes' capacitance from the macro's "
+                f"extraction (`{ROUTE_CAPS}`)")
+    if view.startswith("extracted blocks"):
+        return ("the drawn leaf blocks' own extractions and the schematics of the blocks named"
+                + (", with no routes (the macro was not drawn)" if "no routes" in view
+                   else f", with the routes' capacitance from `{ROUTE_CAPS}`"))
+    if view == "schematic":
+        return "the schematics, since none of the cells that the decks use was drawn in this run"
+    return f"the Verilog-A model, compared with the transistors ({project.model_view})"
+
+
 def spec_lines(project):
     rows = []
     for spec, row in project.joined:
-        bench = spec["figure"].split(".")[0]
         n_values = len(project.values.get(spec["name"], []))
         worst = "not measured" if row.worst is None else fmt(row.worst, 5)
         span = "" if row.least is None else f"{fmt(row.least, 5)} to {fmt(row.greatest, 5)} ({n_values})"
         rows.append((f"`{spec['name']}`", spec.get("about", ""), row.limit, worst, row.unit, row.where, span,
-                     view_name(bench, project.cells, project.drawn), spec_status(row, project.items.get(spec["name"]))))
+                     project.view(spec_bench(spec, project.kinds)),
+                     spec_status(row, project.items.get(spec["name"]))))
+    benches = {}
+    for bench, kind in project.kinds.items():
+        benches.setdefault((project.view(bench), kind), []).append(bench)
+    kinds = {"macro": (f"its deck instantiates `{MACRO}`", f"their decks instantiate `{MACRO}`"),
+             "blocks": ("its deck wires the leaf blocks", "their decks wire the leaf blocks"),
+             "model": (f"`{MODEL_COMMAND}`", f"`{MODEL_COMMAND}`")}
+    views = [f"**{view}**: bench{'es' if len(names) > 1 else ''} {and_list(names)} "
+             f"({kinds[kind][len(names) > 1]}), on {view_text(view, project)}"
+             for (view, kind), names in benches.items()]
     drawn = list(project.drawn)
     return [
         "## Specification",
         "",
         f"Every row of `{CONFIG}`, as the run above judged it (its `spec/table.md`, and the number of "
-        "values behind each row from `spec/values.csv`). View: **extracted** is a run on the netlists "
-        f"extracted from the layouts; in this run {and_list(drawn) if drawn else 'no block'} "
-        f"{'were' if len(drawn) > 1 else 'was'} drawn, so a row reads "
-        f"**{view_name('', project.cells, project.drawn)}** (signoff's own table calls a mix \"the "
-        "schematic\"); **model** is the Verilog-A model against the transistors.",
+        "values behind each row from `spec/values.csv`). A row's view names the netlists that its "
+        "bench was simulated on, from the cells that the bench's deck instantiates and the cells "
+        f"drawn in this run ({and_list(drawn) if drawn else 'none'}):",
+        "",
+        *[f"- {line}." for line in views],
         "",
         *md_table(["row", "what", "limit", "worst", "unit", "where", "range (values)", "view", "status"], rows),
         "",
@@ -971,7 +1286,7 @@ def current_lines(root, project, runs, png):
         "",
         f"![gm·R and output current against temperature]({png})",
         "",
-        f"`{COMMANDS['gm']}` (the gm bench, benches/gm.sp with tools/gmr.py), {runs.view}, runs in "
+        f"`{COMMANDS['gm']}` (the gm bench, benches/gm.sp with tools/gmr.py), {runs.views['gm_temp']}, runs in "
         f"`{folder_of(runs.gm_runs)}` dated {runs_date(root, runs.gm_runs)}; the plot shows "
         f"{', '.join(PLOT_CORNERS)}, the table every corner. Output current is the mean of the four "
         f"outputs; tt at 27 °C is the reference.{twin_text}",
@@ -992,7 +1307,7 @@ def startup_noise_lines(root, runs, pngs):
         "",
         f"![start-up waveforms]({pngs['startup']})",
         "",
-        f"`{COMMANDS['startup']}` (benches/startup.sp, its startup.dat), {runs.view}, every corner, "
+        f"`{COMMANDS['startup']}` (benches/startup.sp, its startup.dat), {runs.views['startup_wave']}, every corner, "
         f"runs in `{folder_of(runs.su_runs)}` dated {runs_date(root, runs.su_runs)}. The first "
         "nanosecond, in which the bench's 1.0 V source charges the output's 0.5 pF, is off the current scale.",
         "",
@@ -1000,19 +1315,18 @@ def startup_noise_lines(root, runs, pngs):
         "",
         f"![output current noise]({pngs['noise']})",
         "",
-        f"`{COMMANDS['noise']}` (benches/noise.sp, integrated as tools/noise_int.py does), {runs.view}, "
-        f"run in `{runs.noise_run}` dated {file_date(root, runs.noise_run)}.",
+        f"`{COMMANDS['noise']}` (benches/noise.sp, integrated as tools/noise_int.py does), "
+        f"{runs.views['noise_spectrum']}, run in `{runs.noise_run}` dated {file_date(root, runs.noise_run)}.",
         "",
     ]
 
 
 def supply_lines(root, project, runs, png):
     pd = runs.pd
-    iq = next((row for spec, row in project.joined if spec["name"] == "iq"), None)
-    iq_text = ("" if iq is None or iq.worst is None else
-               f"With the IP running, it draws {iq.worst:.1f} {iq.unit.replace('uA', 'µA')} at {iq.where} "
-               "(row `iq`, outputs "
-               "excluded). ")
+    iqs = [f"{row.worst:.1f} {row.unit.replace('uA', 'µA')} at {row.where} (row `{spec['name']}`, "
+           f"{project.view(spec_bench(spec, project.kinds))})"
+           for spec, row in project.joined if spec["name"] in ("iq", "iq_macro") and row.worst is not None]
+    iq_text = f"With the IP running, it draws {' and '.join(iqs)}, outputs excluded. " if iqs else ""
     rows = [(c, fmt_temp(project.own_temp(c)), fmt_amps(pd[c][0]), fmt_amps(pd[c][1])) for c in PLOT_CORNERS]
     _, (settled_at, settled) = extremes([(c, pd[c][0]) for c in PLOT_CORNERS])
     _, (peak_at, peak) = extremes([(c, pd[c][1]) for c in PLOT_CORNERS])
@@ -1032,7 +1346,7 @@ def supply_lines(root, project, runs, png):
         f"`{COMMANDS['pd']}` (datasheet/pdcurrent.sp: supply and pd, through 1 kΩ, rise together from "
         "0 V in 1 µs, 300 ms run; settled = mean over the last 25 ms, checked against the 25 ms before; "
         "peak from 20 µs on; the bench's output sources are not counted), "
-        f"{runs.view}, runs in `{folder_of(runs.pd_runs)}` dated {runs_date(root, runs.pd_runs)}.",
+        f"{runs.views['pdcurrent']}, runs in `{folder_of(runs.pd_runs)}` dated {runs_date(root, runs.pd_runs)}.",
         "",
     ]
 
@@ -1066,7 +1380,7 @@ def model_lines(project, model):
         "",
         f"Fitted at each corner by the last `signoff run {CONFIG}` (bench model, "
         "`build/signoff/tahgm/spec/model/CORNER/tahgm_model.sp`), model against the transistors "
-        "(extracted, ready block schematic):",
+        f"({project.model_view}):",
         "",
         *md_table(["corner", "I0 (µA)", "aV (%/V)", "aT (ppm/K)", "g (nS)", "white (pA/√Hz)",
                    "flicker at 1 Hz (nA/√Hz)", "Iq (µA)", "Ipd (nA)", "err_pct (%)"], rows),
@@ -1080,26 +1394,85 @@ def model_lines(project, model):
     ]
 
 
+def area_text(area):
+    return f"{area:,.0f}".replace(",", " ")
+
+
 def block_lines(blocks):
-    rows, pictures = [], []
-    for cell, report, date, area, checks, spec_rows, picture in blocks:
-        for spec, row in spec_rows:
+    rows, pictures, corners = [], [], []
+    for block in blocks:
+        failed = [check for check, result in block.report["checks"].items() if result.get("status") == "fail"]
+        verdict = block.report["verdict"] + (f" (failed: {', '.join(failed)})" if failed else "")
+        first = (block.cell, area_text(block.area), block.checks["drc"], block.checks["lvs"], block.checks["pex"],
+                 block.checks.get("lef", "—"))
+        for spec, row in block.rows or [(None, None)]:
+            if row is None:
+                rows.append(first + ("no row", "", "", f"{verdict}, {block.date}"))
+                continue
             worst = "not measured" if row.worst is None else f"{fmt(row.worst, 4)} {row.unit}".strip()
-            rows.append((cell, f"{area:,.0f}".replace(",", " "), checks["drc"], checks["lvs"], checks["pex"],
-                         f"`{spec['name']}`: {spec.get('about', '')}", row.limit,
-                         f"{worst} ({row.where})" if row.where else worst, f"{report['verdict']}, {date}"))
-        pictures += [f"![{cell}]({picture})", ""]
+            rows.append(first + (f"`{spec['name']}`: {spec.get('about', '')}", row.limit,
+                                 f"{worst} ({row.where})" if row.where else worst,
+                                 f"{verdict}, {block.date}"))
+        if block.cell != MACRO:
+            pictures += [f"![{block.cell}]({block.picture})", ""]
+        corners += [c["name"] for c in block.config.get("corner", []) if c["name"] not in corners]
+    macro = [block for block in blocks if block.cell == MACRO]
+    own = (f"`signoff run signoff/CELL.toml`, the macro `{MACRO}` by `signoff run {MACRO_CONFIG}`"
+           if macro else "`signoff run signoff/CELL.toml`")
     return [
         "## Drawn blocks",
         "",
-        "Each drawn block is judged alone by its own configuration (`signoff run signoff/CELL.toml`, "
-        "report in `build/signoff/CELL/report.json`): DRC in KLayout and Magic, LVS against its "
-        "schematic, extraction, and one row on its extracted netlist at tt, ss and ff.",
+        f"Each drawn cell is judged alone by its own configuration ({own}; report in "
+        "`build/signoff/NAME/report.json`, NAME the configuration's): DRC in KLayout and Magic, LVS "
+        "against its schematic, extraction, " + ("the macro's LEF abstract, " if macro else "")
+        + "and its rows on its own extracted netlist at its configuration's corners "
+        f"({and_list(corners) if corners else 'none'}). The area is the LVS check's figure CELL.area_um2.",
         "",
-        *md_table(["block", "area (µm²)", "drc", "lvs", "pex", "row", "limit", "worst (where)",
+        *md_table(["cell", "area (µm²)", "drc", "lvs", "pex", "lef", "row", "limit", "worst (where)",
                    "verdict, run dated"], rows),
         "",
         *pictures,
+    ]
+
+
+def macro_lines(root, block):
+    """The macro's own subsection: area against its goal, views, pins."""
+    if len(block.lefs) != 1:
+        raise DatasheetError(f"{block.config_rel}: {MACRO} has {len(block.lefs)} LEF files, expected 1")
+    lef = block.lefs[0]
+    size, pins = lef_macro(root, lef, MACRO)
+    rows = pin_rows(top_ports(root), size, pins, lef)
+    say(f"read {lef}: MACRO {MACRO} {size[0]:g} x {size[1]:g} um, {len(pins)} pins")
+    name = config_name(root, block.config_rel)
+    netlist = f"build/signoff/{name}/netlists/{MACRO}.spice"
+    if not os.path.isfile(os.path.join(root, netlist)):
+        raise DatasheetError(f"{netlist}: no extracted netlist of the macro (the pex check of "
+                             f"`signoff run {block.config_rel}` writes it)")
+    area = block.area
+    return [
+        "### The macro",
+        "",
+        f"`{MACRO}` is the whole IP as one cell: its blocks and the routes between them "
+        f"(`layout/macro.py`), judged by `signoff run {block.config_rel}` (`{block.report_rel}`, verdict "
+        f"{block.report['verdict']}, dated {block.date}). Area {area_text(area)} µm² "
+        f"({size[0]:g} × {size[1]:g} µm, the LEF's SIZE), against "
+        + goal_text(block, f"{MACRO}.area_um2", area, "µm²") + ".",
+        "",
+        *md_table(["view", "file", "made by"], [
+            ("GDS", f"`{block.layout}`", "`make layout`"),
+            ("LEF abstract", f"`{lef}`", "`make lef` (Magic, from the GDS)"),
+            ("extracted netlist", f"`{netlist}`",
+             f"the pex check of `signoff run {block.config_rel}`; `signoff extract {block.config_rel} {MACRO}` "
+             f"writes `build/extracted/{MACRO}.spice`"),
+        ]),
+        "",
+        f"Pins: each port of the `.subckt {MACRO}` line of `{TOP}`, with its metal and rectangle from "
+        f"`{lef}` (µm from the macro's lower left corner) and the side of the macro that it reaches.",
+        "",
+        *md_table(["port", "metal", "position (µm)", "edge"], rows),
+        "",
+        f"![{MACRO}]({block.picture})",
+        "",
     ]
 
 
@@ -1132,10 +1505,11 @@ def build(root, doc, command):
     model = model_data(root, project)
     head = head_lines(root, project, command)
     closing = closing_lines(root, faults)
+    macro = [line for block in blocks if block.cell == MACRO for line in macro_lines(root, block)]
     pngs = draw_plots(doc, project, runs, model=model["tt"][0])
     return "\n".join(head + spec_lines(project) + current_lines(root, project, runs, pngs["gm"])
                      + startup_noise_lines(root, runs, pngs) + supply_lines(root, project, runs, pngs["pd"])
-                     + model_lines(project, model) + block_lines(blocks) + closing)
+                     + model_lines(project, model) + block_lines(blocks) + macro + closing)
 
 
 def main(argv=None):
