@@ -63,8 +63,8 @@ XM2P  n2   vng rs  vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 XCN2  n2   vdd sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 * ^ supply rejection: a rising supply pushes C dV/dt into n2, which MNC2 passes on as
 *   less M2 current at vpg; w = l swept by the psrr bench on the extracted macro with its
-*   routes (design notes, note 41): 6.5 um balances ff_cold against ss_cold_low (24.8
-*   and 25.2 dB); no single size reaches 30 dB at ff_cold
+*   routes (design notes, note 42): 6.5 um balances ff_cold against ss_cold_low (24.7
+*   and 25.4 dB); no single size reaches 30 dB at ff_cold
 * R: 4 segments, ~6.9 kOhm in all for 10 uA at tt (the gm bench reads its copy of R);
 * w=2.85 for matching (0.20 % a string against 0.45 % at w=1.41, the head's share
 * halved) and a small share of contact resistance

@@ -46,102 +46,179 @@ drawn.
 | iout1..iout4 | out | 10 µA NMOS sinks, cascoded; output 1 biases the consumer's replica |
 | ready | out | bias-ready: high once the outputs agree with the core current; low from a supply of 0.4 V until then, whatever its load |
 
+### The macro
+
+`make layout` draws the five blocks and places them as subcells of one
+cell, `tahgm` (`layout/macro.py`), in `build/gds/tahgm.gds`; `make lef`
+writes its LEF abstract, `build/lef/tahgm.lef`, by Magic from the GDS
+(every port a PIN on met3, the inside an obstruction). Neither file is
+committed. The macro is 236.8 × 229.2 µm, 54 286 µm² (`signoff run
+signoff/tahgm_macro.toml`, figure tahgm.area_um2), over the project's
+goal of 25 000 µm²: the five blocks' boxes alone add up to 29 663 µm²
+(pending, with the reason). Floorplan, bottom row first; a channel of
+horizontal met4 tracks runs below and above each row, and the spine of
+vertical met3 tracks at the left edge joins the channels:
+
+```
+ top edge:  vss vdd  pd  ready
+ +-------+------------------------------+
+ |       | tahgm_ready  124.0 x 25.9    |  row 2
+ | spine |========== channel ===========|
+ |       | tahgm_core   | tahgm_startup |  row 1
+ | vss   | 91.8 x 74.3  | 94.6 x 67.8   |
+ | vdd   |========== channel ===========|
+ | vpg.. | tahgm_mirror | tahgm_filter  |  row 0
+ |       | 118.0 x 56.8 | 96.0 x 67.8   |
+ +-------+===== channel ================+
+ bottom edge: iout1 iout2 iout3 iout4
+```
+
+There is no router. From each block port (its label on met1 or met2) a
+via stack rises to met3, and a straight met3 lane leaves the block up or
+down, in a column where the block has no met3, to its net's track in the
+channel. vpg and vpc run beside the vdd track over a met2 vdd shield; the
+lines that swing rail to rail (isense1, isense2, pd, std, ready) run last,
+behind a 3 µm gap and a vss guard track; the outputs leave straight down
+to the bottom edge under the mirror (*tahgm: design notes*, note 41).
+`signoff run signoff/tahgm_macro.toml` judges the macro: drc (KLayout and
+Magic), lvs against the top's and the blocks' netlists, pex, the LEF, and
+the row macro_gmr (gm·R on the macro alone).
+
+Pins, all on met3 (from `build/lef/tahgm.lef`, µm, origin at the lower
+left corner):
+
+| pin | edge | x | y |
+|---|---|---|---|
+| vss | top | 0.30–1.30 | 188.29–229.22 |
+| vdd | top | 1.70–2.70 | 182.67–229.22 |
+| pd | top | 12.30–12.70 | 223.98–229.22 |
+| ready | top | 22.82–23.22 | 204.68–229.22 |
+| iout1 | bottom | 37.37–37.77 | 0–46.80 |
+| iout2 | bottom | 44.37–44.77 | 0–46.28 |
+| iout3 | bottom | 79.37–79.77 | 0–45.76 |
+| iout4 | bottom | 86.37–86.77 | 0–45.24 |
+
 ## Results
 
-Two views of the same design. **Extracted**: one
-`signoff run signoff/tahgm.toml --only spec -j 8` (the spec part of the run
-that `make check` makes), with the core, start-up, filter and mirror
-simulated from the netlists that signoff extracts from their layouts and
-tahgm_ready from its schematic; signoff's own table calls this mix "the
-schematic" because one block is not drawn. **Schematic**: `signoff sim
-signoff/tahgm.toml BENCHES --schematic -j 8`, every block from its
-schematic. "tt" is the typical corner (1.8 V, 27 °C), extracted; "worst"
-is over tt, ss (1.62 V, −40 °C, passives high), ff (1.98 V, 125 °C,
-passives low) and the project's corners ff_cold (ff, 1.98 V, −40 °C,
-passives high), ss_cold_low (ss, 1.62 V, −40 °C, passives low) and
-ss_hot_low (ss, 1.62 V, 125 °C, passives low); the gm rows add −40, 27 and
-125 °C at each. The model row compares the Verilog-A model with the
-transistors of each view (section Model).
+Two views of the same design. **Extracted**: one `signoff run
+signoff/tahgm.toml -j 8` (made 2026-12-26 at 00:18 UTC on the committed
+layout), in which every bench that instantiates the IP runs on the
+**extracted macro** (the five drawn blocks and the routes between them,
+extracted together), and the benches that wire the blocks themselves
+(idle, loopgain) on the **extracted blocks** (each block's own extraction
+with the macro's route capacitances, `benches/route_caps.inc`); the bench
+column names which. **Schematic**: `signoff sim signoff/tahgm.toml
+BENCHES --schematic -j 8`, every block from its schematic, the routes left
+out. "tt" is the typical corner (1.8 V, 27 °C), extracted; "worst" is over
+tt, ss (1.62 V, −40 °C, passives high), ff (1.98 V, 125 °C, passives low)
+and the project's corners ff_cold (ff, 1.98 V, −40 °C, passives high),
+ss_cold_low (ss, 1.62 V, −40 °C, passives low) and ss_hot_low (ss, 1.62 V,
+125 °C, passives low); the gm rows add −40, 27 and 125 °C at each. The
+model row compares the Verilog-A model with the transistors (section
+Model).
 
 The datasheet, `doc/datasheet.md` (written by `make datasheet` from the
-last `signoff run` and the datasheet's own runs), has every row with its
-view, the output current over corners and temperature, start-up, noise,
-the supply current in power-down, the model's fit at each corner, and
-the plots.
+last `signoff run` of each configuration and the datasheet's own runs),
+has every row with its view, the output current over corners and
+temperature, start-up, noise, the supply current in power-down, the
+model's fit at each corner, the drawn blocks and the macro with its pins,
+and the plots.
 
-| row | limit | tt, extracted | worst, extracted (where) | worst, schematic (where) | bench |
+| row | limit | tt, extracted | worst, extracted (where) | worst, schematic (where) | bench (extracted view) |
 |---|---|---|---|---|---|
-| gm·R of the replica | 0.9–1.1 | 0.994 | 0.969 (ss_cold_low 125 °C) to 1.014 (ff_cold 125 °C) | 0.969 to 1.014 (same); 1.007 at ss −40 °C (note 40) | gm |
-| gm·R spread against tt | ±10 % | | −2.5 % / +2.0 % | −2.5 % / +2.0 % | gm |
-| gm·R, 30 fixed-seed mismatch samples at tt | 0.9–1.1 | | 0.973–1.015 | 0.975–1.012 | gm |
-| output current | 9.5–10.5 µA | 10.08 µA | (tt only) | 10.08 µA | gm |
-| line, 1.62–1.98 V | < 1 % | 0.11 % | 0.31 % (ff_cold) | 0.27 % (ff_cold) | line |
-| start-up from the zero-current state, 1 µs ramp: outputs / ready | < 5 µs | 1.04 / 2.00 µs | 1.82 / 3.13 µs (ss) | 1.66 / 2.74 µs (ss) | startup |
-| start-up from the zero-current state, 100 µs ramp: outputs / ready | < 5 µs | 0 / 0 µs | 0 / 0 µs at every corner (settled before the supply passes 1.62 V) | 0 / 0 µs | startup |
-| ready held low through the supply ramp: ready / supply from 0.4 V until the outputs are within 1 %, 1 µs / 100 µs ramp (project rows) | ≤ 0.2 | 0.005 / 0.00005 | 0.017 (ff) / 0.013 (ff) | 0.017 (ff) / 0.013 (ff) | startup |
-| restart from power-down, then after a 20 ns pd pulse: outputs / ready | < 5 µs | 0.88 / 1.79 µs | 1.61 / 2.94 µs (ss) | 1.61 / 2.42 µs (ss) | restart |
-| brown-out recovery (dips to 1.1 V and 1.25 V): outputs / ready (project rows) | < 5 µs | 0.34 / 1.52 µs | 0.83 (ss) / 2.44 µs (ff_cold) | 0.79 (ss) / 2.11 µs (ff_cold) | brownout |
-| headroom replica: rising trip (project row) | < 1.62 V | 1.507 V | 1.558 V (ss_cold_low) | 1.550 V (ss_hot_low) | headroom |
-| headroom replica: falling trip above the outputs' 99 % point (project row) | > 0 mV | 63 mV | 25 mV (ss) | 28 mV (ss) | headroom |
-| headroom replica: hysteresis (project row) | ≥ 15 mV | 43 mV | 40 mV (ss_cold_low) | 26 mV (ss_cold_low) | headroom |
-| released injection device at 125 °C | < 10 nA | 0.021 nA | 0.026 nA (ff_cold) | 0.026 nA (ff_cold) | idle |
-| quiescent current, outputs excluded, ready high (its pull-down counted) | < 70 µA | 51.3 µA | (tt only) | 51.3 µA | idle |
-| output noise 1 kHz–10 MHz | < 20 nA | 7.6 nA | 9.8 nA (ss_hot_low) | 9.9 nA (ss_hot_low) | noise |
-| output compliance 0.45–1.62 V | < 1 % | | 0.036 % (ss, the row's only corner) | 0.036 % (ss) | compliance |
-| core loop gain | < 1 | 0.56 | 0.59 (ss_hot_low) | 0.59 (ss_hot_low) | loopgain |
-| a clocked consumer on output 2: the other outputs' peak-to-peak (project row) | ≤ 10 % | 0.009 % | 0.031 % (ss_hot_low) | 0.011 % (ss_hot_low) | kickback |
-| a clocked consumer on output 2: the other outputs' mean shift (project row) | ≤ 0.1 % | 1·10⁻⁶ % | 0.0015 % (ff; within the deck's reltol of 0.01 %) | 2.3·10⁻⁵ % (ss_hot_low) | kickback |
-| model agreement: Verilog-A model against the transistors, worst output over points the fit did not use | ≤ 3 % | 0.28 % | 1.21 % (ss_cold_low) | 1.21 % (ss_cold_low) | model |
-| mismatch, output 2 against 3, 3σ of 30 samples (stretch) | ±2 % | 1.88 % | (tt only) | 1.84 % | gm |
-| supply rejection at 1 MHz (stretch) | ≥ 30 dB | 32.3 dB | 26.1 dB (ss_cold_low), 26.6 dB (ff_cold), 26.6 dB (ss_hot_low), 29.1 dB (ss): missed | 23.2 dB (ff_cold): missed | psrr |
+| gm·R of the replica | 0.9–1.1 | 0.994 | 0.969 (ss_cold_low 125 °C) to 1.014 (ff_cold 125 °C) | 0.969 to 1.014 (same) | gm (macro) |
+| gm·R spread against tt | ±10 % | | −2.5 % / +2.0 % | −2.5 % / +2.0 % | gm (macro) |
+| gm·R, 30 fixed-seed mismatch samples at tt | 0.9–1.1 | | 0.980–1.013 | 0.975–1.012 | gm (macro) |
+| output current | 9.5–10.5 µA | 10.08 µA | (tt only) | 10.08 µA | gm (macro) |
+| line, 1.62–1.98 V | < 1 % | 0.11 % | 0.31 % (ff_cold) | 0.26 % (ff_cold) | line (macro) |
+| start-up from the zero-current state, 1 µs ramp: outputs / ready | < 5 µs | 1.00 / 1.97 µs | 1.74 / 3.02 µs (ss) | 1.66 / 2.73 µs (ss) | startup (macro) |
+| start-up from the zero-current state, 100 µs ramp: outputs / ready | < 5 µs | 0 / 0 µs | 0 / 0 µs at every corner (settled before the supply passes 1.62 V) | 0 / 0 µs | startup (macro) |
+| ready held low through the supply ramp: ready / supply from 0.4 V until the outputs are within 1 %, 1 µs / 100 µs ramp (project rows) | ≤ 0.2 | 0.010 / 0.0001 | 0.021 (ff) / 0.013 (ff) | 0.017 (ff) / 0.013 (ff) | startup (macro) |
+| restart from power-down, then after a 20 ns pd pulse: outputs / ready | < 5 µs | 0.86 / 1.73 µs | 1.59 / 2.83 µs (ss) | 1.61 / 2.42 µs (ss) | restart (macro) |
+| brown-out recovery (dips to 1.1 V and 1.25 V): outputs / ready (project rows) | < 5 µs | 0.38 / 1.48 µs | 0.87 (ss) / 2.37 µs (ff_cold) | 0.80 (ss) / 2.13 µs (ff_cold) | brownout (macro) |
+| headroom replica: rising trip (project row) | < 1.62 V | 1.506 V | 1.556 V (ss_cold_low) | 1.550 V (ss_hot_low) | headroom (macro) |
+| headroom replica: falling trip above the outputs' 99 % point (project row) | > 0 mV | 63 mV | 25 mV (ss) | 28 mV (ss) | headroom (macro) |
+| headroom replica: hysteresis (project row) | ≥ 15 mV | 42 mV | 39 mV (ss_cold_low) | 26 mV (ss_cold_low) | headroom (macro) |
+| released injection device at 125 °C | < 10 nA | 0.021 nA | 0.026 nA (ff_cold) | 0.026 nA (ff_cold) | idle (blocks) |
+| quiescent current, outputs excluded, ready high (its pull-down counted) | < 70 µA | 51.3 µA | (tt only) | 51.3 µA | idle (blocks) |
+| the same on the macro (project row iq_macro) | < 70 µA | 51.3 µA | (tt only) | 51.3 µA | macro_idle (macro) |
+| output noise 1 kHz–10 MHz | < 20 nA | 7.6 nA | 9.8 nA (ss_hot_low) | 9.9 nA (ss_hot_low) | noise (macro) |
+| output compliance 0.45–1.62 V | < 1 % | | 0.037 % (ss, the row's only corner) | 0.036 % (ss) | compliance (macro) |
+| core loop gain | < 1 | 0.56 | 0.59 (ss_hot_low) | 0.59 (ss_hot_low) | loopgain (blocks) |
+| a clocked consumer on output 2: the other outputs' peak-to-peak (project row) | ≤ 10 % | 0.40 % | 0.59 % (ff_cold) | 0.013 % (ss_hot_low) | kickback (macro) |
+| a clocked consumer on output 2: the other outputs' mean shift (project row) | ≤ 0.1 % | 1·10⁻⁵ % | 0.0015 % (ff; within the deck's reltol of 0.01 %) | 2.3·10⁻⁵ % (ss_hot_low) | kickback (macro) |
+| model agreement: Verilog-A model against the transistors, worst output over points the fit did not use | ≤ 3 % | 0.28 % | 1.21 % (ss_cold_low) | 10.5 % (ff_cold): missed, see below | model (blocks) |
+| mismatch, output 2 against 3, 3σ of 30 samples (stretch) | ±2 % | 1.79 % | (tt only) | 1.84 % | gm (macro) |
+| supply rejection at 1 MHz (stretch) | ≥ 30 dB | 30.1 dB | 24.7 dB (ff_cold), 25.4 dB (ss_cold_low), 25.8 dB (ss_hot_low), 27.2 dB (ss): missed | 21.0 dB (ff_cold): missed | psrr (macro) |
 
-σ(gm·R) over 300 fixed-seed samples at tt, extracted (`signoff sim
-signoff/tahgm.toml gm --corner tt --samples 300`, outside CI): 0.963–1.027, mean 0.995, σ 1.23 % (2.00 % before note 31); output 2 against 3, 3σ of the same 300 samples, −1.72 % / +1.71 %
-(*tahgm: design notes*, note 31).
+σ(gm·R) over 300 fixed-seed samples at tt, on the extracted macro
+(`signoff sim signoff/tahgm.toml gm --corner tt --samples 300 -j 8`,
+outside CI, 2026-12-26 00:26 UTC): 0.948–1.024, mean 0.993, σ 1.31 %;
+output 2 against 3, 3σ of the same 300 samples, −1.83 % / +1.75 %. On the
+extracted blocks before the macro the same run gave σ 1.23 % and
+−1.72 % / +1.71 % (*tahgm: design notes*, note 31): the macro's
+extraction numbers the devices anew, so the fixed seeds draw other
+values; the 30-sample stretch row read −2.04 % on one intermediate drawing
+of the macro for the same reason, and 1.79 % on the committed one.
 
 The start-up rows start from the true zero-current state: the deck holds no
 nodeset, sets `.ic` 0 V on every gate line and latch node, and the timing
 script refuses a run whose gate lines are not at 0 V before the ramp
 (note 30). Ready is held by a delay that tracks the core's settling (note
 36), and held low through the supply ramp by a pull-down that needs no
-working logic (note 39): before it, ready rose to 0.43–0.67 of the supply
-while every output was at zero. With 20 fF more from ready to the supply
-(`signoff sim signoff/tahgm.toml startup --at cready=20f`, outside CI)
-ready_ramp is at most 0.049 (ff_cold, 1 µs ramp). Both columns come from
-the runs named above, made after notes 39 and 40.
+working logic (note 39). On the macro, ready rises on the same edge of std
+that opens the filter's bypass; the routes keep the lines that swing rail
+to rail away from vngf and iref, so that edge moves the outputs by at most
+0.65 % (ff_cold) as ready rises (note 41).
 
-The drawn blocks, each judged alone by its own configuration
-(`signoff run signoff/CELL.toml`: drc in KLayout and Magic, lvs, pex, and
-one row on the block's extracted netlist at tt, ss and ff):
+The schematic column's model row misses at one point: at ff_cold with the
+supply at 1.62 V the transistors' operating point on the schematic is
+reached only through a transient operating point (gmin and source
+stepping fail), which leaves the headroom replica's comparator at 1.44 V
+and the supply current at 108 µA, so the model differs by 10.5 %; on the
+extracted blocks, which CI judges, the same point converges (1.21 % worst,
+ss_cold_low). Before the macro this schematic point gave 0.19 %; why it
+stopped converging was not traced (note 44).
 
-| block | area | row | limit | worst, extracted | picture |
-|---|---|---|---|---|---|
-| tahgm_core | 6 821 µm² | core loop gain at −40 and 125 °C | < 1 | 0.586 (ff 125 °C) | `doc/tahgm_core.png` |
-| tahgm_startup | 27 799 µm² | released injection device at 125 °C, sense inputs at the running levels | < 10 nA | 0.026 nA (ff) | `doc/tahgm_startup.png` |
-| tahgm_filter | 6 506 µm² | time constant at −40 and 125 °C, loaded with its gates | < 0.5 µs | 0.399 µs (ss 125 °C) | `doc/tahgm_filter.png` |
-| tahgm_mirror | 6 706 µm² | output compliance at ss, −40 °C, fed from its reference and cascode legs | < 1 % | 0.035 % | `doc/tahgm_mirror.png` |
+The drawn blocks and the macro, each judged alone by its own
+configuration (`signoff run signoff/CELL.toml`, `signoff/tahgm_macro.toml`
+for the macro: drc in KLayout and Magic, lvs, pex, and one row on its
+extracted netlist at tt, ss and ff; the macro also its LEF), runs of
+2026-12-26 00:18 to 00:23 UTC:
 
-Planted faults, each a patch applied to a copy (`tests/faults/`):
+| block | area | row | limit | worst, extracted | verdict | picture |
+|---|---|---|---|---|---|---|
+| tahgm_core | 6 821 µm² | core loop gain at −40 and 125 °C | < 1 | 0.586 (ff 125 °C) | PASS | `doc/tahgm_core.png` |
+| tahgm_startup | 6 419 µm² | released injection device at 125 °C, sense inputs at the running levels | < 10 nA | 0.026 nA (ff) | PASS | `doc/tahgm_startup.png` |
+| tahgm_filter | 6 506 µm² | time constant at −40 and 125 °C, loaded with its gates | < 0.5 µs | 0.400 µs (ss 125 °C) | PASS | `doc/tahgm_filter.png` |
+| tahgm_mirror | 6 706 µm² | output compliance at ss, −40 °C, fed from its reference and cascode legs | < 1 % | 0.035 % | PASS | `doc/tahgm_mirror.png` |
+| tahgm_ready | 3 211 µm² | lower trip of the ready comparator (ready_trip_low), the sense sinks swept down slowly | 0.7–0.9 of their share | 0.823 (ss) to 0.861 (ff) | PASS | `doc/tahgm_ready.png` |
+| tahgm (the macro) | 54 286 µm² (goal 25 000) | gm·R on the macro alone (macro_gmr) | 0.9–1.1 | 0.978 (ff) | OPEN: the area goal, pending | `doc/tahgm.png` |
+
+ready_trip_low sits above the design's 0.8 because the keeper on isense1
+adds to copy A: 0.156 µA against the share's 2.5 µA at ff, 125 °C (the
+block's schematic, a deck copy with the keeper removed).
+
+Planted faults, each a patch applied to a copy (`tests/faults/`); `make
+layout` rebuilds the leaves and the macro, so the circuit faults reach the
+macro's extraction too:
 
 | fault | what it plants | caught by |
 |---|---|---|
-| schmitt_feedback_to_input | the start-up's Schmitt feedback drain tied to its input, in the schematic and the layout script | restart_out (999 µs at tt) |
+| schmitt_feedback_to_input | the start-up's Schmitt feedback drain tied to its input, in the schematic and the layout script | restart_out on the macro (999 µs at tt) |
 | output2_width_slipped | output 2's four mirror units 10 % wider (W 2.75 µm), in the schematic and the layout script | model_agreement (9.4 to 10.3 % over the corners) |
 | core_dummy_on_gate | a dummy of the core's 1:4 array strapped to vng, in the layout script | lvs of tahgm_core |
 
 What is still open, and why, is listed in `signoff/pending`, which CI
-prints: the supply-rejection stretch row, missed by 3.9 dB (26.1 dB at
-ss_cold_low) after three recorded attempts and the larger PMOS units of
-note 31 (note 34; the planned cure, with the macro, is MNC2's headroom at
-1.62 V first, then vpg's and vpc's routes over a vdd shield and XCN2
-re-sized: review table, R28); the drawing of tahgm_ready and of the whole IP as
-one macro, whose locked limits are copied but not yet configured. The
-crossings of the specification's ranges (`make crossings`, outside CI,
-now with the kickback bench) were run again on 2026-12-25 after notes 39
-and 40: every figure passes at every crossing. You find their table,
-and every design failure met so far with its cause and fix, in *tahgm: design notes*, and the review findings (R1–R20,
-R24 and R28, and the review cases), each with the test or run that shows it, in
-*tahgm: review table* (both in `doc/`).
+prints: the supply-rejection stretch row, 24.7 dB at ff_cold against 30 dB
+after three attempts on the drawn routes (note 42: the vdd shield, XCN2
+re-sized, MNC2 given headroom as review R28 proposed), and the macro's
+area goal, 54 286 µm² against 25 000 µm² (the five blocks' boxes alone
+add up to 29 663 µm²). You find every design failure met so far with its
+cause and fix, and the crossings of the specification's ranges (`make
+crossings`, outside CI), in *tahgm: design notes*, and the review
+findings (R1–R24 and R28, and the review cases), each with the test or
+run that shows it, in *tahgm: review table* (both in `doc/`).
 
 ## Model
 
@@ -170,7 +247,7 @@ flicker noise from one node, since their gates share one filtered line.
 
 The model bench (`signoff sim signoff/tahgm.toml model`, one command
 bench, `tools/model_bench.py`) fits the parameters at each corner from the
-five blocks (the drawn ones extracted): I0 from an ammeter in the reference
+five blocks (each extracted, with the macro's route capacitances): I0 from an ammeter in the reference
 leg between the core and the mirror, never from an output; aV and aT from
 the supply 50 mV and the temperature 10 °C towards the middle of their
 ranges; g_k from each output at 1.3 V against 1.0 V; Sw and Kf from .noise
@@ -180,7 +257,8 @@ the points the fit did not use (the other end of the supply range, the
 other end of the temperature range, the outputs at 0.45 V and at 1.62 V)
 and prints err_pct, the worst output-current error.
 
-Fitted at tt (`signoff sim signoff/tahgm.toml model --corner tt`, extracted):
+Fitted at tt (in the `signoff run signoff/tahgm.toml` of the results,
+extracted blocks):
 
 | parameter | what it is | value at tt |
 |---|---|---|
@@ -195,13 +273,13 @@ Fitted at tt (`signoff sim signoff/tahgm.toml model --corner tt`, extracted):
 | r1..r4 | output ratio to the reference | 1 |
 | vk, vmin, vs, tau, taur, rout | knee, headroom, gate width, lags, ready's resistance (fixed) | 0.1 V, 1.45 V, 10 mV, 0.3 µs, 0.55 µs, 1 kΩ |
 
-err_pct at each corner (limit 3 %), from `signoff sim signoff/tahgm.toml
-model` (extracted) and with `--schematic`:
+err_pct at each corner (limit 3 %), from the same run (extracted blocks)
+and from `signoff sim signoff/tahgm.toml model --schematic`:
 
 | corner | tt | ss | ff | ff_cold | ss_cold_low | ss_hot_low |
 |---|---|---|---|---|---|---|
 | extracted | 0.28 % | 0.07 % | 0.80 % | 0.05 % | 1.21 % | 0.89 % |
-| schematic | 0.28 % | 0.98 % | 0.79 % | 0.19 % | 1.21 % | 0.89 % |
+| schematic | 0.28 % | 0.08 % | 0.79 % | 10.49 % (missed: a transient operating point at 1.62 V, see Results) | 1.21 % | 0.89 % |
 
 What the model leaves out: the zero-current state (it always starts), the
 start-up's and ready's timing (fixed lags, not fitted), mismatch, and the

@@ -923,7 +923,8 @@ netlist (a capacitor from a net to vdd or vss, or a device's width).
 |---|---|---|---|---|---|---|---|
 | before, blocks with estimated routes (note 34) | 32.3 | 29.1 | 38.0 | 26.6 | 26.1 | 26.6 | 26.1 |
 | 1: routes over a vdd shield, PMOS lines beside vdd (note 41), XCN2 7.2 µm | 27.5 | 25.4 | 31.2 | 22.4 | 27.6 | 27.3 | 22.4 |
-| 2: XCN2 re-sized on the macro, 6.5 µm (configured) | 30.3 | 27.2 | 34.6 | 24.8 | 25.2 | 25.7 | 24.8 |
+| 2: XCN2 re-sized on the macro, 6.5 µm | 30.3 | 27.2 | 34.6 | 24.8 | 25.2 | 25.7 | 24.8 |
+| 2, configured, after the ready block's fold (the README's run) | 30.1 | 27.2 | 34.4 | 24.7 | 25.4 | 25.8 | 24.7 |
 | 3: MNC1 and MNC2 three times wider (R28), XCN2 6.5 µm + 20 fF | 28.5 | 26.7 | 32.0 | 23.4 | 24.0 | 23.3 | 23.3 |
 
 - Attempt 1 (R21): vpg's and vpc's channel and spine tracks lie over a
@@ -948,8 +949,9 @@ netlist (a capacitor from a net to vdd or vss, or a device's width).
   at best 25.9 dB (90 fF), so the MIM's corner costs about 1 dB; and 30 fF
   from vdd to vngf, iref, icas, a1, a5 or vnc moves ff_cold and the
   1.62 V corners in the same opposite directions as XCN2 does.
-- Outcome: the stretch row stays missed, best 24.8 dB (ff_cold, attempt 2,
-  configured), printed by signoff and listed in `signoff/pending`. What
+- Outcome: the stretch row stays missed, 24.7 dB at ff_cold on the
+  configured macro (attempt 2), printed by signoff and listed in
+  `signoff/pending`. What
   is left: the error at ff_cold is not cancelled by any one capacitance at
   the core, the reference line or the gate lines; its best in any of these
   sweeps is 27.1 dB (attempt 3's netlist, −20 fF at n2).
@@ -972,7 +974,33 @@ corner), while folding the start-up into five rows (design review R23):
 The block went from 461.5 × 60.2 µm (27 799 µm²) to 94.6 × 67.8 µm
 (6 419 µm²), its devices unchanged. tahgm_ready, drawn by the same
 script (one row, the keeper's six L = 20 µm devices in a line under the
-pull-down's resistors, 257.4 × 42.1 µm), passed drc and lvs at once.
+pull-down's resistors, 257.4 × 42.1 µm), passed drc and lvs at once; its
+width then set the macro's, so it was folded too, into two rows
+(124.0 × 25.9 µm, 3 211 µm²; the macro 68 629 → 54 286 µm²), where:
+
+- `signoff run signoff/tahgm_ready.toml --only drc,lvs` failed psdm.1
+  (0.38 µm) three times between the pull-down's segments stacked 0.25 µm
+  apart: each res_high_po_0p35 unit brings its own psdm, the size of its
+  box. Fix: one psdm rectangle over each gap; rpm stays 0.88 µm apart
+  (rpm.2: 0.84 µm). ready_trip_low then 0.823 (ss) to 0.861 (ff),
+  extracted, against 0.824 to 0.861 before the fold.
+
+## 44. The model bench's schematic point at ff_cold, 1.62 V: a transient operating point
+
+- Seen: `signoff sim signoff/tahgm.toml model --schematic` (2026-12-26
+  00:23 UTC) gives err_pct 10.49 % at ff_cold, the worst at the check point
+  with the supply at 1.62 V: the transistors' output 1 at 7.71 µA, the
+  reference leg at 8.47 µA and the supply current at 108 µA (37 µA at the
+  fit point). Its log: dynamic gmin, true gmin and source stepping fail,
+  and the transient operating point ends with the headroom replica's
+  comparator output hd at 1.44 V, between its states. Before the macro
+  (README of 2026-12-25) this point gave 0.19 %. The extracted blocks,
+  which CI judges, converge at the same point (0.05 % at ff_cold).
+- Tried by hand on a copy of the run folder with signoff's start-up file:
+  without the route capacitances, with XCN2 back at 7.2 µm, and with the
+  running-state guess written with the schematic's hierarchical names; the
+  point failed the same way each time. The cause was not traced; the
+  schematic column of the README's results shows the miss.
 
 ## Crossings outside CI
 
