@@ -9,11 +9,18 @@ router: each net that joins blocks is drawn the same way.
   via stack goes up to met3, and a straight met3 lane runs up or down out of
   the block to the channel beside it, in a column where the block has no
   met3 (checked against the block's own shapes, with the kit's spacings).
+  A net's ports take the ways out that cost least lane length, a second
+  channel (and with it the spine) counted as SPINE_COST.
 - In the channel the net has one met4 track; the lane ends on it with a via3.
 - A net in two or more channels, or a port of the macro, has a met3 spine
-  track left of the blocks, joined to each of its channel tracks by a via3.
-  The macro's ports are the spine tracks' ends at the macro's top edge,
-  labelled there.
+  track left of the blocks, joined to each of its channel tracks by a via3;
+  the macro's ports are labelled at the spine tracks' ends at its top edge.
+  A port of the macro on one block of the bottom (top) row leaves instead
+  by its lane straight down (up) to the macro's edge, labelled there.
+- Track order, in every channel and in the spine: vss, vdd, vpg, vpc (LEAD),
+  the other analog lines, then, behind a gap and a vss guard track, the
+  lines that swing rail to rail (LOGIC), whose lanes keep LOGIC_GAP from
+  the analog lines' lanes.
 - vpg and vpc run over a vdd shield (R21 of the design review): a met2 strip
   under their channel tracks and spine tracks, joined to vdd's spine, so
   that their route capacitance is to vdd, not to ground.
@@ -24,7 +31,6 @@ net on one block only (pdb, st) is not routed.
 """
 
 import itertools
-import re
 
 import klayout.db as db
 
@@ -367,7 +373,6 @@ class Macro:
         # 6. via stacks, lanes and channel tracks
         reach = {}                    # (k, net) -> (lo x, hi x) of the track
         lanes = []                    # (net, box) of every lane, to check their spacing
-        self.port_pins = {}
         for (cell, port), (net, up, edge) in sorted(want.items(), key=lambda w: w[1][2]):
             dx, dy = origin[cell]
             leaf = self.leaves[cell]
@@ -398,7 +403,6 @@ class Macro:
             if edge:
                 lane = self.b.rect("met3", X - LANE_W // 2, min(Y, y_far), X + LANE_W // 2, max(Y, y_far))
                 self.b.label("met3", X, y_far - 500 if up else y_far + 500, net)
-                self.port_pins[net] = lane
             else:
                 lane = self.b.rect("met3", X - LANE_W // 2, min(Y, y_far) - 200, X + LANE_W // 2, max(Y, y_far) + 200)
                 self.b.via("via3", X - LANE_W // 2, t1, X + LANE_W // 2, t2)
@@ -442,7 +446,6 @@ class Macro:
                 self.b.rect("met2", box.left - SHIELD_MARGIN, lo, box.right + SHIELD_MARGIN, hi)
             if net in self.ports:
                 self.b.label("met3", spine_x[net], hi - 500, net)
-                self.port_pins[net] = box
         self.shields_done()
         # the macro's lower left corner at the origin
         bb = self.top.bbox()
