@@ -1004,27 +1004,27 @@ width then set the macro's, so it was folded too, into two rows
 
 ## Crossings outside CI
 
-Run on 2026-12-25, 21:27 to 22:03 UTC, by `make crossings JOBS=8` on the
-circuit and benches of commit 43af2d9 (notes 39 and 40 in), with the
-kickback bench added to the crossings' benches by the commit that carries
-this table; tt_hot was run again on its own with the same command line
-(`signoff sim crossings/tahgm_crossings.toml BENCHES --corner tt_hot
---samples 0`) after the make run stopped before it.
+Run on 2026-12-26, 00:30 to 01:05 UTC, by `make crossings JOBS=8` on the
+circuit, layout and benches of commit 93503a6 (the macro, notes 41 to 44
+in): every bench that instantiates the IP on the extracted macro, idle,
+loopgain and the model bench on the extracted blocks with the macro's
+route capacitances, and each block's own bench on that block alone.
 
 `make crossings` runs, at each crossing of the specification's ranges,
 every drawn block's own bench on that block alone (core_loopgain,
 startup_leak, filter_tau, mirror_compliance) and the whole circuit's
 benches (gm, line, startup at both ramps, restart, brownout, headroom,
-idle, loopgain, noise, kickback) and the model bench, on the extracted
-netlists of the four drawn blocks and the schematic of tahgm_ready, and
-writes build/crossings/CROSSING.txt. Each column below is one crossing,
-and you get it with `signoff sim crossings/tahgm_crossings.toml BENCHES
---corner CROSSING --samples 0`. The gm bench runs at −40, 27 and 125 °C
-and the idle bench's injection figure at 125 °C at every crossing (their
-rows' own temperatures), so the gm cell gives the range over those
-temperatures with the crossing's process, supply and passives. Startup's
-times are the worse of its two ramps (the 100 µs ramp gives 0 µs
-everywhere); ready_ramp is given for each ramp.
+idle, loopgain, noise, kickback) and the model bench, and writes
+build/crossings/CROSSING.txt. Each column below is one crossing, and you
+get it with `signoff sim crossings/tahgm_crossings.toml BENCHES --corner
+CROSSING --samples 0`. The gm bench runs at −40, 27 and 125 °C and the
+idle bench's injection figure at 125 °C at every crossing (their rows' own
+temperatures), so the gm cell gives the range over those temperatures
+with the crossing's process, supply and passives. Startup's times are the
+worse of its two ramps (the 100 µs ramp gives 0 µs everywhere); ready_ramp
+is given for each ramp. The table was assembled from the ten files'
+"bench corner: figure=value" lines by a script run once outside the
+project.
 
 Outcome: every binding figure passes its limit at every crossing, and so
 do the project's rows; "pass" is not repeated in the cells. Two rows of
@@ -1034,9 +1034,12 @@ follows the corner as gm = 1/R requires) and iq. The quiescent current is
 listed for the designer: with passives low at 125 °C the core runs at
 15.4 to 15.8 µA and Iq reaches 75 to 77 µA (ff, ff_hot_1v62,
 ss_hot_low), of which about 5.8 µA at 1.98 V is ready's pull-down (note
-39); before note 39 the model bench's operating points read 72.0 µA at ff and 72.6 µA at ss_hot_low (the datasheet's model table as last generated before it). The
-specification states Iq at typical (51.3 µA), so no row or pending entry
-follows from it.
+39). The specification states Iq at typical (51.3 µA), so no row or
+pending entry follows from it. One value was not judged by signoff:
+brownout's t_out_us at tt_hot, 0.0044 µs, which signoff took for a figure
+printed without its unit's prefix; the dip leaves the outputs within 1 %
+there, so the figure is right, and the brownout bench now lists it as
+printed (`as_printed`, signoff/tahgm.toml).
 
 Crossings: ss = ss −40 °C 1.62 V passives high; ss_cold_low = ss −40 °C
 1.62 V passives low; ss_hot_low = ss 125 °C 1.62 V passives low; ff = ff
@@ -1049,26 +1052,26 @@ ff_cold are corners of signoff/tahgm.toml, so CI runs every row there too.
 | bench, figure | limit | ss | ss_cold_low | ss_hot_low | ff | ff_hot_high | ff_hot_1v62 | ff_cold | ff_cold_low | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | core_loopgain, lg | < 1 | 0.544 | 0.57 | 0.59 | 0.586 | 0.553 | 0.586 | 0.544 | 0.565 | 0.553 | 0.568 |
-| startup_leak, inj_na | < 10 nA | 0.00038 | 0.00038 | 0.0181 | 0.0261 | 0.0261 | 0.0252 | 0.000762 | 0.000762 | 0.000571 | 0.0212 |
-| filter_tau, tau_us | < 0.5 µs | 0.366 | 0.227 | 0.248 | 0.256 | 0.412 | 0.256 | 0.377 | 0.235 | 0.298 | 0.325 |
+| startup_leak, inj_na | < 10 nA | 0.00037 | 0.00037 | 0.0181 | 0.0261 | 0.0261 | 0.0252 | 0.000755 | 0.000755 | 0.000562 | 0.0212 |
+| filter_tau, tau_us | < 0.5 µs | 0.367 | 0.228 | 0.249 | 0.257 | 0.413 | 0.257 | 0.378 | 0.235 | 0.299 | 0.326 |
 | mirror_compliance, dev_pct | < 1 % | 0.0352 | 0.0352 | 0.269 | 0.167 | 0.167 | 0.167 | 0.0622 | 0.0622 | 0.045 | 0.203 |
 | gm, gmr | 0.9–1.1 | 1.003–1.007 | 0.969–0.988 | 0.969–0.988 | 0.978–0.994 | 1.009–1.014 | 0.978–0.993 | 1.009–1.014 | 0.978–0.994 | 0.994–1.002 | 0.994–1.002 |
-| line, line_pct | < 1 % | 0.159 | 0.128 | 0.0801 | 0.086 | 0.108 | 0.0866 | 0.312 | 0.21 | 0.174 | 0.073 |
-| startup, t_out_us | < 5 µs | 1.82 | 1.46 | 1.06 | 0.775 | 1.17 | 0.838 | 1.21 | 0.743 | 1.06 | 1.04 |
-| startup, t_ready_us | < 5 µs | 3.12 | 2 | 1.54 | 1.25 | 1.92 | 1.37 | 2.78 | 1.74 | 2.35 | 1.67 |
-| startup, ready_ramp (1u ramp) | ≤ 0.2 | 0.0033 | 0.00254 | 0.00467 | 0.017 | 0.0214 | 0.0165 | 0.00447 | 0.00353 | 0.00384 | 0.00872 |
-| startup, ready_ramp (100u ramp) | ≤ 0.2 | 8.42e-05 | 6.38e-05 | 0.000889 | 0.0129 | 0.0161 | 0.0129 | 9.58e-05 | 7.22e-05 | 8.13e-05 | 0.00412 |
-| restart, t_out_us | < 5 µs | 1.61 | 1.27 | 0.897 | 0.622 | 1.01 | 0.762 | 1.03 | 0.579 | 0.886 | 0.89 |
-| restart, t_ready_us | < 5 µs | 2.94 | 2.02 | 1.58 | 1.11 | 1.77 | 1.45 | 2.35 | 1.44 | 2.06 | 1.53 |
-| brownout, t_out_us | < 5 µs | 0.831 | 0.754 | 0.119 | 0.105 | 0.473 | 0 | 0.683 | 0.381 | 0.475 | 0.0025 |
-| brownout, t_ready_us | < 5 µs | 2.4 | 1.48 | 1.02 | 0.951 | 1.45 | 0.96 | 2.44 | 1.41 | 1.88 | 1.2 |
-| headroom, hd_up_v | < 1.62 V | 1.5 | 1.56 | 1.56 | 1.56 | 1.45 | 1.56 | 1.49 | 1.55 | 1.52 | 1.49 |
-| headroom, margin_mv | > 0 mV | 24.5 | 36.3 | 100 | 129 | 104 | 129 | 26.5 | 51.4 | 37 | 105 |
-| headroom, hyst_mv | ≥ 15 mV | 43.8 | 40 | 41.1 | 46.5 | 47.5 | 46.5 | 46.3 | 42.7 | 43.2 | 44.1 |
+| line, line_pct | < 1 % | 0.159 | 0.128 | 0.0801 | 0.0858 | 0.109 | 0.0865 | 0.314 | 0.21 | 0.174 | 0.073 |
+| startup, t_out_us | < 5 µs | 1.74 | 1.44 | 1.04 | 0.751 | 1.14 | 0.825 | 1.2 | 0.737 | 1.02 | 0.999 |
+| startup, t_ready_us | < 5 µs | 3.02 | 1.91 | 1.47 | 1.24 | 1.91 | 1.3 | 2.74 | 1.71 | 2.3 | 1.65 |
+| startup, ready_ramp (1u ramp) | ≤ 0.2 | 0.00848 | 0.00635 | 0.00916 | 0.0211 | 0.0268 | 0.0203 | 0.0108 | 0.00813 | 0.00836 | 0.0138 |
+| startup, ready_ramp (100u ramp) | ≤ 0.2 | 9.3e-05 | 6.97e-05 | 0.000934 | 0.0129 | 0.0162 | 0.0129 | 0.000139 | 0.000104 | 0.000103 | 0.00418 |
+| restart, t_out_us | < 5 µs | 1.59 | 1.31 | 0.913 | 0.615 | 0.997 | 0.775 | 1.04 | 0.584 | 0.889 | 0.874 |
+| restart, t_ready_us | < 5 µs | 2.83 | 1.93 | 1.52 | 1.09 | 1.74 | 1.4 | 2.3 | 1.38 | 1.99 | 1.5 |
+| brownout, t_out_us | < 5 µs | 0.865 | 0.783 | 0.0975 | 0.0904 | 0.493 | 0.00759 | 0.671 | 0.371 | 0.46 | 0.00438 |
+| brownout, t_ready_us | < 5 µs | 2.34 | 1.44 | 0.986 | 0.931 | 1.43 | 0.924 | 2.37 | 1.37 | 1.83 | 1.18 |
+| headroom, hd_up_v | < 1.62 V | 1.5 | 1.56 | 1.56 | 1.55 | 1.45 | 1.55 | 1.49 | 1.55 | 1.52 | 1.49 |
+| headroom, margin_mv | > 0 mV | 24.6 | 36.4 | 100 | 130 | 104 | 130 | 26.7 | 51.5 | 37.2 | 105 |
+| headroom, hyst_mv | ≥ 15 mV | 42.4 | 38.8 | 39.6 | 44.8 | 45.7 | 44.8 | 44.7 | 41.3 | 41.8 | 42.5 |
 | idle, inj_na | < 10 nA | 0.0181 | 0.018 | 0.018 | 0.026 | 0.0261 | 0.025 | 0.0261 | 0.026 | 0.0212 | 0.0212 |
 | idle, iq_ua (the crossing's own temperature) | (< 70 µA at tt only) | 36.6 | 53.9 | 77.2 | 77.3 | 51.9 | 75.4 | 36.9 | 54 | 43.6 | 61.6 |
 | loopgain, lg | < 1 | 0.545 | 0.57 | 0.59 | 0.586 | 0.553 | 0.586 | 0.544 | 0.568 | 0.555 | 0.568 |
-| noise, noise_na | < 20 nA | 6.12 | 7.88 | 9.82 | 9.68 | 7.6 | 9.67 | 6.02 | 7.74 | 6.77 | 8.48 |
-| kickback, pp_pct | ≤ 10 % | 0.00868 | 0.0164 | 0.0305 | 0.0155 | 0.00635 | 0.0143 | 0.00812 | 0.0108 | 0.00942 | 0.00933 |
-| kickback, mean_pct | ≤ 0.1 % | 8.6e-07 | 3.11e-06 | 1.32e-05 | 0.00152 | 7.31e-07 | 3.07e-06 | 1.56e-06 | 2.03e-06 | 1.49e-06 | 1.17e-06 |
+| noise, noise_na | < 20 nA | 6.13 | 7.89 | 9.82 | 9.7 | 7.61 | 9.68 | 6.03 | 7.75 | 6.78 | 8.49 |
+| kickback, pp_pct | ≤ 10 % | 0.546 | 0.376 | 0.283 | 0.286 | 0.411 | 0.285 | 0.592 | 0.401 | 0.477 | 0.335 |
+| kickback, mean_pct | ≤ 0.1 % | 1.6e-05 | 1.35e-05 | 2.1e-05 | 0.00152 | 1.23e-05 | 1.15e-05 | 1.83e-05 | 1.36e-05 | 1.52e-05 | 1.08e-05 |
 | model, err_pct | ≤ 3 % | 0.0656 | 1.21 | 0.894 | 0.802 | 0.476 | 0.875 | 0.0509 | 1.14 | 0.433 | 0.616 |
