@@ -444,7 +444,7 @@ Magic, netgen and KLayout with a Python that imports `klayout`
 with numpy, pytest and matplotlib, GNU make, and **signoff**, the project's sign-off command (`signoff
 help`). signoff's last line is its verdict, and only **SIGNOFF PASS** is
 signed off; while anything stands in `signoff/pending` the run ends
-SIGNOFF OPEN at best, as it does now.
+SIGNOFF OPEN at best, as the macro's does now (its area goal).
 
     make sim        # the main job at typical: gm, line, idle, loopgain, compliance, psrr (CORNER=tt)
     make check      # the tests (pytest), the layout, then signoff run on each configuration in signoff/
