@@ -195,13 +195,14 @@ def main(argv):
     out = Path(argv[1]) if len(argv) > 1 else ROOT / "benches" / "route_caps.inc"
     try:
         caps = fresh()
-        text = include_text(caps)
         if argv[0] == "write":
-            out.write_text(text)
+            out.write_text(include_text(caps))
             print(f"route_caps: wrote {out}")
             return 0
         old = read_include(out)
-        new = {(a, b): f for a, b, f in subckt_text(text)}
+        new = {}
+        for net, (vdd, vss, _, _) in caps.items():
+            new[(net, "vdd")], new[(net, "vss")] = vdd, vss
         bad = stale(old, new)
         for k in bad:
             print(f"route_caps: {k[0]} to {k[1]}: {old.get(k, 0) * 1e15:.2f} fF in {out}, "
@@ -220,16 +221,6 @@ def stale(old, new):
     """The (net, other) pairs whose capacitance differs by more than TOL_F,
     or that only one of the two holds."""
     return sorted(k for k in set(old) | set(new) if abs(old.get(k, -1.0) - new.get(k, -1.0)) > TOL_F)
-
-
-def subckt_text(text):
-    """The capacitors of tahgm_routes in a text."""
-    caps = []
-    for s in text.splitlines():
-        tok = s.split()
-        if tok and tok[0].lower().startswith("cr_"):
-            caps.append((tok[1], tok[2], value(tok[3])))
-    return caps
 
 
 if __name__ == "__main__":
