@@ -2,9 +2,8 @@
 * The filter alone between bench copies of the mirror's parts: its input is
 * the mirror's cascoded reference, fed 10 uA, so the input sees the
 * reference's own output impedance; its output drives the gates of the
-* mirror's 16 output units and 2 sense units, drains held at 0.3 V as their
-* cascodes hold them. An ac current into the reference node; tau_us =
-* 1/(2 pi f3dB) of v(out)/v(in).
+* mirror's 28 output units and 2 sense units at the worst code (below). An ac
+* current into the reference node; tau_us = 1/(2 pi f3dB) of v(out)/v(in).
 .param vdd=1.8
 
 vsup vs 0 dc {vdd}
@@ -28,9 +27,21 @@ xrc in icas xr 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.5
 icas vdd icas dc 2u
 xb icas icas 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* the 18 unit gates that out drives: m=18 loads as 18 instances do
+* the gates that out drives, at the code that loads it most: every output at code 0,
+* whose 7 units each sit in triode at Vds = 0 behind their off switches (about 117 fF a
+* unit against 87 fF saturated, design review R26), each output's 7 behind its own
+* 50 kOhm (the mirror's XRN); the 2 sense units saturated, drains at 0.3 V as their
+* cascodes hold them. m=7 loads as 7 instances do.
 vdl dl 0 dc 0.3
-xload dl out 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58 m=18
+xload dl out 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58 m=2
+xrn1 out vg1 0 sky130_fd_pr__res_high_po_0p35 l=50
+xrn2 out vg2 0 sky130_fd_pr__res_high_po_0p35 l=50
+xrn3 out vg3 0 sky130_fd_pr__res_high_po_0p35 l=50
+xrn4 out vg4 0 sky130_fd_pr__res_high_po_0p35 l=50
+xoff1 0 vg1 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58 m=7
+xoff2 0 vg2 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58 m=7
+xoff3 0 vg3 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58 m=7
+xoff4 0 vg4 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58 m=7
 
 
 .control

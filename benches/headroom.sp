@@ -5,7 +5,9 @@ vsup vs 0 dc 0 pwl(0 0 1u 1.2 61u 1.98 121u 1.2)
 rsup vs vdd 1
 vpd pdin 0 dc 0
 rpd pdin pd 1k
-xdut vdd 0 pd iout1 iout2 iout3 iout4 ready tahgm
+xdut vdd 0 pd iout1 iout2 iout3 iout4 ready
++ c1_0 c1_1 c1_2 c2_0 c2_1 c2_2 c3_0 c3_1 c3_2 c4_0 c4_1 c4_2 tahgm
+.include codes.inc
 v1 iout1 0 dc 1.0
 v2 iout2 0 dc 1.0
 v3 iout3 0 dc 1.0

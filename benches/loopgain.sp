@@ -9,9 +9,11 @@ rsup vs vdd 1
 vpd pdin 0 dc 0
 rpd pdin pd 1k
 xcore vdd 0 pd pdb vpg vpc vng vnc iref icas tahgm_core
-xsu vdd 0 pd vpg vpc vng vnc st std tahgm_startup
+xsu vdd 0 pd vpg vpc vng vnc icas st std tahgm_startup
 xfil vdd 0 pd iref vngf std tahgm_filter
-xmir 0 iref icas vngf iout1 iout2 iout3 iout4 isense1 isense2 tahgm_mirror
+xmir vdd 0 iref icas vngf iout1 iout2 iout3 iout4 isense1 isense2
++ c1_0 c1_1 c1_2 c2_0 c2_1 c2_2 c3_0 c3_1 c3_2 c4_0 c4_1 c4_2 tahgm_mirror
+.include codes.inc
 xrdy vdd 0 pd std vpg vpc isense1 isense2 ready tahgm_ready
 * the routes between the blocks, from the extracted macro (tools/route_caps.py)
 .include route_caps.inc

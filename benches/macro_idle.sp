@@ -12,7 +12,9 @@ vsup vs 0 dc {vdd} pwl(0 0 1u {vdd})
 rsup vs vdd 1
 vpd pdin 0 dc 0
 rpd pdin pd 1k
-xdut vdd 0 pd iout1 iout2 iout3 iout4 ready tahgm
+xdut vdd 0 pd iout1 iout2 iout3 iout4 ready
++ c1_0 c1_1 c1_2 c2_0 c2_1 c2_2 c3_0 c3_1 c3_2 c4_0 c4_1 c4_2 tahgm
+.include codes.inc
 xinvn rdyb ready 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xinvp rdyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 v1 iout1 0 dc 1.0

@@ -12,7 +12,9 @@ rref vdd iref 1g
 icas vdd icas dc 2u
 rcas vdd icas 1g
 rfil iref vngf 33k
-xdut 0 iref icas vngf iout1 iout2 iout3 iout4 isense1 isense2 tahgm_mirror
+xdut vdd 0 iref icas vngf iout1 iout2 iout3 iout4 isense1 isense2
++ c1_0 c1_1 c1_2 c2_0 c2_1 c2_2 c3_0 c3_1 c3_2 c4_0 c4_1 c4_2 tahgm_mirror
+.include codes.inc
 vs1 isense1 0 dc 0.9
 vs2 isense2 0 dc 0.9
 v1 iout1 0 dc 1.0

@@ -9,7 +9,7 @@ vsup vs 0 dc {vdd} pwl(0 0 1u {vdd})
 rsup vs vdd 1
 vpd pdin 0 dc 0
 rpd pdin pd 1k
-xdut vdd 0 pd inj vpc vng vnc st std tahgm_startup
+xdut vdd 0 pd inj vpc vng vnc icas st std tahgm_startup
 
 * core stand-ins; bench currents ramp with the supply
 ing vdd vng dc 10u pwl(0 0 1u 10u)
@@ -21,13 +21,15 @@ inc vdd vnc dc 2.5u pwl(0 0 1u 2.5u)
 xnc vnc vnc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 ipc vpc 0 dc 2.5u pwl(0 0 1u 2.5u)
 xpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+icas vdd icas dc 2u pwl(0 0 1u 2u)
+xcas icas icas 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 ipg vpg 0 dc 10u pwl(0 0 1u 10u)
 xpg vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=10
 vinj vpg inj dc 0
 * the routes of the start-up's nets, from the extracted macro (tools/route_caps.py);
 * the other routes go to ground
 .include route_caps.inc
-xroutes vdd 0 pd vpg vpc vng vnc 0 0 0 std 0 0 0 0 0 0 0 tahgm_routes
+xroutes vdd 0 pd vpg vpc vng vnc 0 icas 0 std 0 0 0 0 0 0 0 tahgm_routes
 
 .option method=gear
 .tran 10n 40u uic

@@ -84,6 +84,10 @@ XMN4  n4   vng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 XMNC4 vpc  vnc n4  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPB  vpc  vpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ^ weak diode, W/L 1/2: vpc low enough to leave every PMOS leg its Vsd above Vdsat
+XCPC  vdd  vpc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ^ PMOS capacitor, 0.84 pF from vpc to vdd (vpc sits ~1.3 V below vdd, in inversion): vpc
+*   follows the supply above 1 MHz, so the PMOS cascodes keep their Vsd; the start-up's hold
+*   pulls it low in tens of ns
 * ---- legs to the mirror block, on the PMOS unit: iref 10 units (10 uA), icas 2 units
 * (2 uA); cascodes at MPC1's density ----
 XMP5A  a5   vpg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -1,9 +1,10 @@
 * tahgm_filter: RC filter of the output gate line, bypassed while std = 1
 .subckt tahgm_filter vdd vss pd in out std
-* Rf: 2 segments of ~16.5 kOhm (407 ohm head + 325 ohm/sq x 50 sq), ~33 kOhm in all,
-* sized for tau below 0.45 us at res/cap high and 125 C
-XRF1  in   f1  vss sky130_fd_pr__res_high_po_0p69 l=34
-XRF2  f1   out vss sky130_fd_pr__res_high_po_0p69 l=34
+* Rf: 2 segments of ~15 kOhm (407 ohm head + 325 ohm/sq x 45 sq), ~30 kOhm in all,
+* sized for tau below 0.45 us at res/cap high and 125 C with every output at code 0,
+* the code that loads vngf most (design review R26)
+XRF1  in   f1  vss sky130_fd_pr__res_high_po_0p69 l=31
+XRF2  f1   out vss sky130_fd_pr__res_high_po_0p69 l=31
 * Cf: 4 MIM units of 30 x 30 um (the kit generator's largest), 7.2 pF in all
 * (2 fF/um^2): sets tau and keeps the kT/C noise on vngf low; top plate on out
 XCF1  out  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

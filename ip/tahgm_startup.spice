@@ -1,5 +1,5 @@
 * tahgm_startup: current-sensing start-up with Schmitt feedback, delayed release and headroom replica
-.subckt tahgm_startup vdd vss pd inj vpc vng vnc st std
+.subckt tahgm_startup vdd vss pd inj vpc vng vnc icas st std
 * ---- current sense: the current that has passed the whole loop, not the node driven ----
 XMS   sa   vng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ^ 1/4 of M1 at M1's L: 2.5 uA at tt
@@ -36,6 +36,9 @@ XMHV  vpc  en  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 * ^ vpc low: PMOS cascodes on; only the core's weak vpc diode fights it
 XMHN  vnc  enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ^ vnc high: NMOS cascodes on
+XMHI  icas enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ^ icas high, and every output cascode gate behind its 100 kOhm: the mirror's ~5 pF of
+*   decoupling would take ~3 us from icas's own 1.5 uA at ss; ~100 uA here
 * ---- st = NAND(s1, pdl) ----
 XMTP1 st   s1  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMTP2 st   pdl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
