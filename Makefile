@@ -81,10 +81,12 @@ longrun: model $(GDS)
 # the drawn blocks and the macro: GDS into build/gds/ (never committed), then
 # signoff's checks on each block's own configuration (signoff/CELL.toml) and
 # the macro's (signoff/tahgm_macro.toml)
-# `make layout` always redraws (a planted fault patches a layout module);
+# `make layout` always redraws (a planted fault patches a layout module), every
+# block and the macro, or only the blocks in CELLS (make layout CELLS=tahgm_core);
 # the GDS files are remade by any target that needs them once a module changes
+CELLS ?=
 layout:
-	$(KLAYOUT_PY) layout/tahgm_layout.py
+	$(KLAYOUT_PY) layout/tahgm_layout.py $(CELLS)
 $(GDS) &: layout/*.py ip/tahgm.spice
 	$(KLAYOUT_PY) layout/tahgm_layout.py
 

@@ -4,12 +4,13 @@ From the bottom up: the M1/M2 array in its ring of dummies (band D) with the
 R segments (band E) and the supply capacitor XCN2 to its right, the small
 NMOS (cascodes, MN4, weak diode, pd switches and inverter, band C) under
 their stripe field, then in one n-well the small PMOS (cascodes, weak diode,
-pd inverter and switch, band B) under theirs, and the PMOS mirror array
-(band A). Wiring: device met1 strips, horizontal met2 stripes (one net each,
-over the strips of an array row or in a field above a row of small devices;
-R's stripes cross band D in lanes its rows leave free), vertical met3 trunks
-in a channel at the left edge that join a net's stripes, met3 jumpers from
-gate strips up to a field, and XCN2's plates on met4 across to their trunks.
+pd inverter and switch, band B) under theirs, with vpc's capacitor XCPC
+right of them, and the PMOS mirror array (band A). Wiring: device met1
+strips, horizontal met2 stripes (one net each, over the strips of an array
+row or in a field above a row of small devices; R's stripes cross band D
+in lanes its rows leave free), vertical met3 trunks in a channel at the
+left edge that join a net's stripes, met3 jumpers from gate strips up to a
+field, and XCN2's plates on met4 across to their trunks.
 """
 
 import klayout.db as db
@@ -340,6 +341,17 @@ def draw(block):
                   "icas", "vpc", "pd", "pdb"], top_b + 600)
     c.wire_small(placed, fb)
     top_fb = fb["pdb"][2]
+    # XCPC, vpc's capacitor to vdd (W=10 L=12, 10.8 um tall): right of the small
+    # PMOS and of their field's stripes, in the n-well's empty part under band A,
+    # where it costs no area; only vdd's and vpc's stripes run on over it
+    cpc = b.unit("pfet_01v8", w=10, l=12, guard=0, topc=0)
+    t_cpc, x_cpc = c.place_on_gate(cpc, xb_end, yg_b)
+    if t_cpc.disp.y + cpc.bbox.top + 600 > top_fb:
+        raise RuntimeError("band B: XCPC reaches band A")
+    for box in cpc.terminals(t_cpc, "sd"):
+        c.sd(box, fb["vdd"])
+    bar, _ = c.gate_bar(cpc, t_cpc)
+    c.jumper(bar, bar.left + 400, fb["vpc"])   # at the bar's left end: vpc's stripe runs on least
 
     # ---- band A: the PMOS mirror, legs interdigitated, dummies at the row ends ----
     ya0 = top_fb + 600 - pb.bottom
@@ -375,7 +387,7 @@ def draw(block):
     c.tap_to("vdd", XT, ytop_a + 700)
     b.tap("n", XT, ya0 + pb.bottom - 180, XT + 500, ytop_a - 100)
     b.tap("n", xr_ntap, ya0 + pb.bottom - 180, xr_ntap + 500, ytop_a - 100)
-    b.tap("n", XT, yb_tap, xb_end, yb_tap + 500)
+    b.tap("n", XT, yb_tap, x_cpc, yb_tap + 500)      # on under XCPC
     c.tap_to("vdd", XT, yb_tap)
     b.rect("nwell", XT - 500, yb_tap - 500, xr_ntap + 1000, ytop_a + 1500)
 

@@ -8,8 +8,8 @@ PORTS = ("vdd", "vss", "pd", "in", "out", "std")
 def draw(block):
     row = Row(block)
     # Rf: in -> f1 -> out, the two segments side by side
-    row.res("res_high_po_0p69", "in", "f1", "vss", l=34, gap=1000)
-    row.res("res_high_po_0p69", "out", "f1", "vss", l=34)
+    row.res("res_high_po_0p69", "in", "f1", "vss", l=31, gap=1000)
+    row.res("res_high_po_0p69", "out", "f1", "vss", l=31)
     # bypass gate, its std inverter, the pd pull-down
     row.mos("nfet_01v8", "in", "std", "out", "vss", w=4, l=0.15)
     row.mos("pfet_01v8", "in", "stdb", "out", "vdd", w=4, l=0.15)

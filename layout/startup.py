@@ -2,17 +2,17 @@
 
 Folded into five rows of a Stack (wiring.py), bottom to top: Rh; the
 headroom replica and its comparator; the pd-pulse path (pdl, st, Cd's
-clears, the detector, de, std); the delay's copy, its mirror and charge
-switches, and the enable logic; the current sense, its Schmitt trigger,
-the injection and the cascode hold. Nets in more than one row are joined
-by met2 trunks right of the rows; Cd lies over the rows' right ends, its
-plates dropping onto the d and vss trunks.
+clears, the detector, de, std) and vnc's hold; the delay's copy, its
+mirror and charge switches, and the enable logic; the current sense, its
+Schmitt trigger, the injection and the holds of vpc and icas. Nets in more
+than one row are joined by met2 trunks right of the rows; Cd lies over the
+rows' right ends, its plates dropping onto the d and vss trunks.
 """
 
 from tahgm_layout import on_grid
 from wiring import STUB, Stack, stack
 
-PORTS = ("vdd", "vss", "pd", "inj", "vpc", "vng", "vnc", "st", "std")
+PORTS = ("vdd", "vss", "pd", "inj", "vpc", "vng", "vnc", "icas", "st", "std")
 
 N, P = "nfet_01v8", "pfet_01v8"
 R35 = "res_high_po_0p35"
@@ -44,9 +44,10 @@ DEVICES = {
     "XMEN1": (N, "en",   "s1",  "vss", "vss", 0.42, 0.5),
     "XMEN2": (N, "en",   "pd",  "vss", "vss", 0.42, 0.5),
     "XMBN":  (N, "enb",  "en",  "vss", "vss", 0.42, 0.5),
-    # injection and cascode hold
+    # injection, cascode and icas holds
     "XMINJ": (N, "inj",  "en",  "vss", "vss", 1, 2),
     "XMHV":  (N, "vpc",  "en",  "vss", "vss", 0.42, 1),
+    "XMHI":  (P, "icas", "enb", "vdd", "vdd", 1, 0.5),
     # st = NAND(s1, pdl)
     "XMTP1": (P, "st",   "s1",  "vdd", "vdd", 0.84, 0.5),
     "XMTP2": (P, "st",   "pdl", "vdd", "vdd", 0.84, 0.5),
@@ -106,17 +107,22 @@ DEVICES = {
 # (pd -> pdl -> st -> d -> db -> de -> std) lies in one row: a 20 ns pd
 # pulse must set std before pd falls. It runs from pd's inverter at the
 # right, by the channel with the pd, st and d trunks, to std at the left.
+# XMHI, the icas hold, ends the top row, so that icas's bus (its port) is
+# the block's top edge; XMHN, the vnc hold, ends the pd row instead, whose
+# end has room before the channel and whose nets are all trunks: both in
+# the top row would move the channel 1.8 um right (+169 um2, against +43
+# for vnc's one bus in the pd row).
 ROWS = [
     ["XRH1", "XRH2"],
     ["XMHS", "XMHW", "XMHK", "XMHKC", "XMHM", "XMHC",
      "XMHIN", "XMHIP", "XMHQ", "XMHP"],
     ["XMSN3", "XMSN2", "XMSN1", "XMSP3", "XMSP2", "XMSP1", "XMRFN", "XMRN1",
      "XMRN2", "XMRFP", "XMRP2", "XMRP1", "XMDU2", "XMDU1", "XMDLS", "XMDKP", "XMDK",
-     "XMDN2", "XMDN", "XMTN1", "XMTN2", "XMTP2", "XMTP1", "XMHPD", "XMIN", "XMIP"],
+     "XMDN2", "XMDN", "XMTN1", "XMTN2", "XMTP2", "XMTP1", "XMHPD", "XMIN", "XMIP", "XMHN"],
     ["XMDS1", "XMDS2", "XMDS3", "XMDS4", "XMDS5", "XMDSC", "XMDM", "XMDC", "XMDL",
      "XMBN", "XMEN2", "XMEN1", "XMBP", "XMEP2", "XMEP1", "XMDP", "XMDP2"],
     ["XMS", "XMSC", "XML1", "XML2", "XMQP1", "XMQP2", "XMQFP", "XMQN2", "XMQN1", "XMQFN",
-     "XMINJ", "XMHV", "XMHN"],
+     "XMINJ", "XMHV", "XMHI"],
 ]
 # the replica's two PMOS (W=15 L=3) and the delay's three (W=6 L=3) lie on
 # their sides, each group alike, so that no row is taller than its W=4 L=4

@@ -207,7 +207,7 @@ macro's extraction too:
 |---|---|---|
 | schmitt_feedback_to_input | the start-up's Schmitt feedback drain tied to its input, in the schematic and the layout script | restart_out on the macro (999 µs at tt) |
 | output2_width_slipped | output 2's four mirror units 10 % wider (W 2.75 µm), in the schematic and the layout script | model_agreement (9.4 to 10.3 % over the corners) |
-| core_dummy_on_gate | a dummy of the core's 1:4 array strapped to vng, in the layout script | lvs of tahgm_core |
+| core_dummy_on_gate | a dummy of the core's 1:4 array strapped to vng, in the layout script | lvs of tahgm_core (its build redraws the core alone, `make layout CELLS=tahgm_core`) |
 
 What is still open, and why, is listed in `signoff/pending`, which CI
 prints: the supply-rejection stretch row, 24.7 dB at ff_cold against 30 dB

@@ -1002,6 +1002,23 @@ width then set the macro's, so it was folded too, into two rows
   point failed the same way each time. The cause was not traced; the
   schematic column of the README's results shows the miss.
 
+## 45. The core's planted fault stopped building with the modes' schematic
+
+- Seen: `signoff run signoff/tahgm_core.toml -j 2`, after XCPC was drawn
+  into the core: drc, lvs, pex and core_loop_gain passed, and faults
+  failed, since the fault's build (`make layout`) failed. `make layout`
+  draws the macro too, and `layout/macro.py` reads each instance of
+  `ip/tahgm.spice` from one line: the mirror's instance now runs on to a
+  continuation line (`+ c1_0 ... tahgm_mirror`, its code pins), so the
+  script took isense2, the first line's last word, for its cell and
+  looked for `ip/isense2.spice`.
+- Fix: the patch touches only `layout/core.py`, and only lvs of the core
+  judges it, so its build redraws only the core (`make layout
+  CELLS=tahgm_core`; `make layout` draws every block and the macro when
+  CELLS is empty, as before). The fault is caught again (lvs of
+  tahgm_core). The macro's reading of the top is left to its own
+  redrawing.
+
 ## Crossings outside CI
 
 Run on 2026-12-26, 00:30 to 01:05 UTC, by `make crossings JOBS=8` on the
