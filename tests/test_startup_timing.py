@@ -712,3 +712,27 @@ def test_brownout_missing_file_fails(tmp_path, name):
     (tmp_path / name).unlink()
     result = run_cli("brownout", tmp_path)
     assert result.returncode != 0 and name in result.stderr
+
+
+# ---- recode: one release, timed as restart's -----------------------------------
+
+def recode_case(folder, **kwargs):
+    releases = restart_case(folder, **kwargs)
+    for suffix in (".dat", "_op.dat"):
+        (folder / f"restart{suffix}").rename(folder / f"recode{suffix}")
+    return releases
+
+
+def test_recode_one_release(tmp_path):
+    recode_case(tmp_path, pulses=0)
+    fig = figures(run_cli("recode", tmp_path))
+    assert [name for name, _ in fig] == ["t_out_us", "t_ready_us"]
+    assert fig[0][1] == pytest.approx(0.5 + 0.6 * LN100, rel=0.01)
+    assert fig[1][1] == pytest.approx(4.0, rel=0.01)
+
+
+def test_recode_reads_its_own_table(tmp_path):
+    restart_case(tmp_path, pulses=0)            # restart.dat only
+    result = run_cli("recode", tmp_path)
+    assert result.returncode != 0 and "recode.dat" in result.stderr
+    assert result.stdout == ""

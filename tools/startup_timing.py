@@ -4,6 +4,7 @@
     python3 tools/startup_timing.py startup [RUNDIR]
     python3 tools/startup_timing.py restart [RUNDIR]     RUNDIR defaults to $SIGNOFF_DIR
     python3 tools/startup_timing.py brownout [RUNDIR]
+    python3 tools/startup_timing.py recode [RUNDIR]
 
 startup reads RUNDIR/startup.dat (`time vsrc i1 i2 i3 i4 ready`, then one
 or more gate-line columns) and RUNDIR/startup_op.dat (`<scale> i1 i2 i3
@@ -28,6 +29,11 @@ RUNDIR/restart_op.dat. Each falling edge of vpd through half its swing is a
 release and the reference instant of its window; the window ends where vpd
 starts its next rise (the last sample still within 1 % of the swing of its
 low level), or at the run's end. At least two releases are expected.
+
+recode reads RUNDIR/recode.dat and RUNDIR/recode_op.dat, laid out as
+restart's; each release is timed as there, and at least one is expected
+(codes changed while pd is high, then released: the operating point is the
+one at the new codes).
 
 brownout reads RUNDIR/brownout.dat (`time vsrc i1 i2 i3 i4 ready`) and
 RUNDIR/brownout_op.dat. vsrc is the supply source's own waveform: at vdd
@@ -299,17 +305,25 @@ def measure_startup(folder):
     return [("t_out_us", t_out), ("t_ready_us", t_ready), ("ready_ramp", ratio)]
 
 
-def measure_restart(folder):
-    tab, op, t, data_path = read_run(folder, "restart", RESTART_COLUMNS)
+def measure_releases(folder, name, least):
+    tab, op, t, data_path = read_run(folder, name, RESTART_COLUMNS)
     vdd = float(tab["vdd"].mean())
     if vdd <= 0:
         raise DataError(f"{data_path}: supply at {vdd:.6g} V")
     windows = release_windows(t, tab["vpd"], vdd)
-    if len(windows) < 2:
-        raise DataError(f"{data_path}: {len(windows)} pd release(s), expected 2")
+    if len(windows) < least:
+        raise DataError(f"{data_path}: {len(windows)} pd release(s), expected {least}")
     wrdata.progress(TOOL, f"{len(windows)} pd releases, at "
                           + ", ".join(f"{t_ref * 1e6:.6g}" for t_ref, _ in windows) + " us")
     return time_windows(t, tab, op, windows, vdd, data_path)
+
+
+def measure_restart(folder):
+    return measure_releases(folder, "restart", 2)
+
+
+def measure_recode(folder):
+    return measure_releases(folder, "recode", 1)
 
 
 def time_windows(t, tab, op, windows, vdd, data_path):
@@ -366,7 +380,8 @@ def measure_brownout(folder):
     return time_windows(t, tab, op, windows, vdd, data_path)
 
 
-MODES = {"startup": measure_startup, "restart": measure_restart, "brownout": measure_brownout}
+MODES = {"startup": measure_startup, "restart": measure_restart, "brownout": measure_brownout,
+         "recode": measure_recode}
 
 
 def main(argv=None):
@@ -374,7 +389,7 @@ def main(argv=None):
 
     def run(args):
         if not args or args[0] not in MODES or len(args) > 2:
-            raise DataError("usage: startup_timing.py startup|restart|brownout [RUNDIR]")
+            raise DataError("usage: startup_timing.py startup|restart|brownout|recode [RUNDIR]")
         return MODES[args[0]](wrdata.run_dir(args[1] if len(args) > 1 else None))
 
     return wrdata.run_main("startup_timing", run, argv)
