@@ -64,7 +64,7 @@ LONG_CORNERS = tt ss ff
 longrun: model $(GDS)
 	@mkdir -p build/longrun; out=build/longrun/results.txt; : > $$out; fail=0; \
 	for c in $(LONG_CORNERS); do \
-	  d=build/longrun/$$c; mkdir -p $$d; cp benches/longrun_ramp.sp benches/longrun_temp.sp $$d/; \
+	  d=build/longrun/$$c; mkdir -p $$d; cp benches/longrun_ramp.sp benches/longrun_temp.sp benches/codes.inc $$d/; \
 	  echo "== $$c: model fitted by $(SIM) model --corner $$c" | tee -a $$out; \
 	  if $(SIM) model --corner $$c --samples 0 >> $$out 2>&1 \
 	     && cp build/signoff/tahgm.sim.model/spec/model/$$c/tahgm_model.sp $$d/ \

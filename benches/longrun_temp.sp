@@ -1,9 +1,12 @@
 * tahgm long record on the model: output current from -40 to 125 C at 1.62, 1.8 and 1.98 V
 * Run by `make longrun` in build/longrun/CORNER/, beside the fitted card
-* tahgm_model.sp. Writes longrun_temp.dat and prints each supply's extremes.
+* tahgm_model.sp and codes.inc (every output at code 4). Writes longrun_temp.dat
+* and prints each supply's extremes.
 vsup vdd 0 dc 1.8
 vpd pd 0 dc 0
-n1 vdd 0 pd iout1 iout2 iout3 iout4 ready tahgm_m
+n1 vdd 0 pd iout1 iout2 iout3 iout4 ready
++ c1_0 c1_1 c1_2 c2_0 c2_1 c2_2 c3_0 c3_1 c3_2 c4_0 c4_1 c4_2 tahgm_m
+.include codes.inc
 .include tahgm_model.sp
 rrdy ready 0 1meg
 v1 iout1 0 dc 1.0

@@ -509,8 +509,8 @@ def test_missing_run_folder_names_what_is_missing(tmp_path):
 # ---- the model section ------------------------------------------------------
 
 CARD = (".model tahgm_m tahgm i0=1.00818e-05 vdd0=1.8 t0=27 av=0.00377553 at=0.00227681 "
-        "r1=1 r2=1 r3=1 r4=1 g1=4.5e-09 g2=4.6e-09 g3=4.7e-09 g4=4.8e-09 vo0=1 vk=0.1 "
-        "sw=5.2e-24 kf=2.0e-18 iq=4.64e-05 ipd=5.2e-10\n")
+        "g1=4.5e-09 g2=4.6e-09 g3=4.7e-09 g4=4.8e-09 vo0=1 vk=0.1 "
+        "sw=5.2e-24 kf=2.0e-18 iq=4.64e-05 ipd=5.2e-10 ipin=6.1e-07\n")
 
 
 def test_model_card_parses_to_known_parameters():

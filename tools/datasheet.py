@@ -1367,14 +1367,16 @@ def model_lines(project, model):
         "",
         "`model/tahgm.va` is a Verilog-A model of the whole IP with its ports, for your system "
         "simulations; `make model` compiles it with OpenVAF into `build/model/tahgm.osdi`, which "
-        "ngspice loads with `pre_osdi`. Each output sinks "
-        "I0·(1 + aV·(VDD − VDD0))·(T/T0)^(aT·T0) + g·(Vout − 1 V), gated by pd and by the supply's "
-        "headroom; ready follows a lag of the core current; the outputs share one white plus flicker "
-        "noise source. The model bench fits it at each corner from the transistors (I0 from the "
-        "reference leg, aV and aT from a neighbouring supply and temperature, g from each output at "
-        "1.3 V, the noise from .noise, Iq and Ipd from operating points) and compares the output "
+        "ngspice loads with `pre_osdi`. Output k sinks "
+        "r_k·(I0·(1 + aV·(VDD − VDD0))·(T/T0)^(aT·T0) + g·(Vout − 1 V)), gated by pd and by the "
+        "supply's headroom, with r_k = code_k/4 read from its three code pins (each bit a smooth "
+        "threshold at VDD/2); ready follows a lag of the core current; the outputs share one white "
+        "plus flicker noise source, scaled by r_k. The model bench fits it at each corner from the "
+        "transistors with every output at code 4 (I0 from the reference leg, aV and aT from a "
+        "neighbouring supply and temperature, g from each output at 1.3 V, the noise from .noise, "
+        "Iq, Ipd and the code pins' pull-down current from operating points) and compares the output "
         "currents where the fit did not look: the other ends of the supply and temperature ranges, "
-        "the outputs at 0.45 V and 1.62 V. Its noise matches the transistors' density at 1 kHz and "
+        "the outputs at 0.45 V and 1.62 V, and the codes 0, 1, 2, 3, 5, 6 and 7. Its noise matches the transistors' density at 1 kHz and "
         "their integral over 1 kHz–10 MHz, not the spectrum's shape in between (the dashed line in "
         "the noise plot).",
         "",

@@ -147,7 +147,7 @@ and the plots.
 | core loop gain | < 1 | 0.56 | 0.59 (ss_hot_low) | 0.59 (ss_hot_low) | loopgain (blocks) |
 | a clocked consumer on output 2: the other outputs' peak-to-peak (project row) | ≤ 10 % | 0.40 % | 0.59 % (ff_cold) | 0.013 % (ss_hot_low) | kickback (macro) |
 | a clocked consumer on output 2: the other outputs' mean shift (project row) | ≤ 0.1 % | 1·10⁻⁵ % | 0.0015 % (ff; within the deck's reltol of 0.01 %) | 2.3·10⁻⁵ % (ss_hot_low) | kickback (macro) |
-| model agreement: Verilog-A model against the transistors, worst output over points the fit did not use | ≤ 3 % | 0.28 % | 1.21 % (ss_cold_low) | 10.5 % (ff_cold): missed, see below | model (blocks) |
+| model agreement: Verilog-A model against the transistors, worst output over points the fit did not use | ≤ 3 % | 0.28 % | 1.21 % (ss_cold_low) | 1.21 % (ss_cold_low; with the codes, see below) | model (blocks) |
 | mismatch, output 2 against 3, 3σ of 30 samples (stretch) | ±2 % | 1.79 % | (tt only) | 1.84 % | gm (macro) |
 | supply rejection at 1 MHz (stretch) | ≥ 30 dB | 30.1 dB | 24.7 dB (ff_cold), 25.4 dB (ss_cold_low), 25.8 dB (ss_hot_low), 27.2 dB (ss): missed | 21.0 dB (ff_cold): missed | psrr (macro) |
 
@@ -171,14 +171,15 @@ that opens the filter's bypass; the routes keep the lines that swing rail
 to rail away from vngf and iref, so that edge moves the outputs by at most
 0.65 % (ff_cold) as ready rises (note 41).
 
-The schematic column's model row misses at one point: at ff_cold with the
-supply at 1.62 V the transistors' operating point on the schematic is
-reached only through a transient operating point (gmin and source
-stepping fail), which leaves the headroom replica's comparator at 1.44 V
-and the supply current at 108 µA, so the model differs by 10.5 %; on the
-extracted blocks, which CI judges, the same point converges (1.21 % worst,
-ss_cold_low). Before the macro this schematic point gave 0.19 %; why it
-stopped converging was not traced (note 44).
+The schematic column's model row is from the design with the ratio codes
+(`signoff sim signoff/tahgm.toml model --corner
+tt,ss,ff,ff_cold,ss_cold_low,ss_hot_low --schematic -j 2`, 2026-12-26
+03:15 UTC), the model with its code pins and the bench's code points
+(section Model); the extracted columns predate the codes. Before the
+codes, the schematic point at ff_cold with the supply at 1.62 V was
+reached only through a transient operating point and gave 10.5 %
+(note 44); on the schematic with the codes it converges by gmin
+stepping (0.008 % at that point, 0.15 % worst at ff_cold).
 
 The drawn blocks and the macro, each judged alone by its own
 configuration (`signoff run signoff/CELL.toml`, `signoff/tahgm_macro.toml`
@@ -229,21 +230,35 @@ into `build/model/tahgm.osdi`. In ngspice:
     .control
     pre_osdi build/model/tahgm.osdi
     .endc
-    n1 vdd vss pd iout1 iout2 iout3 iout4 ready tahgm_m
+    n1 vdd vss pd iout1 iout2 iout3 iout4 ready
+    + c1_0 c1_1 c1_2 c2_0 c2_1 c2_2 c3_0 c3_1 c3_2 c4_0 c4_1 c4_2 tahgm_m
     .model tahgm_m tahgm i0=10.077u vdd0=1.8 t0=27 av=3.045e-3 at=2.450e-3 ...
 
 Each output k sinks
 
-    I_k = c · (I0·(1 + aV·(VDD − VDD0))·(T/T0)^(aT·T0)·r_k + g_k·(V_k − 1.0 V)) · tanh(V_k / 0.1 V)
+    I_k = c · r_k · (I0·(1 + aV·(VDD − VDD0))·(T/T0)^(aT·T0) + g_k·(V_k − 1.0 V)) · tanh(V_k / 0.1 V)
+    r_k = (4·b_k2 + 2·b_k1 + b_k0) / 4,  b_kj = (1 + tanh((V(ck_j) − VDD/2) / vs)) / 2
 
 with T in kelvin: aT is the fractional temperature coefficient at T0,
 carried across the range as a power of absolute temperature, since the
-current goes as 1/(µ·R²) (*tahgm: design notes*, note 25). c is the core's
-state, a first-order lag (0.3 µs) of a smooth gate that is on while pd is
-below VDD/2 and VDD is above 1.45 V; ready rises when a second lag
-(0.55 µs) of c is within 0.5 % of its final. The supply draws Ipd plus
-(Iq − Ipd)·c, scaled with the core current. The outputs carry white and
-flicker noise from one node, since their gates share one filtered line.
+current goes as 1/(µ·R²) (*tahgm: design notes*, note 25). r_k is output
+k's ratio to the reference leg's 4 units, its code over 4 (code 4, r = 1,
+the specification's current); each bit is a smooth threshold at VDD/2 of
+its pin, 10 mV wide. g_k is the output's conductance at code 4 and scales
+with r_k, since each group of units has its own cascode at the group's
+density: on the schematic at tt the groups of 1, 2 and 4 units give 1.46,
+2.78 and 4.70 nS (5.85, 5.55 and 4.70 nS per four units), and the model's
+g_k·r_k misses the smaller groups' share by under 0.01 % of an output's
+current over 0.45–1.62 V. c is the core's state, a first-order lag
+(0.3 µs) of a smooth gate that is on while pd is below VDD/2 and VDD is
+above 1.45 V; ready rises when a second lag (0.55 µs) of c is within
+0.5 % of its final. The supply draws Ipd plus (Iq − Ipd)·c, scaled with
+the core current. Each code pin sinks Ipin·tanh(V/0.1 V), its weak
+pull-down (so a floating pin reads 0), scaled as the supply current is:
+Ipin running, Ipin·Ipd/Iq in power-down. The outputs carry white and
+flicker noise from one node, since their gates share one filtered line,
+each scaled by its r_k (fitted at code 4; the noise at other codes is not
+compared with the transistors).
 
 The model bench (`signoff sim signoff/tahgm.toml model`, one command
 bench, `tools/model_bench.py`) fits the parameters at each corner from the
@@ -251,11 +266,24 @@ five blocks (each extracted, with the macro's route capacitances): I0 from an am
 leg between the core and the mirror, never from an output; aV and aT from
 the supply 50 mV and the temperature 10 °C towards the middle of their
 ranges; g_k from each output at 1.3 V against 1.0 V; Sw and Kf from .noise
-(the density at 1 kHz and the power over 1 kHz–10 MHz); Iq and Ipd from
-operating points. It then runs the compiled model and the transistors at
-the points the fit did not use (the other end of the supply range, the
-other end of the temperature range, the outputs at 0.45 V and at 1.62 V)
-and prints err_pct, the worst output-current error.
+(the density at 1 kHz and the power over 1 kHz–10 MHz); Iq, Ipd and Ipin
+(the current of a high code pin's driver) from operating points; every fit
+point with all four outputs at code 4, each code pin driven by its own
+source at the point's supply or 0 V. It then runs the compiled model and
+the transistors at the points the fit did not use and prints err_pct, the
+worst output-current error, output by output:
+
+| check points | supply, temperature, outputs | codes of outputs 1, 2, 3, 4 |
+|---|---|---|
+| v1.62, v1.98 (those away from VDD0) | the other end(s) of the supply range | 4, 4, 4, 4 |
+| t-40, t125 (those away from T0) | the other end(s) of the temperature range | 4, 4, 4, 4 |
+| o0.45, o1.62 | outputs at 0.45 V and at 1.62 V | 4, 4, 4, 4 |
+| k1375, k3751, k7513, k5137 | VDD0, T0, 1.0 V | 1, 3, 7, 5 and its rotations: each output at 1, 3, 5 and 7 |
+| k2067 | VDD0, T0, 1.0 V | 2, 0, 6, 7 |
+
+An output at code 0 sinks only leakage (9 pA on the schematic at tt), so
+its error is counted against one code step, the transistors' reference-leg
+current over 4, rather than against its own current.
 
 Fitted at tt (in the `signoff run signoff/tahgm.toml` of the results,
 extracted blocks):
@@ -270,16 +298,20 @@ extracted blocks):
 | sw | white current noise | (2.23 pA/√Hz)² |
 | kf | flicker current noise, A² (S = kf/f) | (0.88 nA/√Hz at 1 Hz)² |
 | iq, ipd | supply current running (outputs excluded, ready high), in power-down | 51.29 µA, 0.52 nA |
-| r1..r4 | output ratio to the reference | 1 |
+| ipin | current of a code pin held high, running (its pull-down) | 0.612 µA (schematic; not yet fitted on the extracted blocks) |
 | vk, vmin, vs, tau, taur, rout | knee, headroom, gate width, lags, ready's resistance (fixed) | 0.1 V, 1.45 V, 10 mV, 0.3 µs, 0.55 µs, 1 kΩ |
 
-err_pct at each corner (limit 3 %), from the same run (extracted blocks)
-and from `signoff sim signoff/tahgm.toml model --schematic`:
+err_pct at each corner (limit 3 %), from the same run (extracted blocks,
+before the codes) and from `signoff sim signoff/tahgm.toml model --corner
+tt,ss,ff,ff_cold,ss_cold_low,ss_hot_low --schematic -j 2` (2026-12-26
+03:15 UTC, with the codes and the code points); the code points' own worst
+in the last row:
 
 | corner | tt | ss | ff | ff_cold | ss_cold_low | ss_hot_low |
 |---|---|---|---|---|---|---|
-| extracted | 0.28 % | 0.07 % | 0.80 % | 0.05 % | 1.21 % | 0.89 % |
-| schematic | 0.28 % | 0.08 % | 0.79 % | 10.49 % (missed: a transient operating point at 1.62 V, see Results) | 1.21 % | 0.89 % |
+| extracted, before the codes | 0.28 % | 0.07 % | 0.80 % | 0.05 % | 1.21 % | 0.89 % |
+| schematic, with the codes | 0.27 % (t125) | 0.08 % (t125) | 0.79 % (t-40) | 0.15 % (t125) | 1.21 % (t125) | 0.97 % (o0.45) |
+| schematic, code points alone | 0.017 % | 0.048 % | 0.024 % | 0.032 % | 0.037 % | 0.019 % |
 
 What the model leaves out: the zero-current state (it always starts), the
 start-up's and ready's timing (fixed lags, not fitted), mismatch, and the

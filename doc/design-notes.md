@@ -1001,6 +1001,12 @@ width then set the macro's, so it was folded too, into two rows
   running-state guess written with the schematic's hierarchical names; the
   point failed the same way each time. The cause was not traced; the
   schematic column of the README's results shows the miss.
+- Since: on the schematic with the ratio codes (commit 78fb431's blocks;
+  `signoff sim signoff/tahgm.toml model --corner ff_cold --schematic`,
+  2026-12-26 03:15 UTC) the point converges by true gmin stepping, with
+  no transient operating point: the reference leg at 6.90 µA, the supply
+  current at 35.6 µA, the model within 0.008 %; err_pct at ff_cold is
+  0.15 % (t125). Which of that commit's changes moved it was not traced.
 
 ## Crossings outside CI
 
