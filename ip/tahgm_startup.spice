@@ -72,9 +72,10 @@ XMDC  dq   dm  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 
 XMDP  dr   st  dq  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMDP2 d    hdb dr  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * ^ the copy reaches Cd only once st and hdb have both released
-XCD   d    vss sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-* ^ 0.84 pF of MIM: on the extracted blocks ready is at most 3.11 us after the supply
-*   passes 1.62 V (ss), and 0.48 to 1.58 us after the outputs have settled (design notes, note 36)
+XCD   d    vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* ^ 1.06 pF of MIM (20.5 um before the codes): the mirror's 28 output units load vngf,
+*   so the reference line settles ~15 % later; at ss_cold_low ready follows the outputs
+*   of a pd release by 0.30 us (schematic, restart bench) (design notes, notes 36 and 46)
 * ---- level detector d -> db: NMOS at the mirror reference's current density against
 * a copy of the core current, so db falls as d passes the reference's Vgs ----
 XMDK  db   d   vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58

@@ -16,7 +16,7 @@ PORTS = ("vdd", "vss", "pd", "inj", "vpc", "vng", "vnc", "icas", "st", "std")
 
 N, P = "nfet_01v8", "pfet_01v8"
 R35 = "res_high_po_0p35"
-CD = 20.5            # um, side of Cd's MIM unit (as in the schematic)
+CD = 23              # um, side of Cd's MIM unit (as in the schematic)
 CAPM = (89, 44)      # the kit's MIM layer
 
 # MOS: drain, gate, source, body, W, L (um). Resistors, on their sides:
