@@ -134,6 +134,8 @@ datasheet: $(GDS)
 	$(DS) startup_wave --at ramp=1u -j $(JOBS)
 	$(DS) noise_spectrum --corner tt -j $(JOBS)
 	$(DS) pdcurrent --corner tt,ss,ff -j $(JOBS)
+	$(DS) ratio_code -j $(JOBS)
+	$(DS) psrr_sweep --corner tt,ff_cold -j $(JOBS)
 	$(PYTHON) tools/datasheet.py $(DOC)
 
 test:

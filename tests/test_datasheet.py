@@ -8,6 +8,7 @@ import struct
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -16,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from tools import datasheet  # noqa: E402
 from tools.datasheet import DatasheetError  # noqa: E402
-from wrtable import write_rows  # noqa: E402
+from wrtable import write_rows, write_table  # noqa: E402
 
 HEADER = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
           "|---|---|---|---|---|---|---|---|\n")
@@ -80,6 +81,15 @@ def test_table_line_not_measured_has_no_values():
 def test_table_line_stretch_row_missed():
     row = datasheet.parse_table_line(PSRR)
     assert (row.state, row.stretch, row.worst, row.unit) == ("missed", True, 29.886, "dB")
+
+
+def test_table_line_with_an_escaped_bar_in_its_text():
+    print("signoff writes a '|' in a row's text as '\\|': one cell, the bar restored")
+    row = datasheet.parse_table_line(
+        "| every output through codes 0 to 7: the largest \\|I(code)/I(4) - code/4\\|, in % of I(4) | at most 0.5 "
+        "| 0.040468 | % | ss | 0.018885 | 0.040468 | met on the schematic |")
+    assert row.about == "every output through codes 0 to 7: the largest |I(code)/I(4) - code/4|, in % of I(4)"
+    assert (row.limit, row.worst, row.where, row.state) == ("at most 0.5", 0.040468, "ss", "met")
 
 
 @pytest.mark.parametrize("line", [
@@ -662,3 +672,390 @@ def test_specification_text_with_nothing_drawn_keeps_the_benches_apart(tmp_path)
     assert "- **schematic**: bench gm (its deck instantiates `tahgm`), on the schematics" in text
     assert "- **schematic**: bench idle (its deck wires the leaf blocks), on the schematics" in text
     assert "cells drawn in this run (none)" in text
+
+
+# ---- command benches: their view from their cell ----------------------------------
+
+STEP_BENCH = {"name": "step_mismatch", "command": "python3 tools/step_mismatch.py", "cell": "tahgm"}
+
+
+@pytest.mark.parametrize("cell, kind", [("tahgm", "macro"), (["tahgm"], "macro"),
+                                        (["tahgm_core", "tahgm_mirror"], "blocks")],
+                         ids=["macro", "macro-list", "blocks"])
+def test_command_bench_runs_on_its_cell(tmp_path, cell, kind):
+    print(f"a command bench on {cell} runs its own decks on that netlist: kind {kind}")
+    assert datasheet.bench_kind(str(tmp_path), dict(STEP_BENCH, cell=cell), ALL) == kind
+
+
+@pytest.mark.parametrize("cell", [None, ["tahgm", "tahgm_core"], "other"], ids=["none", "both", "unknown"])
+def test_command_bench_on_no_known_cell_fails(tmp_path, cell):
+    bench = {k: v for k, v in STEP_BENCH.items() if k != "cell"}
+    if cell is not None:
+        bench["cell"] = cell
+    with pytest.raises(DatasheetError, match="bench step_mismatch: no deck"):
+        datasheet.bench_kind(str(tmp_path), bench, ALL)
+
+
+def test_specification_names_a_command_bench_on_the_macro(tmp_path):
+    print("step_mismatch, a command on the cell tahgm, reads 'extracted macro' and is said to run its own decks")
+    spec_tree(tmp_path)
+    path = tmp_path / "signoff" / "tahgm.toml"
+    path.write_text(path.read_text()
+                    + '[[bench]]\nname = "step_mismatch"\ncommand = "python3 tools/step_mismatch.py"\n'
+                    'cell = "tahgm"\n[[spec]]\nname = "step_3sigma"\nfigure = "step_mismatch.step_3sigma"\n'
+                    'max = 0.1\nabout = "worst step"\n')
+    table = tmp_path / "build" / "signoff" / "tahgm" / "spec" / "table.md"
+    table.write_text(table.read_text() + "| worst step | at most 0.1 | 0.04 |  | tt | 0.04 | 0.04 | met |\n")
+    values = tmp_path / "build" / "signoff" / "tahgm" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "step_3sigma,tt,0.04,,extracted\n")
+    project = datasheet.read_project(str(tmp_path))
+    assert project.view("step_mismatch") == "extracted macro"
+    text = "\n".join(datasheet.spec_lines(project))
+    assert ("- **extracted macro**: bench gm (its deck instantiates `tahgm`) and bench step_mismatch "
+            "(`python3 tools/step_mismatch.py`, its own decks on the cell `tahgm`), on the netlist") in text
+    assert ("| `step_3sigma` | worst step | at most 0.1 | 0.04 |  | tt | 0.04 to 0.04 (1) | extracted macro "
+            "| met |") in text
+
+
+# ---- code pins --------------------------------------------------------------------
+
+def test_code_pins_are_described_with_their_output_and_bit():
+    ports = ["vdd", "c1_0", "c3_2", "c4_1"]
+    rows = datasheet.port_rows(ports, 1.62, 1.98)
+    assert [direction for _, direction, _ in rows] == ["supply", "input", "input", "input"]
+    assert rows[2][2].startswith("bit 2 of output 3's ratio code (code = 4·c3_2 + 2·c3_1 + c3_0")
+    assert rows[1][2].startswith("bit 0 of output 1's ratio code (code = 4·c1_2 + 2·c1_1 + c1_0")
+    assert "tie low if unused" in rows[3][2]
+    for odd in ("c5_0", "c1_3", "c1_00"):
+        with pytest.raises(DatasheetError, match=odd):
+            datasheet.port_rows([odd], 1.62, 1.98)
+
+
+# ---- current against code (datasheet bench ratio_code) --------------------------
+
+STEP_A = 2.5e-6
+
+
+def ratio_case(folder, step=STEP_A, tweak=None, code0=(1e-12, 2e-12, 3e-12, 4e-12)):
+    """A ratio run folder: output k sinks code x step, times tweak[(code, k)];
+    the release at codes 1, 2, 4 and 7 exact."""
+    tweak = tweak or {}
+    folder.mkdir(parents=True)
+    for c in range(8):
+        cur = [code0[k] if c == 0 else c * step * tweak.get((c, k), 1.0) for k in range(4)]
+        write_rows(folder / f"ratio_code{c}", ("v1#branch", "code", "i1", "i2", "i3", "i4"), [[-cur[0], c] + cur])
+    write_rows(folder / "ratio_rel.dat", ("point", "c1", "c2", "c3", "c4", "i1", "i2", "i3", "i4"),
+               [[1, 1, 2, 4, 7, step, 2 * step, 4 * step, 7 * step]])
+    return folder
+
+
+def test_ratio_runs_give_each_output_at_each_code_and_the_error(tmp_path):
+    print("output 2 at code 3 sinks 7.52 uA against 7.5: +0.2 % of I(4) = 10 uA, the run's ratio_err_pct")
+    ratio_case(tmp_path / "tt", tweak={(3, 1): 7.52 / 7.5})
+    data = datasheet.ratio_data(str(tmp_path), {("tt", None): "tt"})
+    currents, err = data["tt"]
+    assert currents.shape == (4, 8)
+    assert currents[1, 3] == pytest.approx(7.52)
+    assert currents[0, 7] == pytest.approx(17.5)
+    assert currents[3, 0] == pytest.approx(4e-6)
+    assert err == pytest.approx(0.2, rel=1e-4)
+    errs = datasheet.code_errors(currents, "tt")
+    assert errs[1, 3] == pytest.approx(0.2, rel=1e-4)
+    assert errs[0, 3] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ratio_table_rows_have_code0_in_na_and_the_signed_worst(tmp_path):
+    ratio_case(tmp_path / "tt", tweak={(3, 1): 7.52 / 7.5, (6, 2): 14.94 / 15.0}, code0=(1e-12, 5e-12, 3e-12, 4e-12))
+    data = datasheet.ratio_data(str(tmp_path), {("tt", None): "tt"})
+    rows = datasheet.ratio_rows(data, ["tt"])
+    assert len(rows) == 4
+    assert rows[1] == ("tt", 2, "0.005", "2.500", "5.000", "7.520", "10.000", "12.500", "15.000", "17.500",
+                       "+0.200 (code 3)")
+    assert rows[2][-1] == "-0.600 (code 6)"
+    assert rows[2][8] == "14.940"
+
+
+@pytest.mark.parametrize("order", ["tt first", "ss first"])
+def test_worst_code_error_keeps_its_sign_and_corner_in_either_order(tmp_path, order):
+    print("ss has -0.3 % at code 5 on output 4, tt +0.2 % at code 3 on output 2: ss wins, negative")
+    ratio_case(tmp_path / "tt", tweak={(3, 1): 7.52 / 7.5})
+    ratio_case(tmp_path / "ss", step=1.8e-6, tweak={(5, 3): 1 - 0.003 * 4 / 5})
+    runs = {("tt", None): "tt", ("ss", None): "ss"}
+    if order == "ss first":
+        runs = dict(reversed(list(runs.items())))
+    data = datasheet.ratio_data(str(tmp_path), runs)
+    corner, output, code, err = datasheet.worst_code_error(data)
+    assert (corner, output, code) == ("ss", 4, 5)
+    assert err == pytest.approx(-0.3, rel=1e-4)
+    corners = [c for c, _ in runs]
+    summary = datasheet.ratio_summary(data, corners)
+    assert summary["step"] == (("ss", pytest.approx(1.8)), ("tt", pytest.approx(2.5)))
+    assert summary["release"] == ("ss", pytest.approx(0.3, rel=1e-4))
+    assert summary["code0"][1] == pytest.approx(4e-6)
+
+
+def test_ratio_run_missing_garbled_or_off_fails(tmp_path):
+    print("a missing code table, a code column that lies, or an output off at code 4: error")
+    ratio_case(tmp_path / "gone")
+    (tmp_path / "gone" / "ratio_code5").unlink()
+    with pytest.raises(DatasheetError, match="ratio_code5"):
+        datasheet.ratio_data(str(tmp_path), {("tt", None): "gone"})
+    ratio_case(tmp_path / "lies")
+    write_rows(tmp_path / "lies" / "ratio_code3", ("v1#branch", "code", "i1", "i2", "i3", "i4"),
+               [[0, 4, 1e-5, 1e-5, 1e-5, 1e-5]])
+    with pytest.raises(DatasheetError, match="code column reads 4"):
+        datasheet.ratio_data(str(tmp_path), {("tt", None): "lies"})
+    ratio_case(tmp_path / "off", step=1e-9)
+    with pytest.raises(DatasheetError, match="off"):
+        datasheet.ratio_data(str(tmp_path), {("tt", None): "off"})
+    with pytest.raises(DatasheetError, match="off"):
+        datasheet.code_errors(np.zeros((4, 8)), "tt")
+
+
+# ---- a code changed while running (recode bench, last signoff run) --------------
+
+def recode_tree(root, logs):
+    minimal_tree(root)
+    for corner, text in logs.items():
+        folder = root / "build" / "signoff" / "tahgm" / "spec" / "recode" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+
+
+@pytest.mark.parametrize("order", [["tt", "ss"], ["ss", "tt"]], ids=["tt-ss", "ss-tt"])
+def test_recode_running_figures_and_their_worst_in_either_order(tmp_path, order):
+    print("tt moves 2.2 % and settles in 1.9 us, ss 2.5 % in 1.2 us: each worst at its own corner")
+    recode_tree(tmp_path, {"tt": "hold_pct = 0.0002\nrun_pp_pct = 2.2\nrun_settle_us = 1.9\n",
+                           "ss": "run_pp_pct = 2.5\nrun_settle_us = 1.2\n"})
+    recode = datasheet.recode_running(str(tmp_path), order)
+    assert recode == {"tt": (2.2, 1.9), "ss": (2.5, 1.2)}
+    assert datasheet.recode_worst(recode, order) == (("ss", 2.5), ("tt", 1.9))
+
+
+@pytest.mark.parametrize("logs", [{"tt": "run_pp_pct = 2.2\nrun_settle_us = 1.9\n"},
+                                  {"tt": "run_pp_pct = 2.2\n", "ss": "run_pp_pct = 2.5\nrun_settle_us = 1.2\n"},
+                                  {"tt": "run_pp_pct = 999\nrun_settle_us = 1.9\n",
+                                   "ss": "run_pp_pct = 2.5\nrun_settle_us = 1.2\n"}],
+                         ids=["corner-missing", "figure-missing", "failing-999"])
+def test_recode_running_missing_or_failing_fails(tmp_path, logs):
+    recode_tree(tmp_path, logs)
+    with pytest.raises(DatasheetError):
+        datasheet.recode_running(str(tmp_path), ["tt", "ss"])
+
+
+# ---- supply rejection against frequency (datasheet bench psrr_sweep) -----------
+
+@pytest.mark.parametrize("text, value", [("10meg", 1e7), ("100MEG", 1e8), ("1k", 1e3), ("1m", 1e-3),
+                                         ("2.5u", 2.5e-6), ("1e6", 1e6), (" 3 ", 3.0), (".5g", 5e8)])
+def test_spice_numbers(text, value):
+    assert datasheet.spice_number(text, "x") == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "meg", "1 meg", "1x", "ten", "1e", "1megg"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(DatasheetError, match="not a SPICE number"):
+        datasheet.spice_number(text, "x")
+
+
+def test_deck_param_reads_its_one_assignment(tmp_path):
+    (tmp_path / "a.sp").write_text("* title\n.param vdd=1.8\n.param freq=1meg\nvf fq 0 dc {freq}\n.end\n")
+    assert datasheet.deck_param(str(tmp_path), "a.sp", "freq") == 1e6
+    (tmp_path / "b.sp").write_text("* title\n.param vdd=1.8\n.end\n")
+    with pytest.raises(DatasheetError, match="0 '.param freq=' lines"):
+        datasheet.deck_param(str(tmp_path), "b.sp", "freq")
+    (tmp_path / "c.sp").write_text("* title\n.param freq=1meg\n.param freq=2meg\n.end\n")
+    with pytest.raises(DatasheetError, match="2 '.param freq=' lines"):
+        datasheet.deck_param(str(tmp_path), "c.sp", "freq")
+
+
+PSRR_SPECS = [
+    {"name": "psrr_100meg", "figure": "psrr.psrr_db", "min": 20, "at": {"freq": "100meg"}},
+    {"name": "psrr", "figure": "psrr.psrr_db", "min": 30, "stretch": True},
+    {"name": "gmr", "figure": "gm.gmr", "min": 0.9},
+    {"name": "psrr_10meg", "figure": "psrr.psrr_db", "min": 20, "at": {"freq": "10meg"}},
+]
+PSRR_LINE = "| psrr | at least 30 | 24.7 | dB | ff_cold | 24.7 | 30.1 | missed on the schematic (stretch) |"
+
+
+def psrr_project(root, specs=PSRR_SPECS):
+    (root / "benches").mkdir(exist_ok=True)
+    (root / "benches" / "psrr.sp").write_text("* psrr\n.param vdd=1.8\n.param freq=1meg\n.end\n")
+    row = datasheet.parse_table_line(PSRR_LINE)
+    return datasheet.Project({"bench": [{"name": "psrr", "deck": "benches/psrr.sp"}, {"name": "gm", "deck": "g"}]},
+                             [], ALL, {}, {}, "", "", [(spec, row) for spec in specs], {}, {},
+                             {"psrr": "macro", "gm": "macro"})
+
+
+def test_psrr_points_by_frequency_from_the_rows_and_the_deck_default(tmp_path):
+    print("psrr (no freq: the deck's 1meg), psrr_10meg and psrr_100meg, given out of order: sorted by frequency")
+    points = datasheet.psrr_points(str(tmp_path), psrr_project(tmp_path))
+    assert [(spec["name"], f) for spec, _, f in points] == [("psrr", 1e6), ("psrr_10meg", 1e7),
+                                                             ("psrr_100meg", 1e8)]
+
+
+@pytest.mark.parametrize("specs, match", [
+    ([dict(PSRR_SPECS[0], min=None)], "has no min"),
+    ([dict(PSRR_SPECS[0], at={"freq": ["10meg", "100meg"]})], "2 frequencies"),
+    ([dict(PSRR_SPECS[0], at={"freq": "fast"})], "not a SPICE number"),
+    ([PSRR_SPECS[2]], "no row on psrr.psrr_db"),
+], ids=["no-min", "list", "garbled-freq", "none"])
+def test_psrr_points_garbled_fail(tmp_path, specs, match):
+    specs = [{k: v for k, v in spec.items() if v is not None} for spec in specs]
+    with pytest.raises(DatasheetError, match=match):
+        datasheet.psrr_points(str(tmp_path), psrr_project(tmp_path, specs))
+
+
+SWEEP = np.logspace(3, 8, 51)
+
+
+def sweep_run(folder, db, freq=SWEEP):
+    folder.mkdir(parents=True)
+    write_table(folder / "psrr_sweep.dat", ("frequency", "psrr_db"), [freq, db])
+    return folder
+
+
+def rejection(at_1meg, slope=20.0):
+    """A rejection flat below 300 kHz and falling at `slope` dB a decade above, at_1meg at 1 MHz."""
+    corner = 3e5
+    return at_1meg + slope * np.log10(1e6 / corner) - slope * np.log10(np.maximum(SWEEP, corner) / corner)
+
+
+def test_psrr_sweep_reads_and_gives_its_points(tmp_path):
+    print("a sweep with 25 dB at 1 MHz falling 20 dB a decade: 25, 5 and -15 dB at 1, 10, 100 MHz")
+    sweep_run(tmp_path / "tt", rejection(25.0))
+    freq, db = datasheet.psrr_data(str(tmp_path), {("tt", None): "tt"})["tt"]
+    assert [datasheet.sweep_at(freq, db, f, "tt") for f in (1e6, 1e7, 1e8)] == \
+        [pytest.approx(25.0, abs=1e-6), pytest.approx(5.0, abs=1e-6), pytest.approx(-15.0, abs=1e-6)]
+    with pytest.raises(DatasheetError, match="no point of the sweep at 1.5 MHz"):
+        datasheet.sweep_at(freq, db, 1.5e6, "tt")
+
+
+@pytest.mark.parametrize("freq", [np.logspace(3, 7, 41), np.logspace(4, 8, 41), SWEEP[::-1]],
+                         ids=["stops-at-10meg", "starts-at-10k", "falling"])
+def test_psrr_sweep_short_or_backwards_fails(tmp_path, freq):
+    sweep_run(tmp_path / "tt", np.full(len(freq), 30.0), freq=freq)
+    with pytest.raises(DatasheetError, match="sweep runs|does not rise"):
+        datasheet.psrr_data(str(tmp_path), {("tt", None): "tt"})
+
+
+def test_psrr_sweep_missing_fails_and_points_to_the_log(tmp_path):
+    (tmp_path / "tt").mkdir()
+    with pytest.raises(DatasheetError, match="psrr_sweep.dat: cannot read .*run.log"):
+        datasheet.psrr_data(str(tmp_path), {("tt", None): "tt"})
+
+
+@pytest.mark.parametrize("order", [["tt", "ff_cold"], ["ff_cold", "tt"]], ids=["tt-first", "ff_cold-first"])
+def test_psrr_table_takes_the_least_corner_in_either_order(tmp_path, order):
+    print("tt 30, 10, -10 dB at 1, 10, 100 MHz; ff_cold 24, 14, 4 dB: the least at each, named")
+    at = {"tt": (rejection(30.0)), "ff_cold": rejection(24.0, slope=10.0)}
+    for corner in order:
+        sweep_run(tmp_path / corner, at[corner])
+    data = datasheet.psrr_data(str(tmp_path), {(c, None): c for c in order})
+    project = psrr_project(tmp_path)
+    rows = datasheet.psrr_rows(data, datasheet.psrr_points(str(tmp_path), project), project)
+    least = [row[3 + len(order)] for row in rows]
+    assert least == ["24.0 (ff_cold)", "10.0 (tt)", "-10.0 (tt)"]
+    assert rows[0][:3] == ("1 MHz", "`psrr`", "≥ 30 dB (stretch)")
+    assert rows[2][:3] == ("100 MHz", "`psrr_100meg`", "≥ 20 dB")
+    assert rows[0][3:3 + len(order)] == tuple("30.0" if c == "tt" else "24.0" for c in order)
+    assert rows[0][-1] == "24.7 dB (ff_cold), missed, schematic"
+
+
+def test_frequencies_read_in_their_unit():
+    assert [datasheet.fmt_freq(f) for f in (1e3, 1e6, 1e7, 1e8, 500.0)] == \
+        ["1 kHz", "1 MHz", "10 MHz", "100 MHz", "500 Hz"]
+
+
+def test_ratio_and_psrr_plots_are_small_640_by_420_pngs(tmp_path):
+    ratio_case(tmp_path / "runs" / "tt", tweak={(3, 1): 7.52 / 7.5})
+    ratio_case(tmp_path / "runs" / "ss", step=1.8e-6)
+    data = datasheet.ratio_data(str(tmp_path / "runs"), {("tt", None): "tt", ("ss", None): "ss"})
+    sweep_run(tmp_path / "runs" / "st", rejection(30.0))
+    sweep = datasheet.psrr_data(str(tmp_path / "runs"), {("tt", None): "st"})
+    project = psrr_project(tmp_path)
+    names = [datasheet.plot_ratio(str(tmp_path), data, ["tt", "ss"], 0.5, "test"),
+             datasheet.plot_psrr(str(tmp_path), sweep, datasheet.psrr_points(str(tmp_path), project), "test")]
+    assert names == ["datasheet_ratio.png", "datasheet_psrr.png"]
+    for name in names:
+        assert png_size(tmp_path / name) == (640, 420)
+        assert (tmp_path / name).stat().st_size < 60_000
+
+
+# ---- the two sections' text -----------------------------------------------------
+
+CODE_BENCHES = {"ratio_err": "ratio", "code0": "ratio", "step_3sigma": "step_mismatch",
+                "nonmonotonic": "step_mismatch", "code_midrail": "code_midrail", "compliance_code7": "compliance",
+                "recode_out": "recode", "recode_ready": "recode", "recode_hold": "recode"}
+
+
+def code_project(leave_out=()):
+    corners = [{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27},
+               {"name": "ss", "process": "ss", "vdd": 1.62, "temp": -40}]
+    joined = []
+    for name, bench in CODE_BENCHES.items():
+        if name in leave_out:
+            continue
+        unit = "us" if name in ("recode_out", "recode_ready") else "%"
+        spec = {"name": name, "figure": f"{bench}.x", "max": 0.5, "about": f"the row {name}"}
+        joined.append((spec, datasheet.parse_table_line(
+            f"| the row {name} | at most 0.5 | 0.125 | {unit} | ss | 0.1 | 0.125 | met |")))
+    kinds = {bench: "macro" for bench in CODE_BENCHES.values()}
+    return datasheet.Project({"bench": []}, corners, ALL, {c: f"build/gds/{c}.gds" for c in ALL}, {}, "", "",
+                             joined, {}, {}, kinds)
+
+
+def code_runs(root):
+    ratio_case(root / "runs" / "tt", tweak={(3, 1): 7.52 / 7.5})
+    ratio_case(root / "runs" / "ss", step=1.8e-6)
+    runs = {("tt", None): "runs/tt", ("ss", None): "runs/ss"}
+    return SimpleNamespace(ratio=datasheet.ratio_data(str(root), runs), ratio_runs=runs,
+                           views={"ratio_code": "extracted macro", "psrr_sweep": "extracted macro"})
+
+
+def test_ratio_code_section_says_the_rules_and_gives_the_figures(tmp_path):
+    print("the section gives the code's formula, the rules of use, every row with its view, "
+          "the worst running change and the table")
+    text = "\n".join(datasheet.code_lines(str(tmp_path), code_project(), code_runs(tmp_path),
+                                          {"tt": (2.2, 1.9), "ss": (2.5, 1.2)}, "datasheet_ratio.png"))
+    for words in ("code = 4·ck_2 + 2·ck_1 + ck_0", "output k sinks code × I(4)/4",
+                  "10.000 µA at tt in the runs below, so a step of 2.500 µA",
+                  "a step is 1.800 µA (ss) to 2.500 µA (tt)",
+                  "Write the codes while pd = 1, or before power-up", "at pd's release",
+                  "tie unused code pins low", "supply must be up, and the codes at their levels, before pd falls",
+                  "A change while running is outside the specification",
+                  "up to 2.5 % of their current (ss, run_pp_pct)", "after 1.9 µs (tt, run_settle_us)",
+                  "worst 0.125 µs (ss) and 0.125 µs (ss)",
+                  "is +0.200 % of I(4) (output 2 at code 3, tt)", "0.200 % (tt), against ±0.5 % (row `ratio_err`)",
+                  "| tt | 2.2 | 1.9 |", "| ss | 2.5 | 1.2 |",
+                  "| tt | 2 | 0.002 | 2.500 | 5.000 | 7.520 | 10.000 | 12.500 | 15.000 | 17.500 | +0.200 (code 3) |",
+                  "![current against code](datasheet_ratio.png)"):
+        assert words in text, words
+    for name in CODE_BENCHES:
+        assert f"| `{name}` | the row {name} | at most 0.5 |" in text
+    assert text.count("| extracted macro | met |") == len(CODE_BENCHES)
+
+
+@pytest.mark.parametrize("name", ["code_midrail", "recode_hold", "ratio_err"])
+def test_ratio_code_section_without_one_of_its_rows_fails(tmp_path, name):
+    with pytest.raises(DatasheetError, match=f"no row {name}"):
+        datasheet.code_lines(str(tmp_path), code_project(leave_out=(name,)), code_runs(tmp_path),
+                             {"tt": (2.2, 1.9), "ss": (2.5, 1.2)}, "datasheet_ratio.png")
+
+
+@pytest.mark.parametrize("where, note", [("ff_cold", False), ("ss freq=100meg", True)], ids=["swept", "not-swept"])
+def test_supply_rejection_section_table_and_a_worst_corner_the_sweep_misses(tmp_path, where, note):
+    print("tt 30 dB and ff_cold 24 dB at 1 MHz; a row whose worst was at ss, which the sweep skips, is said")
+    for corner, db in (("tt", rejection(30.0)), ("ff_cold", rejection(24.0, slope=10.0))):
+        sweep_run(tmp_path / "sweeps" / corner, db)
+    runs = code_runs(tmp_path)
+    runs.psrr_runs = {("tt", None): "sweeps/tt", ("ff_cold", None): "sweeps/ff_cold"}
+    runs.psrr = datasheet.psrr_data(str(tmp_path), runs.psrr_runs)
+    project = psrr_project(tmp_path)
+    line = PSRR_LINE.replace("| ff_cold |", f"| {where} |")
+    project.joined[0] = (project.joined[0][0], datasheet.parse_table_line(line))
+    points = datasheet.psrr_points(str(tmp_path), project)
+    text = "\n".join(datasheet.psrr_lines(str(tmp_path), project, runs, points, "datasheet_psrr.png"))
+    assert "| 1 MHz | `psrr` | ≥ 30 dB (stretch) | 30.0 | 24.0 | 24.0 (ff_cold) | 24.7 dB (ff_cold), missed" in text
+    assert "| 100 MHz | `psrr_100meg` | ≥ 20 dB | -10.0 | 4.0 | -10.0 (tt) |" in text
+    assert "The sweep runs at tt and ff_cold" in text
+    assert ("found its least rejection for row `psrr_100meg` at ss freq=100meg" in text) == note

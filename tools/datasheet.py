@@ -24,9 +24,17 @@ project's root (DIR, default the folder above tools/). It reads:
 - the datasheet's own runs, build/signoff/tahgm_datasheet.sim.BENCH/spec/BENCH/RUN/
   of datasheet/tahgm_datasheet.toml: gm_temp (gm_op.dat, gm_ac.dat, through
   tools/gmr.py) at every corner and at TEMPS, startup_wave (startup.dat) at
-  every corner on the 1 us ramp, noise_spectrum (noise1..4.dat) at tt, and
+  every corner on the 1 us ramp, noise_spectrum (noise1..4.dat) at tt,
   pdcurrent (`ipd_ua = X` and `ipd_peak_ua = X` in run.log, pdcurrent.dat)
-  at tt, ss and ff. The Makefile's datasheet target makes exactly these runs.
+  at tt, ss and ff, ratio_code (the ratio bench's operating points
+  ratio_code0..7 and ratio_rel.dat, through tools/ratio.py) at every corner,
+  and psrr_sweep (psrr_sweep.dat, output 2's rejection from 1 kHz to 100 MHz)
+  at tt and ff_cold. The Makefile's datasheet target makes exactly these runs;
+- the last `signoff run` of signoff/tahgm.toml again: the recode bench's
+  run.log at every corner, build/signoff/tahgm/spec/recode/CORNER/run.log
+  (run_pp_pct and run_settle_us: a code changed while running);
+- benches/psrr.sp's default frequency (.param freq), for the psrr row that
+  names none.
 
 A row's view names the netlists it was judged on, from the X lines of its
 bench's deck: "extracted macro" for a deck that instantiates tahgm (the
@@ -35,10 +43,12 @@ that instantiates the leaf blocks (each block's own extraction, with the
 routes' capacitance from the macro in benches/route_caps.inc), "model" for
 the model bench's command (tools/model_bench.py), and "schematic" when none
 of the cells that the bench uses was drawn in the run; a leaf block not drawn
-is named, as in "extracted blocks (ready block schematic)". A deck that
-instantiates neither or both, or a bench with no deck other than the model
-bench, is an error. A cell counts as drawn in a run when the configuration
-gives it a layout and the report lists that layout among its inputs.
+is named, as in "extracted blocks (ready block schematic)". A bench with a
+command in place of a deck (step_mismatch) runs its own decks on its `cell`:
+the macro's view for the cell tahgm, the blocks' for leaf blocks. A deck that
+instantiates neither or both, or a command bench on neither, is an error. A
+cell counts as drawn in a run when the configuration gives it a layout and
+the report lists that layout among its inputs.
 
 Anything missing or unreadable (a file, a report section, a table line, a
 row without its table line, a run folder, a bench's failing 999, a port of
@@ -65,14 +75,14 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from tools import gmr, noise_int, wrdata  # noqa: E402
+from tools import gmr, noise_int, ratio, wrdata  # noqa: E402
 
 CONFIG = "signoff/tahgm.toml"
 DS_CONFIG = "datasheet/tahgm_datasheet.toml"
 TOP = "ip/tahgm.spice"
 MACRO = "tahgm"                            # the whole IP drawn as one cell
 MACRO_CONFIG = "signoff/tahgm_macro.toml"  # its own configuration (the blocks': signoff/CELL.toml)
-MODEL_COMMAND = "tools/model_bench.py"     # the model bench's command, the one bench with no deck
+MODEL_COMMAND = "tools/model_bench.py"     # the model bench's command (runs on the blocks it names)
 PENDING = "signoff/pending"
 ROUTE_CAPS = "benches/route_caps.inc"     # the routes' capacitance for the benches that wire the blocks
 TEMPS = (-40.0, 0.0, 27.0, 85.0, 125.0)   # degC, as `make datasheet` passes them
@@ -86,6 +96,14 @@ DPI = 100
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 STATUS = re.compile(r"^(met|missed|not measured)(?: on the ([a-z]+(?: [a-z]+)*))?( \(stretch\))?$")
 RUN_PARAM = re.compile(r"^(temp|vdd|ramp)_(.+)$")
+CODES = tuple(range(8))                    # the ratio code of an output, 0 to 7
+CODE_ROWS = ("ratio_err", "code0", "step_3sigma", "nonmonotonic", "code_midrail", "compliance_code7",
+             "recode_out", "recode_ready", "recode_hold")
+PSRR_CORNERS = ("tt", "ff_cold")           # the rejection sweep: typical, and the worst corner at 1 MHz
+PSRR_FIGURE = "psrr.psrr_db"               # the rows' figure; the bench's frequency is its param freq
+PSRR_SPAN = (1e3, 1e8)                     # Hz, the sweep of datasheet/psrr_sweep.sp
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15}
 
 
 class DatasheetError(Exception):
@@ -211,7 +229,8 @@ def parse_table_line(line, origin="table.md"):
     text = line.strip()
     if not (text.startswith("|") and text.endswith("|")) or len(text) < 2:
         raise DatasheetError(f"{origin}: not a table line: '{text}'")
-    cells = [cell.strip() for cell in text[1:-1].split("|")]
+    # a cell's own "|" is written \| in the table (as md_table writes it)
+    cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", text[1:-1])]
     if len(cells) != len(TABLE_HEADER):
         raise DatasheetError(f"{origin}: {len(cells)} cells, the table has {len(TABLE_HEADER)}: '{text}'")
     about, limit, worst, unit, where, least, greatest, status = cells
@@ -325,13 +344,23 @@ def deck_instances(root, rel):
 def bench_kind(root, bench, cells):
     """What a [[bench]] runs on: "macro" when its deck instantiates the macro
     (MACRO), "blocks" when it instantiates leaf cells (the other `cells`), and
-    "model" for the model bench's command; anything else is an error."""
+    "model" for the model bench's command. A bench with a command in place of
+    a deck runs its own decks on its `cell`: "macro" for the macro alone,
+    "blocks" for leaf cells; anything else is an error."""
     name = bench.get("name", "?")
     if "deck" not in bench:
         if MODEL_COMMAND in bench.get("command", "").split():
             return "model"
+        own = bench.get("cell") or []
+        own = [own] if isinstance(own, str) else list(own)
+        leaves = {cell for cell in cells if cell != MACRO}
+        if own == [MACRO]:
+            return "macro"
+        if own and set(own) <= leaves:
+            return "blocks"
         raise DatasheetError(f"bench {name}: no deck, and its command is not the model bench's "
-                             f"({MODEL_COMMAND}): its view is unknown")
+                             f"({MODEL_COMMAND}) nor one on the cell {MACRO} or on leaf blocks "
+                             f"(cell = {own or 'none'}): its view is unknown")
     used = {sub for _, sub in deck_instances(root, bench["deck"])}
     leaves = sorted(used & {cell.lower() for cell in cells if cell != MACRO})
     if MACRO in used and leaves:
@@ -419,6 +448,14 @@ def fmt_amps(ua):
 
 def fmt_temp(temp):
     return f"{temp:g} °C"
+
+
+def fmt_freq(hz):
+    """1000 -> '1 kHz', 1e7 -> '10 MHz'."""
+    for scale, unit in ((1e9, "GHz"), (1e6, "MHz"), (1e3, "kHz")):
+        if abs(hz) >= scale:
+            return f"{hz / scale:g} {unit}"
+    return f"{hz:g} Hz"
 
 
 # ---- the datasheet's own runs ------------------------------------------------
@@ -544,6 +581,189 @@ def printed_figure(root, folder, name):
     if value is None or value == FAIL:
         raise DatasheetError(f"{rel}: {name} = {found[0]}: the bench could not measure")
     return value
+
+
+def ratio_data(root, runs):
+    """{corner: (currents, err_pct)} of the ratio bench's runs: currents[k][c]
+    in uA, output k + 1 at code c, from its operating points ratio_code0 ..
+    ratio_code7; err_pct its figure ratio_err_pct through tools/ratio.py (the
+    release from a long power-down included), whose progress lines are kept
+    back and shown with an error."""
+    data = {}
+    for (corner, _), folder in runs.items():
+        path = os.path.join(root, folder)
+        told = io.StringIO()
+        try:
+            points = [ratio.read_point(path, f"ratio_code{c}", ("code",) + ratio.OUTS) for c in CODES]
+            with contextlib.redirect_stderr(told):
+                figures = dict(ratio.measure_folder(path))
+        except wrdata.DataError as exc:
+            raise DatasheetError(f"{folder}: {exc}") from None
+        for c, point in zip(CODES, points):
+            if point["code"] != c:
+                raise DatasheetError(f"{folder}/ratio_code{c}: code column reads {point['code']:g}")
+        if figures.get("ratio_err_pct", FAIL) == FAIL:
+            raise DatasheetError(f"{folder}: tools/ratio.py found an output off (ratio_err_pct = 999): "
+                                 f"{told.getvalue().strip()}")
+        currents = np.array([[point[name] * 1e6 for point in points] for name in ratio.OUTS])
+        data[corner] = (currents, figures["ratio_err_pct"])
+    return data
+
+
+def code_errors(currents, origin):
+    """err[k][c] = 100 * (I(c) / I(4) - c / 4) of each output, signed, in % of
+    its own current at code 4; an output below tools/ratio.py's floor at code 4
+    is off, an error."""
+    i4 = currents[:, 4]
+    if np.any(i4 < ratio.I_FLOOR * 1e6):
+        raise DatasheetError(f"{origin}: an output sinks {float(np.min(i4)):.4g} µA at code 4: off")
+    return 100.0 * (currents / i4[:, None] - np.array(CODES) / 4.0)
+
+
+def worst_code_error(data):
+    """(corner, output, code, err) of the largest |err| over every corner,
+    output and code; the first of equals."""
+    found = []
+    for corner, (currents, _) in data.items():
+        errs = code_errors(currents, corner)
+        k, c = np.unravel_index(int(np.argmax(np.abs(errs))), errs.shape)
+        found.append((corner, int(k) + 1, int(c), float(errs[k, c])))
+    if not found:
+        raise DatasheetError("no ratio runs")
+    return max(found, key=lambda item: abs(item[3]))
+
+
+def ratio_summary(data, corners):
+    """The figures that the text quotes, each with its corner: the step
+    I(4)/4 (mean of the outputs) least and greatest, the largest error over
+    the operating points (worst_code_error), the largest ratio_err_pct (the
+    release counted), and the largest current at code 0 in uA."""
+    steps = [(c, float(data[c][0][:, 4].mean()) / 4) for c in corners]
+    _, release = extremes([(c, data[c][1]) for c in corners])
+    _, code0 = extremes([(c, float(np.max(np.abs(data[c][0][:, 0])))) for c in corners])
+    return {"step": extremes(steps), "point": worst_code_error({c: data[c] for c in corners}),
+            "release": release, "code0": code0}
+
+
+def ratio_rows(data, corners):
+    """The current-against-code table: a line an output at each corner, code 0
+    in nA, codes 1 to 7 in µA, and the output's largest error with its code."""
+    rows = []
+    for corner in corners:
+        currents, _ = data[corner]
+        errs = code_errors(currents, corner)
+        for k in range(currents.shape[0]):
+            c = int(np.argmax(np.abs(errs[k])))
+            rows.append((corner, k + 1, f"{currents[k, 0] * 1e3:.3g}",
+                         *[f"{currents[k, code]:.3f}" for code in CODES[1:]],
+                         f"{errs[k, c]:+.3f} (code {c})"))
+    return rows
+
+
+def recode_running(root, corners):
+    """{corner: (run_pp_pct, run_settle_us)} of the recode bench's second run (a
+    code changed while running) in the last signoff run, from each corner's
+    run.log; a missing corner, figure or a failing 999 is an error."""
+    name = config_name(root, CONFIG)
+    data = {}
+    for corner in corners:
+        folder = f"build/signoff/{name}/spec/recode/{corner}"
+        data[corner] = (printed_figure(root, folder, "run_pp_pct"), printed_figure(root, folder, "run_settle_us"))
+    return data
+
+
+def recode_worst(recode, corners):
+    """((corner, largest run_pp_pct), (corner, longest run_settle_us))."""
+    return (extremes([(c, recode[c][0]) for c in corners])[1],
+            extremes([(c, recode[c][1]) for c in corners])[1])
+
+
+def spice_number(text, origin):
+    """A SPICE number such as 10meg, 1k, 2.5u or 1e6 (ngspice's scale
+    suffixes, in any case; m is milli, meg mega); anything else is an error."""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", str(text).strip().lower())
+    if not match:
+        raise DatasheetError(f"{origin}: '{text}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+
+
+def deck_param(root, rel, name):
+    """The value of `.param name=value` in a deck: its one such assignment."""
+    pattern = re.compile(rf"^\.param\b.*?\b{re.escape(name)}\s*=\s*([^\s{{}}]+)", re.IGNORECASE)
+    found = [m.group(1) for m in map(pattern.match, read_text(root, rel).splitlines()) if m]
+    if len(found) != 1:
+        raise DatasheetError(f"{rel}: {len(found)} '.param {name}=' lines, expected 1")
+    return spice_number(found[0], f"{rel}: .param {name}")
+
+
+def psrr_points(root, project):
+    """[(spec, TableRow, frequency in Hz)] of every row on the psrr bench's
+    figure, by frequency: a row's own `at` freq, else the deck's default. A
+    row without a lower bound, or with a list of frequencies, is an error."""
+    bench = next((b for b in project.config.get("bench", []) if b["name"] == PSRR_FIGURE.split(".")[0]), None)
+    if bench is None or "deck" not in bench:
+        raise DatasheetError(f"{CONFIG}: no [[bench]] {PSRR_FIGURE.split('.')[0]} with a deck")
+    default = None
+    points = []
+    for spec, row in project.joined:
+        if spec.get("figure") != PSRR_FIGURE:
+            continue
+        if "min" not in spec:
+            raise DatasheetError(f"{CONFIG}: row {spec['name']} on {PSRR_FIGURE} has no min")
+        freq = spec.get("at", {}).get("freq")
+        if isinstance(freq, list):
+            raise DatasheetError(f"{CONFIG}: row {spec['name']} reads {len(freq)} frequencies, the datasheet one")
+        if freq is None:
+            default = deck_param(root, bench["deck"], "freq") if default is None else default
+            freq = default
+        else:
+            freq = spice_number(freq, f"{CONFIG}: row {spec['name']}")
+        points.append((spec, row, freq))
+    if not points:
+        raise DatasheetError(f"{CONFIG}: no row on {PSRR_FIGURE}")
+    return sorted(points, key=lambda point: point[2])
+
+
+def psrr_data(root, runs):
+    """{corner: (frequency in Hz, rejection in dB)} of each psrr_sweep run's
+    psrr_sweep.dat; a sweep that does not rise through 1 kHz to 100 MHz is an error."""
+    data = {}
+    for (corner, _), folder in runs.items():
+        path = os.path.join(root, folder, "psrr_sweep.dat")
+        try:
+            table = wrdata.read_table(path, ("frequency", "psrr_db"))
+        except wrdata.DataError as exc:
+            raise DatasheetError(f"{exc} (the deck writes no sweep when output 2 is off; see its run.log)") from None
+        freq, db = table["frequency"], table["psrr_db"]
+        if len(freq) < 2 or np.any(np.diff(freq) <= 0):
+            raise DatasheetError(f"{path}: frequency does not rise")
+        if freq[0] > PSRR_SPAN[0] * (1 + 1e-6) or freq[-1] < PSRR_SPAN[1] * (1 - 1e-6):
+            raise DatasheetError(f"{path}: the sweep runs {freq[0]:g} to {freq[-1]:g} Hz, not "
+                                 f"{PSRR_SPAN[0]:g} to {PSRR_SPAN[1]:g} Hz")
+        data[corner] = (freq, db)
+    return data
+
+
+def sweep_at(freq, values, f, origin):
+    """The value at the sweep's point f (within 1 ppm); no such point is an error."""
+    near = np.flatnonzero(np.abs(freq / f - 1) <= 1e-6)
+    if len(near) != 1:
+        raise DatasheetError(f"{origin}: no point of the sweep at {fmt_freq(f)}")
+    return float(values[near[0]])
+
+
+def psrr_rows(data, points, project):
+    """The rejection table: a line each row's frequency, with each sweep
+    corner's value, their least, and the row as the last signoff run judged it."""
+    rows = []
+    for spec, row, f in points:
+        values = [(corner, sweep_at(freq, db, f, f"psrr_sweep {corner}")) for corner, (freq, db) in data.items()]
+        (low_at, low), _ = extremes(values)
+        judged = "not measured" if row.worst is None else f"{row.worst:.1f} dB ({row.where}), {row.state}"
+        bound = f"≥ {spec['min']:g} dB" + (" (stretch)" if spec.get("stretch") else "")
+        rows.append((fmt_freq(f), f"`{spec['name']}`", bound, *[f"{v:.1f}" for _, v in values],
+                     f"{low:.1f} ({low_at})", f"{judged}, {project.view(spec_bench(spec, project.kinds))}"))
+    return rows
 
 
 MODEL_KEYS = ("i0", "vdd0", "t0", "av", "at", "g1", "g2", "g3", "g4", "sw", "kf", "iq", "ipd")
@@ -691,6 +911,55 @@ def plot_pd(doc, data, source):
     return save(fig, doc, "datasheet_pdcurrent.png", source)
 
 
+def plot_ratio(doc, data, corners, limit, source):
+    """Left: each corner's current against code, the mean of the four outputs;
+    right: each corner's error at each code (the output furthest from code/4),
+    against the ratio_err row's limit."""
+    plt = pyplot()
+    fig, (ax_i, ax_e) = plt.subplots(1, 2, figsize=FIG_SIZE)
+    for corner in corners:
+        currents, _ = data[corner]
+        errs = code_errors(currents, corner)
+        worst = errs[np.argmax(np.abs(errs), axis=0), np.arange(len(CODES))]
+        line, = ax_i.plot(CODES, currents.mean(axis=0), marker="o", markersize=3, linewidth=1, label=corner)
+        ax_e.plot(CODES, worst, marker="o", markersize=3, linewidth=1, color=line.get_color(), label=corner)
+    for bound in (-limit, limit):
+        ax_e.axhline(bound, color="k", linestyle="--", linewidth=0.8)
+    ax_e.set_ylim(-1.3 * limit, 1.3 * limit)
+    ax_i.set(xlabel="code", ylabel="output current, mean of four (µA)", title="current against code")
+    ax_e.set(xlabel="code", ylabel="I(code)/I(4) − code/4 (% of I(4))", title=f"ratio error, limit ±{limit:g} %")
+    for ax in (ax_i, ax_e):
+        ax.set_xticks(CODES)
+        ax.grid(True, alpha=0.3)
+    ax_i.legend(title="corner", fontsize="small")
+    fig.tight_layout()
+    return save(fig, doc, "datasheet_ratio.png", source)
+
+
+def plot_psrr(doc, data, points, source):
+    """Rejection against frequency, a line a corner, each row's bound marked
+    at its frequency and each corner's value there dotted."""
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=FIG_SIZE)
+    for corner, (freq, db) in data.items():
+        line, = ax.semilogx(freq, db, linewidth=1, label=corner)
+        ax.plot([f for _, _, f in points], [sweep_at(freq, db, f, corner) for _, _, f in points], "o",
+                markersize=4, color=line.get_color())
+    for spec, _, f in points:
+        ax.plot([f / 1.6, f * 1.6], [spec["min"]] * 2, color="k", linewidth=2)
+        ax.annotate(f"{spec['name']}\n≥ {spec['min']:g} dB" + (" (stretch)" if spec.get("stretch") else ""),
+                    (f, spec["min"]), textcoords="offset points", xytext=(0, -4), ha="center", va="top",
+                    fontsize="x-small")
+    low = min(min(float(np.min(db)) for _, db in data.values()), min(spec["min"] for spec, _, _ in points))
+    ax.set_ylim(bottom=low - 8)
+    ax.set(xlabel="supply frequency (Hz)", ylabel="(dVDD/VDD)/(dIout/Iout) (dB)",
+           title="supply rejection of output 2")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(title="corner", fontsize="small")
+    fig.tight_layout()
+    return save(fig, doc, "datasheet_psrr.png", source)
+
+
 # ---- the parts of the datasheet -------------------------------------------------
 
 PORTS = [
@@ -698,15 +967,19 @@ PORTS = [
     (r"vss", "supply", "ground"),
     (r"pd", "input", "power-down, active high: core and outputs off, ready low, start-up re-armed; "
                      "releasing it starts the IP as from a supply ramp. Drive it from logic on vdd"),
-    (r"iout1", "output", "10 µA NMOS sink, cascoded: the output that biases your replica device, "
-                         "whose gm·R the gm rows judge (in the gm bench, 5 units of the core's M1 unit, "
-                         "source on this pin)"),
-    (r"iout[2-4]", "output", "10 µA NMOS sink, cascoded; output voltage 0.45 to 1.62 V (compliance row)"),
+    (r"iout1", "output", "NMOS sink, cascoded, 10 µA at code 4 (code × 2.5 µA, section Ratio codes): the "
+                         "output that biases your replica device, whose gm·R the gm rows judge (in the gm "
+                         "bench, 5 units of the core's M1 unit, source on this pin)"),
+    (r"iout[2-4]", "output", "NMOS sink, cascoded, 10 µA at code 4 (code × 2.5 µA, section Ratio codes); "
+                             "output voltage 0.45 to 1.62 V (compliance rows)"),
     (r"ready", "output", "bias-ready: high once every output is within 1 % of its final value; "
                          "low in power-down and at once on any collapse of the core current; "
                          "held low from a supply of 0.4 V until the outputs are right by a 402 kΩ "
                          "pull-down, whatever its load (ready_ramp rows); "
                          "the benches load it with one kit inverter's input"),
+    (r"c([1-4])_([0-2])", "input", "bit {1} of output {0}'s ratio code (code = 4·c{0}_2 + 2·c{0}_1 + c{0}_0, "
+                                   "section Ratio codes); CMOS level on vdd, set while pd = 1 and taken at "
+                                   "pd's release; tie low if unused"),
 ]
 
 
@@ -730,8 +1003,9 @@ def port_rows(ports, vmin, vmax):
     rows = []
     for port in ports:
         for pattern, direction, text in PORTS:
-            if re.fullmatch(pattern, port):
-                rows.append((port, direction, text.format(vmin=vmin, vmax=vmax)))
+            match = re.fullmatch(pattern, port)
+            if match:
+                rows.append((port, direction, text.format(*match.groups(), vmin=vmin, vmax=vmax)))
                 break
         else:
             raise DatasheetError(f"{TOP}: port '{port}' has no description in tools/datasheet.py")
@@ -1106,6 +1380,10 @@ class Runs:
     spectra: list
     pd_runs: dict
     pd: dict
+    ratio_runs: dict
+    ratio: dict
+    psrr_runs: dict
+    psrr: dict
 
 
 def read_runs(root, project):
@@ -1129,23 +1407,43 @@ def read_runs(root, project):
     pd_runs = sim_runs(root, "pdcurrent", names, [(c, None) for c in PLOT_CORNERS])
     pd = pd_data(root, pd_runs)
     say(f"read {len(pd_runs)} pdcurrent runs")
-    return Runs(views, gm_runs, gm, su_runs, startup, noise_run, spectra, pd_runs, pd)
+    ratio_runs = sim_runs(root, "ratio_code", names, [(c, None) for c in names])
+    codes = ratio_data(root, ratio_runs)
+    say(f"read {len(ratio_runs)} ratio_code runs")
+    psrr_runs = sim_runs(root, "psrr_sweep", names, [(c, None) for c in PSRR_CORNERS])
+    psrr = psrr_data(root, psrr_runs)
+    say(f"read {len(psrr_runs)} psrr_sweep runs")
+    return Runs(views, gm_runs, gm, su_runs, startup, noise_run, spectra, pd_runs, pd, ratio_runs, codes,
+                psrr_runs, {c: psrr[c] for c in PSRR_CORNERS})
 
 
 SIM = f"signoff sim {DS_CONFIG}"
-DS_BENCHES = ("gm_temp", "startup_wave", "noise_spectrum", "pdcurrent")
+DS_BENCHES = ("gm_temp", "startup_wave", "noise_spectrum", "pdcurrent", "ratio_code", "psrr_sweep")
 TEMP_LIST = ",".join(f"{t:g}" for t in TEMPS)
 COMMANDS = {
     "gm": f"{SIM} gm_temp --at temp={TEMP_LIST}",
     "startup": f"{SIM} startup_wave --at ramp={RAMP}",
     "noise": f"{SIM} noise_spectrum --corner tt",
     "pd": f"{SIM} pdcurrent --corner {','.join(PLOT_CORNERS)}",
+    "ratio": f"{SIM} ratio_code",
+    "psrr": f"{SIM} psrr_sweep --corner {','.join(PSRR_CORNERS)}",
 }
 
 
-def draw_plots(doc, project, runs, model=None):
+def row_spec(project, name):
+    """(spec, TableRow) of the row `name` in the last signoff run."""
+    found = [(spec, row) for spec, row in project.joined if spec["name"] == name]
+    if not found:
+        raise DatasheetError(f"{CONFIG}: no row {name} in the last signoff run")
+    return found[0]
+
+
+def draw_plots(doc, project, runs, points, model=None):
     os.makedirs(doc, exist_ok=True)
+    ratio_limit = row_spec(project, "ratio_err")[0]["max"]
     return {
+        "ratio": plot_ratio(doc, runs.ratio, project.corner_names, ratio_limit, COMMANDS["ratio"]),
+        "psrr": plot_psrr(doc, runs.psrr, points, COMMANDS["psrr"]),
         "gm": plot_gm(doc, runs.gm, COMMANDS["gm"]),
         "startup": plot_startup(doc, runs.startup, project.corner_names, COMMANDS["startup"]),
         "noise": plot_noise(doc, runs.spectra, f"output current noise at tt ({project.corner('tt')['vdd']:g} V, "
@@ -1183,8 +1481,9 @@ def head_lines(root, project, command):
         "",
         "## What it is",
         "",
-        "tahgm holds the transconductance of your NMOS at gm = 1/R: four cascoded 10 µA sink "
-        "outputs from a self-biased beta-multiplier core, matched to a replica of your device.",
+        "tahgm holds the transconductance of your NMOS at gm = 1/R: four cascoded sink outputs from a "
+        "self-biased beta-multiplier core, matched to a replica of your device, each set by its own "
+        "3-bit ratio code from off to 17.5 µA in 2.5 µA steps, 10 µA at code 4.",
         "It starts from the zero-current state on any supply ramp, has a power-down pin and a "
         f"bias-ready output, and runs from {vmin:g} to {vmax:g} V over {tmin:g} to {tmax:g} °C.",
         "",
@@ -1239,9 +1538,19 @@ def spec_lines(project):
     kinds = {"macro": (f"its deck instantiates `{MACRO}`", f"their decks instantiate `{MACRO}`"),
              "blocks": ("its deck wires the leaf blocks", "their decks wire the leaf blocks"),
              "model": (f"`{MODEL_COMMAND}`", f"`{MODEL_COMMAND}`")}
-    views = [f"**{view}**: bench{'es' if len(names) > 1 else ''} {and_list(names)} "
-             f"({kinds[kind][len(names) > 1]}), on {view_text(view, project)}"
-             for (view, kind), names in benches.items()]
+    commands = {b["name"]: b for b in project.config.get("bench", []) if "deck" not in b}
+    views = []
+    for (view, kind), names in benches.items():
+        decks = [n for n in names if kind == "model" or n not in commands]
+        parts = [f"bench{'es' if len(decks) > 1 else ''} {and_list(decks)} ({kinds[kind][len(decks) > 1]})"
+                 ] if decks else []
+        for n in names:
+            if n not in decks:
+                cells = commands[n].get("cell")
+                cells = [cells] if isinstance(cells, str) else cells
+                parts.append(f"bench {n} (`{commands[n].get('command', '')}`, its own decks on the cell"
+                             f"{'s' if len(cells) > 1 else ''} {and_list(f'`{c}`' for c in cells)})")
+        views.append(f"**{view}**: {' and '.join(parts)}, on {view_text(view, project)}")
     drawn = list(project.drawn)
     return [
         "## Specification",
@@ -1292,6 +1601,122 @@ def current_lines(root, project, runs, png):
         f"outputs; tt at 27 °C is the reference.{twin_text}",
         "",
         *md_table(["corner", "least (µA)", "greatest (µA)", "against tt, 27 °C", "gm·R"], rows),
+        "",
+    ]
+
+
+def unit_text(unit):
+    return {"us": "µs", "uA": "µA", "uV": "µV"}.get(unit, unit)
+
+
+def row_worst_text(row):
+    """A row's worst as the last signoff run judged it, with its unit and where."""
+    if row.worst is None:
+        return "not measured"
+    return f"{fmt(row.worst, 4)} {unit_text(row.unit)} ({row.where})".replace("  ", " ")
+
+
+def code_lines(root, project, runs, recode, png):
+    """The ratio codes: pins, rules of use, their rows, and the current against code."""
+    data, names = runs.ratio, project.corner_names
+    i4_tt = float(data["tt"][0][:, 4].mean())
+    summary = ratio_summary(data, names)
+    (lo_at, lo), (hi_at, hi) = summary["step"]
+    w_corner, w_out, w_code, w_err = summary["point"]
+    rel_at, rel_err = summary["release"]
+    off_at, off = summary["code0"]
+    ratio_spec, _ = row_spec(project, "ratio_err")
+    rows = []
+    for name in CODE_ROWS:
+        spec, row = row_spec(project, name)
+        rows.append((f"`{name}`", spec.get("about", ""), row.limit, row_worst_text(row),
+                     project.view(spec_bench(spec, project.kinds)), spec_status(row, project.items.get(name))))
+    (pp_at, pp), (st_at, st) = recode_worst(recode, names)
+    out_row, ready_row, hold_row = (row_spec(project, n)[1] for n in ("recode_out", "recode_ready", "recode_hold"))
+    recode_view = project.view("recode")
+    return [
+        "## Ratio codes",
+        "",
+        "Each output k has a 3-bit ratio code on the pins ck_2, ck_1 and ck_0 (`c1_0` to `c4_2`): "
+        "code = 4·ck_2 + 2·ck_1 + ck_0, and output k sinks code × I(4)/4, where I(4) is its current at "
+        f"code 4, the specification's 10 µA ({i4_tt:.3f} µA at tt in the runs below, so a step of "
+        f"{i4_tt / 4:.3f} µA; over the corners a step is {lo:.3f} µA ({lo_at}) to {hi:.3f} µA ({hi_at}), "
+        "as I(4) follows the core current). Code 0 turns the output off (row `code0`); code 7 sinks "
+        "7/4 of I(4). Elsewhere in this datasheet every output is at code 4, unless its row says otherwise.",
+        "",
+        "- The code pins are CMOS inputs on vdd: drive them from logic on the IP's own supply. Each pin "
+        "drives its switch through two inverters, so a pin held between the rails still gives a "
+        "rail-level gate (row `code_midrail`), and a weak pull-down reads a floating pin as 0; tie unused "
+        "code pins low all the same.",
+        "- Write the codes while pd = 1, or before power-up. The outputs take them at pd's release, with "
+        f"the restart rows' timing: rows `recode_out` and `recode_ready`, worst {row_worst_text(out_row)} "
+        f"and {row_worst_text(ready_row)}; row `recode_hold`: outputs whose codes did not change keep "
+        f"their current within {row_worst_text(hold_row)}.",
+        "- The code drivers' supply must be up, and the codes at their levels, before pd falls: a code "
+        "that arrives after the release is a change while running.",
+        "- A change while running is outside the specification: a group that turns on or off moves "
+        "charge on its output's cascode gate line and on the lines that every output shares, so the "
+        "other outputs move too. The recode bench's second run records it: output 1 from code 7 to 3 "
+        f"while running, and outputs 2 to 4 moved by up to {pp:.3g} % of their current ({pp_at}, "
+        f"run_pp_pct) and were back within 0.1 % after {st:.3g} µs ({st_at}, run_settle_us), from the "
+        f"last `signoff run {CONFIG}` ({recode_view}, `build/signoff/tahgm/spec/recode/CORNER/run.log`):",
+        "",
+        *md_table(["corner", "run_pp_pct (%)", "run_settle_us (µs)"],
+                  [(c, f"{recode[c][0]:.3g}", f"{recode[c][1]:.3g}") for c in names]),
+        "",
+        "The rows of the codes, from the specification table above:",
+        "",
+        *md_table(["row", "what", "limit", "worst (where)", "view", "status"], rows),
+        "",
+        "### Current against code",
+        "",
+        f"Each output at each code, every output at the same code, into 1.0 V. The largest deviation "
+        f"from code × I(4)/4 over these points is {w_err:+.3f} % of I(4) (output {w_out} at code {w_code}, "
+        f"{w_corner}); with the bench's release from a long power-down at codes 1, 2, 4 and 7 counted too "
+        f"(its figure ratio_err_pct), {rel_err:.3f} % ({rel_at}), against ±{ratio_spec['max']:g} % "
+        f"(row `ratio_err`). At code 0 an output sinks at most {off * 1e3:.3g} nA ({off_at}, at the "
+        "corner's own temperature; row `code0` reads 125 °C).",
+        "",
+        f"![current against code]({png})",
+        "",
+        f"`{COMMANDS['ratio']}` (benches/ratio.sp with tools/ratio.py: one operating point a code), "
+        f"{runs.views['ratio_code']}, every corner at its own supply and temperature, runs in "
+        f"`{folder_of(runs.ratio_runs)}` dated {runs_date(root, runs.ratio_runs)}. Code 0 in nA, codes 1 to "
+        "7 in µA; the last column is the output's largest I(code)/I(4) − code/4, in % of I(4).",
+        "",
+        *md_table(["corner", "output", "0 (nA)", *[str(c) for c in CODES[1:]], "largest error (%)"],
+                  ratio_rows(data, names)),
+        "",
+    ]
+
+
+def psrr_lines(root, project, runs, points, png):
+    """Supply rejection against frequency, with the rows at its frequencies."""
+    corners = list(runs.psrr)
+    rows = psrr_rows(runs.psrr, points, project)
+    elsewhere = [f"row `{spec['name']}` at {row.where}" for spec, row, _ in points
+                 if row.where and row.where.split()[0] not in corners]
+    note = (f" The last signoff run found its least rejection for {and_list(elsewhere)}, a corner the "
+            "sweep does not run." if elsewhere else "")
+    return [
+        "## Supply rejection",
+        "",
+        "The rejection of output 2, (dVDD/VDD)/(dIout/Iout), with the outputs held at 1.0 V and the code "
+        "pins on the IP's own vdd, so that they move with the supply (the conservative reading). The "
+        "specification reads 1 MHz (row `psrr`, a stretch row); the project's rows `psrr_10meg` and "
+        "`psrr_100meg` read 10 and 100 MHz, where a die's clocks put its supply noise. The sweep runs at "
+        f"{and_list(corners)}: typical, and the corner with the least rejection at 1 MHz.{note}",
+        "",
+        *md_table(["frequency", "row", "limit", *[f"{c} (dB)" for c in corners], "least (corner)",
+                   "the row in the last signoff run: worst (where), status, view"], rows),
+        "",
+        f"![supply rejection against frequency]({png})",
+        "",
+        f"`{COMMANDS['psrr']}` (datasheet/psrr_sweep.sp: the circuit of benches/psrr.sp, swept by .ac from "
+        "1 kHz to 100 MHz, 10 points a decade), "
+        f"{runs.views['psrr_sweep']}, runs in `{folder_of(runs.psrr_runs)}` dated "
+        f"{runs_date(root, runs.psrr_runs)}. The rows' own figures come from the psrr bench in the last "
+        f"`signoff run {CONFIG}`, one frequency a run.",
         "",
     ]
 
@@ -1505,12 +1930,16 @@ def build(root, doc, command):
     faults = fault_rows(root)
     runs = read_runs(root, project)
     model = model_data(root, project)
+    recode = recode_running(root, project.corner_names)
+    points = psrr_points(root, project)
     head = head_lines(root, project, command)
     closing = closing_lines(root, faults)
     macro = [line for block in blocks if block.cell == MACRO for line in macro_lines(root, block)]
-    pngs = draw_plots(doc, project, runs, model=model["tt"][0])
+    pngs = draw_plots(doc, project, runs, points, model=model["tt"][0])
     return "\n".join(head + spec_lines(project) + current_lines(root, project, runs, pngs["gm"])
-                     + startup_noise_lines(root, runs, pngs) + supply_lines(root, project, runs, pngs["pd"])
+                     + code_lines(root, project, runs, recode, pngs["ratio"])
+                     + startup_noise_lines(root, runs, pngs) + psrr_lines(root, project, runs, points, pngs["psrr"])
+                     + supply_lines(root, project, runs, pngs["pd"])
                      + model_lines(project, model) + block_lines(blocks) + macro + closing)
 
 

@@ -120,9 +120,12 @@ Model).
 The datasheet, `doc/datasheet.md` (written by `make datasheet` from the
 last `signoff run` of each configuration and the datasheet's own runs),
 has every row with its view, the output current over corners and
-temperature, start-up, noise, the supply current in power-down, the
-model's fit at each corner, the drawn blocks and the macro with its pins,
-and the plots.
+temperature, the ratio codes (their pins and rules of use, and each
+output's current at codes 0 to 7 at every corner, from its own run of the
+ratio bench), start-up, noise, the supply rejection from 1 kHz to 100 MHz
+at tt and ff_cold (`datasheet/psrr_sweep.sp`), the supply current in
+power-down, the model's fit at each corner, the drawn blocks and the macro
+with its pins, and the plots.
 
 | row | limit | tt, extracted | worst, extracted (where) | worst, schematic (where) | bench (extracted view) |
 |---|---|---|---|---|---|
@@ -512,6 +515,6 @@ layouts, benches, faults, the project's corners and rows),
 `tahgm_mirror.toml`, `tahgm_ready.toml` (the drawn blocks),
 `tahgm_macro.toml` (the macro), the locked limits (copied),
 `pending` · `model/` the Verilog-A model · `crossings/` the configuration
-that `make crossings` runs · `datasheet/` the configuration and bench that
+that `make crossings` runs · `datasheet/` the configuration and benches that
 `make datasheet` runs · `doc/` the datasheet and its plots, design notes,
 review table, layout pictures.

@@ -1025,6 +1025,22 @@ width then set the macro's, so it was folded too, into two rows
   tahgm_core). The macro's reading of the top is left to its own
   redrawing.
 
+## 46. The datasheet generator could not read the modes' configuration
+
+- Seen: on the configuration with the codes, `tools/datasheet.py` stops
+  before it writes anything, for three reasons. The bench step_mismatch
+  has a command and no deck, and the generator knew only the model
+  bench's command, so the row step_3sigma had no view. The top's code pins
+  `c1_0` .. `c4_2` had no line in its port descriptions. And signoff
+  writes the bar in ratio_err's text (|I(code)/I(4) − code/4|) as `\|` in
+  spec/table.md (seen in `signoff sim signoff/tahgm.toml ratio ...
+  --schematic`), which the reader split into ten cells.
+- Fix: a bench with a command runs its own decks on its `cell`, so it
+  takes the macro's view for the cell tahgm and the blocks' for leaf
+  blocks, and anything else stays an error; each code pin is described
+  with its output and bit; a table line splits on unescaped bars only.
+  Each has its test in `tests/test_datasheet.py`.
+
 ## Crossings outside CI
 
 Run on 2026-12-26, 00:30 to 01:05 UTC, by `make crossings JOBS=8` on the
