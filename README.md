@@ -206,7 +206,7 @@ macro's extraction too:
 | fault | what it plants | caught by |
 |---|---|---|
 | schmitt_feedback_to_input | the start-up's Schmitt feedback drain tied to its input, in the schematic and the layout script | restart_out on the macro (999 µs at tt) |
-| output2_width_slipped | output 2's four mirror units 10 % wider (W 2.75 µm), in the schematic and the layout script | model_agreement (9.4 to 10.3 % over the corners) |
+| output2_width_slipped | output 2's mirror units 10 % wider (W 2.75 µm), in the schematic and the layout script | model_agreement (9.4 to 10.3 % over the corners, with output 2 of four units; the patch for its seven units not yet run, design notes, note 48) |
 | core_dummy_on_gate | a dummy of the core's 1:4 array strapped to vng, in the layout script | lvs of tahgm_core |
 
 What is still open, and why, is listed in `signoff/pending`, which CI

@@ -1002,6 +1002,65 @@ width then set the macro's, so it was folded too, into two rows
   point failed the same way each time. The cause was not traced; the
   schematic column of the README's results shows the miss.
 
+## 48. Drawing the mirror with its codes
+
+`$PYTHON_EXE layout/tahgm_layout.py tahgm_mirror` and `signoff run
+signoff/tahgm_mirror.toml -j 2` (drc, lvs, pex and mirror_compliance),
+2026-12-26, 03:32 UTC; figures below from `signoff extract
+signoff/tahgm_mirror.toml tahgm_mirror` (Magic, `cthresh 0`).
+
+- Drawn: the floor plan in `layout/mirror.py`'s docstring. The matched
+  array is 3 rows of 14 units, one orientation, dummies at every row end
+  (8 drawn; the schematic lists 4, and lvs drops dummies with every
+  terminal on vss). Every group of 2 and 4 units (the reference, each
+  output's bits 1 and 2) has its centroid on the array's centre exactly;
+  the six single units lie on the middle row, the horizontal centre line,
+  in pairs symmetric about the centre: bit 0 of outputs 1 and 2 at
+  −3.5 / +3.5 µm (half a pitch), of outputs 3 and 4 at −10.5 / +10.5 µm,
+  the sense legs at −17.5 / +17.5 µm; the script asserts all of it. Each
+  leg's switch stands over its cascode, turned so the current runs down
+  to the outputs' tracks at the bottom edge; the code logic, the n-well,
+  XRSW, XCSW and the vdd rail sit at the top, behind a p-tap strip and
+  the capacitors' row. 129.8 × 108.5 µm, 14 082 µm² (the mirror without
+  codes was 118.0 × 56.8 µm, 6 706 µm²), over the budget of about
+  9 500 µm² for the mirror with codes: compacting it goes with the MIM
+  over the array.
+- Result: SIGNOFF PASS; mirror_compliance 0.036 % at ss (limit 1 %).
+- Coupling to what moves with the supply (design review R33), extracted:
+  iout1..iout4 have 0 fF to vdd (the n-well is on vdd), to c1_0..c4_2, to
+  each ck_jb and sk_j and to vsw; vg1..vg4 have 0 fF to all of them;
+  vngf has 0 fF to vdd and 0.34 fF to the switch gates' columns and vsw,
+  which its track crosses on the way to the right edge. Each output's
+  largest coupling to another output's nets is its stubs crossing that
+  output's gk track: iout1–g2 0.33, iout2–g3 0.09, iout3–g4 0.15,
+  iout4–g3 0.22 fF; iout4 has 0.017 fF to isense1. Neighbouring gate
+  lines couple 15 to 29 fF (vg1–vg2 29.4, vg3–vg4 26.8, vg2–vg3 15.5 fF),
+  where the mirror without codes had one shared vngf. icas has 9.7 fF to
+  the logic: 3.5 fF to the code pins, which cross the pull-downs' gate
+  rails (icas), 5.8 fF to the switch gates beside and across icas's
+  riser from those rails, 0.1 fF to vdd.
+- The switches' length and XCSW's count are one constant each (SW_L,
+  N_CSW): a copy drawn with L = 0.15 and two XCSW against a schematic with
+  those sizes also gave SIGNOFF PASS (14 037 µm², mirror_compliance
+  0.036 %, the same zeros).
+- The planted fault output2_width_slipped now widens output 2's seven
+  units; its patch applies and the patched block passes drc and lvs. It
+  was not run in the macro's sign-off, which needs `layout/macro.py`
+  drawn to the new ports.
+- Failures on the way, each found by `signoff run ... --only drc,lvs`:
+  1. rpm.2: the lowest XRG lane's implant 0.70 µm from the first XRN
+     lane's. Fix: 1.03 µm, the resistor lanes' pitch.
+  2. nsdm.1: a switch's and its cascode's own implants 0.12 µm apart.
+     Fix: one nsdm over the legs.
+  3. li.3 and m1.2: the pull-down lanes' p-tap strips abutted the ring,
+     leaving 80 nm of li and 120 nm of met1 between their insets. Fix:
+     their li and met1 run on into the ring's.
+  4. lvs: g1 and g3 merged with icas, two XRG resistors shorted. The
+     stubs of the XRG lanes above channel P and of those under it stood
+     at the same x (each pad's left part), the one from above reaching
+     down past the icas track and the one from below up to it. Fix: the
+     lower lanes' stubs on each pad's right part, their stagger reversed.
+
 ## Crossings outside CI
 
 Run on 2026-12-26, 00:30 to 01:05 UTC, by `make crossings JOBS=8` on the
