@@ -75,7 +75,7 @@ XMDP2 d    hdb dr  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2
 XCD   d    vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 * ^ 1.06 pF of MIM (20.5 um before the codes): the mirror's 28 output units load vngf,
 *   so the reference line settles ~15 % later; at ss_cold_low ready follows the outputs
-*   of a pd release by 0.30 us (schematic, restart bench) (design notes, notes 36 and 46)
+*   of a pd release by 0.30 us (schematic, restart bench) (design notes, notes 36 and 47)
 * ---- level detector d -> db: NMOS at the mirror reference's current density against
 * a copy of the core current, so db falls as d passes the reference's Vgs ----
 XMDK  db   d   vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
