@@ -5,7 +5,7 @@
 * Each leg is unit(s) -> series switch -> cascode: the switch, an NMOS at the leg's unit
 * density (W=2.5 L=0.15 a unit), sits at ~0.3 V where a gate at vdd turns it hard on at every
 * corner; L=0.15 for the least gate-to-channel capacitance, which couples the gate's level
-* into the leg (design notes, note 48); the cascode, W=2.5 L=1 a unit, holds the units'
+* into the leg (design notes, note 49); the cascode, W=2.5 L=1 a unit, holds the units'
 * drains as before (Vdsat ~0.1 V)
 * ---- reference: 4 units on iref (the filter's input), an always-on switch, the cascode ----
 XMR1  xr    iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
@@ -111,7 +111,7 @@ XMB   icas  icas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 
 * ---- the switches' high level vsw: vdd through 100 kOhm, 1.8 pF to vss (two NMOS capacitors,
 * ~180 ns). An on switch's gate couples W*L*Cox (12 fF for the group of 4) into its leg,
 * whose cascode passes it to the output: with the gates on vdd, 11 dB of supply rejection
-* at 10 MHz (schematic, ff_cold; design notes, note 48). No DC current flows in vsw ----
+* at 10 MHz (schematic, ff_cold; design notes, note 49). No DC current flows in vsw ----
 XRSW  vdd   vsw  vss sky130_fd_pr__res_high_po_0p35 l=100
 XCSW1 vss   vsw  vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCSW2 vss   vsw  vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -1041,6 +1041,30 @@ width then set the macro's, so it was folded too, into two rows
   with its output and bit; a table line splits on unescaped bars only.
   Each has its test in `tests/test_datasheet.py`.
 
+## 47. Ready rose before the outputs had settled after a release at new codes (ss_cold_low)
+
+- Seen: `signoff sim signoff/tahgm.toml recode --corner
+  tt,ss,ff,ff_cold,ss_cold_low,ss_hot_low --schematic` (2026-12-26, 03:16
+  UTC): t_ready_us 999 at ss_cold_low and ss_hot_low. At ss_cold_low
+  every output was outside 1 % of its final value until 1.56 µs after the
+  release, and ready rose at 1.44 µs. The restart bench showed the same
+  shrinking margin: outputs settled 1.02–1.25 µs after a release on the
+  schematic before the codes (commit 4f3403f) and 1.23–1.44 µs with them,
+  ready at 1.46 µs in both.
+- Cause: the mirror's 28 output units (16 before) load vngf, most with an
+  off group's units in triode at Vds = 0 (design review R26), so the
+  reference line, charged by the core's current through the bypass, settles
+  about 15 % later; std's delay, charged by Icore/20 into Cd, did not grow
+  with it. Removed one at a time in copies of the restart run at
+  ss_cold_low, the vpc capacitor and the gk and icas capacitors did not
+  move the outputs' settling; without the start-up's pre-charge of icas
+  (XMHI) the outputs took 2.9 µs.
+- Fix: Cd from 20.5 to 23 µm a side (0.84 to 1.06 pF), the same ratio as
+  vngf's load. In the restart copy at ss_cold_low: outputs 1.44 µs, ready
+  1.63 µs with 22 µm and 1.74 µs with 23 µm; 23 µm was kept. The start-up
+  block keeps its box (`signoff run signoff/tahgm_startup.toml`: SIGNOFF
+  PASS, 6 462 µm²).
+
 ## 48. Drawing the mirror with its codes
 
 `$PYTHON_EXE layout/tahgm_layout.py tahgm_mirror` and `signoff run
@@ -1099,6 +1123,62 @@ signoff/tahgm_mirror.toml tahgm_mirror` (Magic, `cthresh 0`).
      at the same x (each pad's left part), the one from above reaching
      down past the icas track and the one from below up to it. Fix: the
      lower lanes' stubs on each pad's right part, their stagger reversed.
+
+## 49. Supply rejection at 10 and 100 MHz: the switches' gates carried the supply into the outputs
+
+- Seen: the first schematic with the codes, `signoff sim signoff/tahgm.toml
+  psrr --at freq=1meg,10meg,100meg --schematic`: with the switches' gates
+  driven from vdd, 6.6 dB (tt) and 2.5 dB (ff_cold) at 10 MHz, −12.1 and
+  −16.0 dB at 100 MHz.
+- Cause: an on switch's gate sits at its inverter's supply, and its
+  gate-to-channel capacitance (W·L·Cox, 41 fF for the group of four at
+  L = 0.5) puts C·dV/dt into its leg between the units and the cascode,
+  which passes it to the output. The reference's always-on switch did the
+  same into iref.
+- Fix, in two steps, read on copies of the ff_cold run swept by hand:
+  1. the switches' high level vsw, vdd through 100 kΩ with 0.91 pF to vss,
+     for the second inverters and the always-on switches: 20.0, 22.7 and
+     22.3 dB at 1, 10 and 100 MHz (ff_cold);
+  2. the switches at L = 0.15 (a third of the capacitance; the drop they
+     add only moves the units' drains, which the ratio does not see) and
+     vsw's capacitance doubled: 21.4, 40.5 and 36.2 dB. With L = 0.15 and
+     vsw shorted to vdd: 23.5, 11.4 and −2.6 dB, so the filter is what
+     holds the high frequencies. Code-0 leakage with L = 0.15: 1.55 nA at
+     ff, 125 °C (ratio bench).
+  On the same copies the gk capacitors and the icas capacitor moved the
+  schematic by less than 1.5 dB (their path is the routes', read on the
+  macro).
+
+## 50. The code pins' pull-down stopped the operating point at ss
+
+- Seen: `signoff sim signoff/tahgm.toml psrr gm --corner ss,ss_cold_low
+  --schematic`: dynamic gmin, true gmin and source stepping failed, then
+  the transient operating point ("timestep too small"), at ss and
+  ss_cold_low; tt converged.
+- Cause: the twelve pull-downs, nfet W = 0.42 L = 20. Removed from a copy
+  of the deck, the point converged; with W = 0.5 it converged too, and
+  with the gate on vdd at W = 0.42 it failed again. The W = 0.42, L = 20
+  device was not traced further.
+- Fix: W = 0.5 L = 20, gate on icas (0.6 µA at tt; several µA while the
+  start-up holds icas at vdd, when the code is taken).
+
+## 51. The step mismatch first read the core's spread as the steps'
+
+- Seen: the first step_mismatch (tt, schematic, 30 seeds) gave 0.090
+  steps at output 4's step 3 to 4, against R27's estimate of 0.064, and
+  every one-unit step at about 0.052.
+- Cause: each step was divided by one mean step over all samples. A
+  sample's whole output (every code) moves with the core's and the
+  reference's mismatch, 1.6–1.9 % (σ), a gain shared by the codes, and
+  that gain moved every step.
+- Fix: each step in the same output's own mean step of that sample,
+  (I(7) − I(0))/7: 0.069 steps (output 1, 3 to 4) from the same runs.
+- On the way: signoff's sampled rows judge one value a sample, and this
+  figure is a statistic of each of 28 steps, so the bench runs its own 30
+  fixed seeds (tools/step_mismatch.py). Its first runs gave 30 identical
+  samples, which its own check refused: a `.param MC_MM_SWITCH=1` after
+  the corner's header did not reach the models already read; the bench
+  now writes the header with the switch and the seed in place of its own.
 
 ## Crossings outside CI
 
