@@ -20,11 +20,11 @@ GDS     = $(DRAWN:%=build/gds/%.gds) build/gds/tahgm.gds
 LEF     = build/lef/tahgm.lef
 MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim startup restart brownout kickback noise mismatch model longrun crossings test check clean layout layout-png drc lvs pex datasheet lef route-caps
+.PHONY: sim startup restart brownout kickback noise mismatch ratio code-midrail recode step-mismatch model longrun crossings test check clean layout layout-png drc lvs pex datasheet lef route-caps
 
 # DC and AC benches at one corner and temperature (no mismatch samples)
 sim: $(GDS)
-	$(SIM) gm line idle loopgain compliance psrr --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --samples 0 -j $(JOBS)
+	$(SIM) gm line idle loopgain compliance psrr ratio --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --samples 0 -j $(JOBS)
 
 # start-up from the zero-current state on a supply ramp of RAMP seconds
 startup: $(GDS)
@@ -44,6 +44,19 @@ brownout: $(GDS)
 # a clocked consumer on output 2: the other outputs' disturbance
 kickback: $(GDS)
 	$(SIM) kickback --corner $(CORNER) -j $(JOBS)
+
+# the ratio codes: every output through codes 0 to 7 and a release from a long
+# pd; each code pin of output 4 at mid-rail; codes changed while pd is high
+ratio: $(GDS)
+	$(SIM) ratio --corner $(CORNER) -j $(JOBS)
+code-midrail: $(GDS)
+	$(SIM) code_midrail --corner $(CORNER) -j $(JOBS)
+recode: $(GDS)
+	$(SIM) recode --corner $(CORNER) -j $(JOBS)
+
+# the codes' step mismatch: 30 fixed-seed samples run by the bench itself, at typical
+step-mismatch: $(GDS)
+	$(SIM) step_mismatch --corner tt
 
 # fixed-seed mismatch run of the gm bench at typical (30 samples)
 mismatch: $(GDS)
@@ -117,11 +130,14 @@ route-caps: $(GDS) $(LEF)
 # own bench and the whole circuit's benches at each crossing, on the drawn
 # blocks' extracted netlists; one table a crossing in build/crossings/
 CROSSINGS = ss ss_cold_low ss_hot_low ff ff_hot_high ff_hot_1v62 ff_cold ff_cold_low tt_cold tt_hot
-CROSS_BENCHES = core_loopgain startup_leak filter_tau mirror_compliance gm line startup restart brownout headroom idle loopgain noise kickback model
+CROSS_BENCHES = core_loopgain startup_leak filter_tau mirror_compliance gm line startup restart brownout headroom idle loopgain noise kickback model \
+		ratio code_midrail recode psrr
 crossings: $(GDS)
 	@mkdir -p build/crossings; set -e; for c in $(CROSSINGS); do \
 	  signoff sim crossings/tahgm_crossings.toml $(CROSS_BENCHES) --corner $$c --samples 0 -j $(JOBS) \
-	    | tee build/crossings/$$c.txt; done
+	    | tee build/crossings/$$c.txt; \
+	  signoff sim crossings/tahgm_crossings.toml psrr --corner $$c --at freq=10meg,100meg --samples 0 -j $(JOBS) \
+	    | tee -a build/crossings/$$c.txt; done
 
 # doc/datasheet.md and its plots (DOC=build/datasheet writes elsewhere): the
 # datasheet's own runs through datasheet/tahgm_datasheet.toml, on the GDS that
