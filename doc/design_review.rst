@@ -4,8 +4,9 @@ tahgm: review table
 The project's one table of what its design reviews found: the plan's
 review (R1 to R11), the review of the first circuit before drawing (R12 to
 R16), the review of the drawn design (R17 to R23), the review of the design
-with its margins (R24 and R28; R25 to R27 belong to the modes and are not
-built yet), and three cases found by reading the plan and the specification
+with its margins and the plan for modes (R24 to R28), the review of the
+drawn macro and the plan for modes and a compact macro (R29 to R33; R30,
+the compact macro, is not built yet), and three cases found by reading the plan and the specification
 (C1 to C3). Each row gives the failing case, its severity (high: a binding
 row fails or the circuit does not work; medium: a row fails at a crossing
 or a check stops working; low: a budget or a figure is off), what the
@@ -253,6 +254,40 @@ the design notes (*tahgm: design notes*).
        corner; ``tools/startup_timing.py``'s ready_ramp and its tests, the
        case ``startup_ready_follows``; the quiescent-current row iq, taken
        with ready high
+   * - R25
+     - a code change while running pulls charge from gk and icas, and every
+       other output moves for tens of ns; the sense cascodes on icas can
+       drop ready
+     - medium
+     - codes are written while pd = 1 and taken at its release; a change
+       while running is outside the specification, and the datasheet says
+       so with the recode bench's figures: output 1 from code 7 to 3 while
+       running moves the other outputs by up to 2.5 % and they are back
+       within 0.1 % after up to 1.9 µs (schematic, every corner)
+     - bench ``recode``: rows recode_out and recode_ready (a release at new
+       codes timed as restart's) and recode_hold (outputs whose codes stay
+       within 0.1 %), at every corner; its run_pp_pct and run_settle_us
+   * - R26
+     - vngf's load depends on the codes: an off group's units sit in triode
+       at Vds = 0 (about 117 fF a unit against 87 fF saturated), so τ
+       grows towards the 0.5 µs limit
+     - medium
+     - Rf 8 % lower (two segments of l = 31 µm), sized with every output at
+       code 0; the filter's bench loads it with that code's gates behind
+       each output's 50 kΩ; the heavier line also slowed the outputs'
+       settling after a release, so Cd grew to 23 µm (note 47)
+     - row filter_tau (``signoff/tahgm_filter.toml``), benches restart and
+       recode
+   * - R27
+     - a flat mismatch budget per step fails at the major carry, where
+       seven units change places
+     - medium
+     - each step budgeted in steps: 3σ ≤ 0.1 of a step, every sample
+       monotonic; binary groups kept. Each step is read in its output's
+       own mean step of that sample, so the core's gain spread, shared by
+       every code, is not counted as a step's (note 51)
+     - bench ``step_mismatch`` (30 fixed seeds run by the bench), rows
+       step_3sigma and nonmonotonic at tt
    * - R28
      - the vdd shield of R21 alone does not close supply rejection: the
        error that XCN2 cancels follows MNC2's headroom, 0.16 V of Vds
@@ -266,6 +301,57 @@ the design notes (*tahgm: design notes*).
        macro instead, 6.5 µm (note 42)
      - the stretch row psrr (printed, gates nothing), pending as
        psrr_stretch with its figure
+   * - R29
+     - the outputs follow the supply above a few MHz: each gk sits behind
+       100 kΩ with only its cascode's gate to vss, and icas follows the
+       supply (ff_cold 13.4 dB at 10 MHz, 1.8 dB at 100 MHz)
+     - high
+     - each gk and icas decoupled by an NMOS capacitor (0.91 pF each), icas
+       and every gk pre-charged by the start-up's hold while en = 1 (XMHI),
+       each output's bottom gates behind their own 50 kΩ, vpc decoupled to
+       vdd (0.84 pF); the code switches' own gate capacitance turned out to
+       be the largest path and is cut by short switches and a filtered
+       high level vsw (note 49)
+     - rows psrr_10meg and psrr_100meg (≥ 20 dB) at every corner on the
+       extracted macro; the bench psrr takes ``freq``
+   * - R30
+     - the macro is twice the area of its blocks
+     - medium
+     - not built in this round: the blocks and the macro are compacted
+       next; the area goal stays pending with its figure
+     - goal tahgm.area_um2 of ``signoff/tahgm_macro.toml`` (pending)
+   * - R31
+     - a transmission gate at a group's cascode gate cannot pass gk (about
+       1.05 V) at ss, −40 °C, 1.62 V
+     - high
+     - each group switched by an NMOS in series below its cascode, at about
+       0.3 V, with always-on copies in the reference and sense legs; every
+       cascode gate stays on gk
+     - bench ``ratio``: every output released from a long power-down at
+       codes 1, 2, 4 and 7 and read against code/4, at every corner (row
+       ratio_err)
+   * - R32
+     - one floating code pin turns every output off in the gate-switched
+       plan
+     - high
+     - series switches keep a half-on bit within its own group; each pin
+       drives its switch through two inverters with a weak pull-down (W 0.5
+       L 20 on icas, 0.6 µA at tt) so a floating pin reads 0; the
+       datasheet says unused pins are tied low and the drivers' supply is
+       up before pd falls
+     - bench ``code_midrail``: each code pin of output 4 at vdd/2 through
+       100 kΩ, row code_midrail (≤ 0.1 % on outputs 1 to 3) at every corner
+   * - R33
+     - at 100 MHz one femtofarad from a net that moves with the supply into
+       an output pin costs the whole 20 dB row
+     - high
+     - the code logic, its n-well and vdd at the mirror's top edge behind
+       vss, the outputs at its bottom edge; in the macro the code lines and
+       isense run away from the output lanes; each output's and vngf's
+       extracted capacitance to vdd, the wells and the code lines listed in
+       the design notes
+     - rows psrr_10meg and psrr_100meg on the extracted macro; the
+       coupling figures from the extraction (``tools/route_caps.py``)
    * - C1
      - start-up threshold at fast transistors, cold, high supply, R high
        (threshold near the final sense current)
