@@ -23,7 +23,8 @@ xmb icas icas 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=
 * the routes of the core's lines, from the extracted macro (tools/route_caps.py); the
 * routes of the other blocks' nets go to ground
 .include route_caps.inc
-xroutes vdd 0 pd vpg vpc vng vnc iref icas 0 0 0 0 0 0 0 0 0 tahgm_routes
+xroutes vdd 0 pd vpg vpc vng vnc iref icas 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 tahgm_routes
 idel 0 vng dc 0
 
 * without a guess near the running state the solver may settle at zero current

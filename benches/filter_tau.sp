@@ -15,7 +15,8 @@ xdut vdd 0 pd in out std tahgm_filter
 * the route of vngf (out), from the extracted macro (tools/route_caps.py); the other
 * routes go to ground
 .include route_caps.inc
-xroutes vdd 0 0 0 0 0 0 0 0 out 0 0 0 0 0 0 0 0 tahgm_routes
+xroutes vdd 0 0 0 0 0 0 0 0 out 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 tahgm_routes
 
 * the mirror's reference and its cascode bias
 iref vdd in dc 10u ac 1u

@@ -20,7 +20,8 @@ xmir vdd 0 iref icas vngf iout1 iout2 iout3 iout4 isense1 isense2
 xrdy vdd 0 pd std vpg vpc isense1 isense2 ready tahgm_ready
 * the routes between the blocks, from the extracted macro (tools/route_caps.py)
 .include route_caps.inc
-xroutes vdd 0 pd vpg vpc vng vnc iref icas vngf std isense1 isense2 ready iout1 iout2 iout3 iout4 tahgm_routes
+xroutes vdd 0 pd vpg vpc vng vnc iref icas vngf std isense1 isense2 ready iout1 iout2 iout3 iout4
++ c1_0 c1_1 c1_2 c2_0 c2_1 c2_2 c3_0 c3_1 c3_2 c4_0 c4_1 c4_2 tahgm_routes
 xinvn rdyb ready 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xinvp rdyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 v1 iout1 0 dc 1.0

@@ -25,7 +25,8 @@ xdut vdd 0 pd std vpg vpc isense1 isense2 ready tahgm_ready
 * the routes of the block's nets, from the extracted macro (tools/route_caps.py); the
 * other routes go to ground
 .include route_caps.inc
-xroutes vdd 0 pd vpg vpc 0 0 0 0 0 std isense1 isense2 ready 0 0 0 0 tahgm_routes
+xroutes vdd 0 pd vpg vpc 0 0 0 0 0 std isense1 isense2 ready 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 tahgm_routes
 * ready drives an inverter's input, as in the other benches
 xinvn rdyb ready 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xinvp rdyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -29,7 +29,8 @@ vinj vpg inj dc 0
 * the routes of the start-up's nets, from the extracted macro (tools/route_caps.py);
 * the other routes go to ground
 .include route_caps.inc
-xroutes vdd 0 pd vpg vpc vng vnc 0 icas 0 std 0 0 0 0 0 0 0 tahgm_routes
+xroutes vdd 0 pd vpg vpc vng vnc 0 icas 0 std 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 tahgm_routes
 
 .option method=gear
 .tran 10n 40u uic

@@ -8,26 +8,35 @@ router: each net that joins blocks is drawn the same way.
 - At each block port (its label, on met1 or met2 in the block's top cell) a
   via stack goes up to met3, and a straight met3 lane runs up or down out of
   the block to the channel beside it, in a column where the block has no
-  met3 (checked against the block's own shapes, with the kit's spacings).
+  met3 (checked against the block's own shapes, with the kit's spacings),
+  over the block or in the gap beside it to the next block of its row.
   A net's ports take the ways out that cost least lane length, a second
-  channel (and with it the spine) counted as SPINE_COST.
+  channel (and with it the spine) counted as SPINE_COST; of the free
+  columns a lane takes the one whose extension of the port and whose
+  block metal under the lane (met1, met2: what it couples to) cost least.
 - In the channel the net has one met4 track; the lane ends on it with a via3.
 - A net in two or more channels, or a port of the macro, has a met3 spine
   track left of the blocks, joined to each of its channel tracks by a via3;
   the macro's ports are labelled at the spine tracks' ends at its top edge.
   A port of the macro on one block of the bottom (top) row leaves instead
-  by its lane straight down (up) to the macro's edge, labelled there.
-- Track order, in every channel and in the spine: vss, vdd, vpg, vpc (LEAD),
-  the other analog lines, then, behind a gap and a vss guard track, the
-  lines that swing rail to rail (LOGIC), whose lanes keep LOGIC_GAP from
-  the analog lines' lanes.
+  by its lane straight down (up) to the macro's edge, labelled there: the
+  outputs at the bottom edge, ready at the top.
+- The ratio code pins (SIDE) leave on the left edge: each on its met4
+  channel track, run on over the spine to the edge, labelled there.
+- isense1 and isense2 (RIGHT) have their spine at the right edge, so that
+  their tracks below the mirror run right, away from the outputs' lanes.
+- Track order, in every channel and in the spine: vss, vdd, vpg, vpc (LEAD)
+  and a gap, the other analog lines, then, behind a gap and a vss guard
+  track, the lines that swing rail to rail (LOGIC, the code pins last),
+  whose lanes keep LOGIC_GAP from the analog lines' lanes. vngf's lanes
+  keep LOGIC_GAP from every other lane but vss's.
 - vpg and vpc run over a vdd shield (R21 of the design review): a met2 strip
   under their channel tracks and spine tracks, joined to vdd's spine, so
   that their route capacitance is to vdd, not to ground.
 
 Which block port joins which net is read from the top's netlist,
-ip/tahgm.spice, and each block's port order from its own ip/CELL.spice; a
-net on one block only (pdb, st) is not routed.
+ip/tahgm.spice (`+` continuation lines joined), and each block's port order
+from its own ip/CELL.spice; a net on one block only (pdb, st) is not routed.
 """
 
 import itertools
@@ -50,10 +59,28 @@ SHIELDED = ("vpg", "vpc")  # over a vdd shield on met2
 # with the supply, as they do
 LEAD = ("vss", "vdd", "vpg", "vpc")
 SHIELD_GAP = 2000
+# the ratio code pins: rail to rail, and at the supply's own level in the
+# psrr bench, where 1 fF from such a line into an output costs the 20 dB of
+# the 100 MHz row (design review R33): they leave on the left edge, on their
+# channel's tracks, never beside the outputs on the bottom edge (note 49)
+SIDE = tuple(f"c{k}_{j}" for k in (1, 2, 3, 4) for j in (0, 1, 2))
 # the lines that swing rail to rail last, behind a wide gap: a 1.8 V step on
 # std, next to vngf and iref, moved the outputs by 1.5 % when the filter's
 # bypass opened; isense1 and isense2 are the ready comparator's nodes
-LOGIC = ("isense1", "isense2", "pd", "std", "ready")
+LOGIC = ("isense1", "isense2", "pd", "std", "ready") + SIDE
+# the outputs' shared gate line: its lanes take their columns first (after
+# the code pins'), and every other lane but vss's keeps LOGIC_GAP from them,
+# since what moves with the supply reaches every output through it (R33:
+# below about 3 fF; its first lane in the mirror ran up through the code
+# logic, note 49)
+SHY = ("vngf",)
+# the comparator nodes leave the mirror's bottom edge right of the outputs:
+# their spine runs up the macro's right edge, so that no track of theirs
+# crosses an output's lane; their tracks keep LOGIC_GAP from each other
+# everywhere (as neighbours they coupled 53.7 fF, note 49)
+RIGHT = ("isense1", "isense2")
+# the lines whose routes may cross no lane to the macro's edge (the outputs')
+CLEAR = SIDE + ("isense1", "isense2")
 LOGIC_GAP = 3000
 SPINE_COST = 50000        # nm of lane that a net's second channel (and spine) is worth
 GUARD = "vss guard"       # a vss track between the analog and the logic lines
@@ -65,13 +92,34 @@ PAD, PAD_ACROSS = 370, 280  # met2 under a port's via2 (and via1): the via2's 20
                             # with 85 nm at its ends and 40 nm at its sides
 EXT = 20000               # how far a port's shape may be extended to reach a free column
 STUB_W = 400              # a stub of the port's metal across its shape (at most as wide as the shape is long)
+# a lane's cost counts the block's met1 and met2 under it, which it couples
+# to: this many nm of lane length per um2 of metal under the lane
+OVER_COST = 20000
+ROOM = GAP_X - 1000       # how far a lane may stand in the gap beside its block, 1 um from the next
 SHIELD_MARGIN = 300       # shield beyond its track on each side
 
 
 # ---- netlists ----
+def logical_lines(path):
+    """The SPICE file's lines with each `+` continuation joined to the line
+    before it; comment lines dropped."""
+    out = []
+    for raw in path.read_text().splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not out:
+                raise RuntimeError(f"{path}: a continuation line with no line before it")
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
 def subckt_ports(path, name):
     """The port names of subcircuit `name` in a SPICE file."""
-    for line in path.read_text().splitlines():
+    for line in logical_lines(path):
         tok = line.split()
         if len(tok) > 1 and tok[0].lower() == ".subckt" and tok[1] == name:
             return tok[2:]
@@ -84,7 +132,7 @@ def connections():
     ports = subckt_ports(top, "tahgm")
     inst = {}
     inside = False
-    for line in top.read_text().splitlines():
+    for line in logical_lines(top):
         tok = line.split()
         if not tok:
             continue
@@ -116,6 +164,7 @@ class Leaf:
         self.bbox = self.cell.bbox()
         lay = lambda key: layout.layer(*L[key])
         self.region = {k: db.Region(self.cell.begin_shapes_rec(lay(k))) for k in ("met1", "met2", "met3")}
+        self.merged = {k: self.region[k].merged() for k in ("met1", "met2")}
         self.ports = {}
         for metal in ("met1", "met2"):
             for s in self.cell.shapes(lay(metal + "_label")).each():
@@ -147,19 +196,28 @@ class Leaf:
                 pts += [(x, on_grid(y), False, long_axis) for y in range(box.bottom - EXT, box.top + EXT + 1, 100)]
         return metal, box, pts
 
-    def access(self, net, up, avoid=(), reach=None):
+    def over(self, lane):
+        """um2 of the block's met1 and met2 under a lane."""
+        return sum((self.merged[k] & db.Region(lane)).area() for k in ("met1", "met2")) / 1e6
+
+    def access(self, net, up, avoid=(), reach=None, room=(0, 0)):
         """A free via stack and lane for port `net`, going up (True) or down
         out of the block, in the block's frame: (x, y, ext, pad), with the
         shapes that the top cell adds on the port's metal (ext, or None)
         and on met2 (pad), or None. The lane runs to the block's edge, or
         to y = `reach` beyond it; `avoid` holds lanes already drawn (boxes
-        in the block's frame), which it keeps its spacing from."""
+        in the block's frame), which it keeps its spacing from. Its column
+        lies over the block, or up to `room` (left, right) beside it, in the
+        gap to the next block of the row; of the free columns it takes the
+        one whose extension and metal under the lane cost least."""
         metal, box, pts = self.candidates(net)
         own = db.Region(box)
         other = self.region[metal].not_interacting(own)
         other_m2 = self.region["met2"] if metal == "met1" else other
         best = None
         for x, y, along, long_axis in pts:
+            if not self.bbox.left - room[0] <= x <= self.bbox.right + room[1]:
+                continue
             # the met2 under the stack: PAD along the shape, PAD_ACROSS across it
             hx, hy = (PAD // 2, PAD_ACROSS // 2) if along else (PAD_ACROSS // 2, PAD // 2)
             pad = db.Box(x - hx, y - hy, x + hx, y + hy)
@@ -192,7 +250,7 @@ class Leaf:
                 keep = db.Box(keep.left, min(keep.bottom, reach - 500), keep.right, max(keep.top, reach + 500))
             if any(keep.overlaps(a) for a in avoid):
                 continue
-            cost = 4 * grown + abs(y_end - y)
+            cost = 4 * grown + abs(y_end - y) + OVER_COST * self.over(lane)
             if best is None or cost < best[0]:
                 best = (cost, x, y, ext if grown > 0 else None, pad)
         return None if best is None else best[1:]
@@ -212,6 +270,9 @@ class Macro:
             if cell not in self.leaves:
                 self.leaves[cell] = Leaf(self.layout, cell)
         placed = [c for row in FLOORPLAN for c in row]
+        # a lane may stand in the gap to a neighbour in the row, not beyond the row's ends
+        self.room = {c: (ROOM if i > 0 else 0, ROOM if i < len(row) - 1 else 0)
+                     for row in FLOORPLAN for i, c in enumerate(row)}
         missing = set(self.leaves) - set(placed)
         if missing or len(placed) != len(set(placed)):
             raise RuntimeError(f"FLOORPLAN must hold each block once; missing {sorted(missing)}")
@@ -236,8 +297,10 @@ class Macro:
     @staticmethod
     def apart(a, b):
         """Extra room between the lanes of nets a and b: a logic line and an
-        analog line keep LOGIC_GAP apart."""
+        analog line keep LOGIC_GAP apart, and vngf and any line but vss."""
         quiet = lambda n: n not in LOGIC and n not in WIDE
+        if (a in SHY and b != "vss") or (b in SHY and a != "vss"):
+            return LOGIC_GAP
         return LOGIC_GAP if (a in LOGIC and quiet(b)) or (b in LOGIC and quiet(a)) else 0
 
     def lane_length(self, cell, up, got):
@@ -276,10 +339,10 @@ class Macro:
 
         for net in order:
             pins = nets[net]
-            if net in self.ports and len(pins) == 1 and row_of[pins[0][0]] in (0, top_row):
+            if net in self.ports and net not in SIDE and len(pins) == 1 and row_of[pins[0][0]] in (0, top_row):
                 cell, port = pins[0]
                 up = row_of[cell] == top_row and top_row > 0
-                got = self.leaves[cell].access(port, up, taken.get(cell, []))
+                got = self.leaves[cell].access(port, up, taken.get(cell, []), room=self.room[cell])
                 if not got:
                     raise RuntimeError(f"{cell}: no free met3 lane from port {port} to the macro's edge")
                 want[(cell, port)] = (net, up, True)
@@ -293,7 +356,7 @@ class Macro:
                 _, box = leaf.ports[port]
                 mid = (leaf.bbox.top + leaf.bbox.bottom) / 2
                 first_up = box.center().y > mid
-                can[(cell, port)] = [(up, leaf.access(port, up, taken.get(cell, [])))
+                can[(cell, port)] = [(up, leaf.access(port, up, taken.get(cell, []), room=self.room[cell]))
                                      for up in (first_up, not first_up)]
                 can[(cell, port)] = [(up, got) for up, got in can[(cell, port)] if got]
                 if not can[(cell, port)]:
@@ -323,9 +386,13 @@ class Macro:
         for k in chan_nets:
             chan_nets[k] = self.with_guard(chan_nets[k])
         width = lambda n: W_WIDE if n in WIDE else W_TRACK
-        gap = lambda n: SHIELD_GAP if n == LEAD[-1] else (LOGIC_GAP if n == GUARD else SPACE)
-        before = lambda n: LOGIC_GAP - SPACE if n == GUARD else 0
-        chan_h = {k: 2 * EDGE + sum(before(n) + width(n) + gap(n) for n in ns) for k, ns in chan_nets.items()}
+        # SHIELD_GAP after the last of LEAD in a channel or the spine, so that
+        # the other lines keep it from vdd's track (and vpg's and vpc's)
+        gap = lambda n, ns: (SHIELD_GAP if n in LEAD and n == [m for m in ns if m in LEAD][-1]
+                             else (LOGIC_GAP if n == GUARD else SPACE))
+        # LOGIC_GAP before the guard, and between isense1 and isense2
+        before = lambda n: LOGIC_GAP - SPACE if n in (GUARD, RIGHT[1]) else 0
+        chan_h = {k: 2 * EDGE + sum(before(n) + width(n) + gap(n, ns) for n in ns) for k, ns in chan_nets.items()}
         # 3. spine: nets in two channels or more, and the macro's ports that
         # do not leave at the bottom or top edge; vdd and vss always
         in_chan = {}
@@ -333,14 +400,18 @@ class Macro:
             for n in ns:
                 in_chan.setdefault(n, []).append(k)
         edge_nets = {net for net, _, edge in want.values() if edge}
+        for n in SIDE:
+            if n in nets and len(in_chan.get(n, [])) != 1:
+                raise RuntimeError(f"{n} leaves on the left edge from one channel, not from {in_chan.get(n)}")
         spine = [n for n in order if (len(in_chan.get(n, [])) > 1 or n in self.ports or n in WIDE)
-                 and n not in edge_nets]
-        spine = self.with_guard(spine)
+                 and n not in edge_nets and n not in SIDE]
+        right = [n for n in spine if n in RIGHT]
+        spine = self.with_guard([n for n in spine if n not in RIGHT])
         spine_x, x = {}, SPINE_X0
         for n in spine:
             x += before(n)
             spine_x[n] = x + width(n) // 2
-            x += width(n) + gap(n)
+            x += width(n) + gap(n, spine)
         x_blocks = x + 2 * EDGE
         # 4. rows and channels, bottom up
         y = EDGE
@@ -351,7 +422,7 @@ class Macro:
                 for n in chan_nets[k]:
                     yt += before(n)
                     track_y[(k, n)] = (yt, yt + width(n))
-                    yt += width(n) + gap(n)
+                    yt += width(n) + gap(n, chan_nets[k])
                 y += chan_h[k]
             else:
                 y += EDGE
@@ -370,10 +441,18 @@ class Macro:
                 origin[cell] = (dx, dy)
                 x += bb.width() + GAP_X
         x_right = max(origin[c][0] + self.leaves[c].bbox.right for c in origin) + EDGE
+        # the right spine, beyond the channels' guard tracks
+        x = x_right
+        for n in right:
+            spine_x[n] = x + width(n) // 2
+            x += width(n) + LOGIC_GAP
         # 6. via stacks, lanes and channel tracks
         reach = {}                    # (k, net) -> (lo x, hi x) of the track
         lanes = []                    # (net, box) of every lane, to check their spacing
-        for (cell, port), (net, up, edge) in sorted(want.items(), key=lambda w: w[1][2]):
+        # the edge lanes first, then the code pins' (pinned to their short
+        # stubs), vngf's, then the rest, each keeping its spacing from those drawn
+        first = lambda w: (not w[1][2], w[1][0] not in SIDE, w[1][0] not in SHY)
+        for (cell, port), (net, up, edge) in sorted(want.items(), key=first):
             dx, dy = origin[cell]
             leaf = self.leaves[cell]
             metal, _ = leaf.ports[port]
@@ -385,7 +464,7 @@ class Macro:
                 y_far = t2 if up else t1
             avoid = [box.moved(-dx, -dy).enlarged(self.apart(net, other), 0)
                      for other, box in lanes if other != net]
-            got = leaf.access(port, up, avoid, reach=y_far - dy)
+            got = leaf.access(port, up, avoid, reach=y_far - dy, room=self.room[cell])
             if not got:
                 raise RuntimeError(f"{cell}: no met3 lane from port {port} clear of the other lanes")
             x, y, ext, pad = got
@@ -423,7 +502,12 @@ class Macro:
             if drawn in spine_x:
                 xs = spine_x[drawn]
                 lo = min(lo, xs - width(drawn) // 2 - 300)
+                hi = max(hi, xs + width(drawn) // 2 + 300)
                 self.b.via("via3", xs - width(drawn) // 2, t1, xs + width(drawn) // 2, t2)
+            if net in SIDE:
+                # out to the macro's left edge, over the spine, labelled there
+                lo = 0
+                self.b.label("met4", 250, (t1 + t2) // 2, net)
             if drawn == "vss" and xg is not None:
                 self.b.via("via3", xg - W_TRACK // 2, t1, xg + W_TRACK // 2, t2)
             self.routes.append((drawn, "track", self.b.rect("met4", lo, t1, hi, t2)))
@@ -431,6 +515,11 @@ class Macro:
                 self._shield(lo, t1 - SHIELD_MARGIN, hi, t2 + SHIELD_MARGIN, spine_x["vdd"])
         # 7. spine tracks, the macro's other ports at the top edge; the
         # supplies' and the guard's run the macro's whole height
+        for net in right:
+            ys = [track_y[(k, net)] for k in in_chan[net]]
+            box = self.b.rect("met3", spine_x[net] - width(net) // 2, min(t[0] for t in ys) - 200,
+                              spine_x[net] + width(net) // 2, max(t[1] for t in ys) + 200)
+            self.routes.append((net, "spine", box))
         for net in spine:
             ys = [track_y[(k, net)] for k in in_chan.get(net, [])]
             if net in WIDE or net == GUARD:
@@ -447,6 +536,12 @@ class Macro:
             if net in self.ports:
                 self.b.label("met3", spine_x[net], hi - 500, net)
         self.shields_done()
+        # no code pin's or comparator node's route crosses a lane to the macro's edge
+        edge_lanes = [(n, box) for n, kind, box in self.routes if kind == "lane" and n in edge_nets]
+        for net, kind, box in self.routes:
+            for other, lane in edge_lanes:
+                if net in CLEAR and box.overlaps(lane):
+                    raise RuntimeError(f"the {kind} of {net} crosses the lane of {other}")
         # the macro's lower left corner at the origin
         bb = self.top.bbox()
         self.top.transform(db.Trans(-bb.left, -bb.bottom))

@@ -16,7 +16,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from tools import model_bench, model_fit  # noqa: E402
+from tools import model_bench, model_fit, route_caps  # noqa: E402
 from tools.wrdata import DataError  # noqa: E402
 
 KNOWN = {"i0": 10e-6, "vdd0": 1.62, "t0": -40.0, "av": 4e-3, "at": 2.9e-3,
@@ -402,6 +402,9 @@ def test_probe_wiring_puts_one_ammeter_in_the_reference_leg(tmp_path):
     mirror = [line for line in lines if line.split()[-1] == "tahgm_mirror"]
     assert len(mirror) == 1 and mirror[0].split()[-13:-1] == list(model_bench.PINS[8:])
     assert not any(line.startswith("+") for line in lines)
+    print("the routes' capacitance reaches the code pins too, in route_caps.py's port order")
+    routes = [line.split() for line in lines if line.split()[-1] == "tahgm_routes"]
+    assert len(routes) == 1 and routes[0][1:-1] == list(route_caps.ROUTE_PORTS)
     print("a top with two cores or none, or with two code pins swapped, fails")
     top = (ROOT / "ip" / "tahgm.spice").read_text()
     core_line = next(line for line in top.splitlines() if line.split()[-1:] == ["tahgm_core"])

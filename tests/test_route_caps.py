@@ -138,3 +138,70 @@ def test_stale_finds_a_changed_value_and_a_missing_one():
     assert route_caps.stale(old, {**old, ("vpg", "vdd"): 16.05e-15}) == []
     assert route_caps.stale(old, {**old, ("vpg", "vdd"): 17e-15}) == [("vpg", "vdd")]
     assert route_caps.stale(old, {("vpg", "vdd"): 16e-15}) == [("vpg", "vss")]
+
+
+# coupling: block a's output o (on the macro's port out) and inner net n,
+# with two code-like lines k1, k2 that only the macro holds
+CTOP = """* top
+.subckt tahgm vdd vss out k1 k2
+xa vdd vss vpg out blka
+xb vdd vss vpg blkb
+.ends tahgm
+"""
+CBLKA = BLKA.replace("C3 o vss 2e-15", "C3 o vss 2e-15\nC4 o vdd 0.5e-15")
+CMACRO = """* macro
+.subckt tahgm vdd vss out k1 k2
+C0 out vss 3e-15
+C1 out vdd 0.8e-15
+C2 out k1 0.2e-15
+C3 k2 out 0.05e-15
+C4 out xa_n 0.01e-15
+C5 vpg vss 10e-15
+.ends tahgm
+"""
+GROUPS = (("vdd", ("vdd",)), ("codes", ("k1", "k2")), ("inner", ("xa_n",)))
+
+
+def coupling_of(tmp_path, macro=CMACRO, top=CTOP):
+    return {label: rest for label, *rest in
+            route_caps.coupling(*setup(tmp_path, top=top, macro=macro, blka=CBLKA),
+                                victims=("out",), aggressors=GROUPS)["out"]}
+
+
+def test_coupling_known_answer(tmp_path):
+    got = coupling_of(tmp_path)
+    m, r, _, _ = got["vdd"]
+    # the macro holds 0.8 fF to vdd, block a alone 0.5 fF: the routes' part is 0.3 fF
+    assert m == pytest.approx(0.8e-15, abs=1e-19) and r == pytest.approx(0.3e-15, abs=1e-19)
+    m, r, worst, worst_f = got["codes"]
+    assert m == pytest.approx(0.25e-15, abs=1e-19) and r == pytest.approx(0.25e-15, abs=1e-19)
+    assert (worst, worst_f) == ("k1", pytest.approx(0.2e-15, abs=1e-19))
+    # a group of one names no largest net
+    assert got["inner"][2] == ""
+
+
+def test_coupling_largest_in_either_order(tmp_path):
+    swapped = CMACRO.replace("C2 out k1 0.2e-15", "C2 out k1 0.05e-15").replace(
+        "C3 k2 out 0.05e-15", "C3 k2 out 0.2e-15")
+    _, _, worst, worst_f = coupling_of(tmp_path, macro=swapped)["codes"]
+    assert (worst, worst_f) == ("k2", pytest.approx(0.2e-15, abs=1e-19))
+
+
+def test_coupling_text_names_the_numbers(tmp_path):
+    table = route_caps.coupling(*setup(tmp_path, top=CTOP, macro=CMACRO, blka=CBLKA),
+                                victims=("out",), aggressors=GROUPS)
+    text = route_caps.coupling_text(table)
+    assert "out:" in text
+    assert "vdd" in text and "0.800  routes    0.300" in text
+    assert "(largest: k1 0.200)" in text
+
+
+def test_coupling_missing_victim_fails(tmp_path):
+    macro = "\n".join(line for line in CMACRO.splitlines() if " out " not in line) + "\n"
+    with pytest.raises(RouteError):
+        coupling_of(tmp_path, macro=macro)
+
+
+def test_coupling_garbled_value_fails(tmp_path):
+    with pytest.raises(RouteError):
+        coupling_of(tmp_path, macro=CMACRO.replace("0.8e-15", "0.8x-15"))

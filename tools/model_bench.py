@@ -127,7 +127,7 @@ def probe_wiring(top_path):
     body[cores[0]] = " ".join(fields)
     body.append("vi0 iref_core iref dc 0")
     body.append("xroutes vdd vss pd vpg vpc vng vnc iref icas vngf std isense1 isense2 ready "
-                "iout1 iout2 iout3 iout4 tahgm_routes")
+                "iout1 iout2 iout3 iout4 " + " ".join(PINS[8:]) + " tahgm_routes")
     return "\n".join([f".subckt tahgm_probe {' '.join(ports)}"] + body + [".ends tahgm_probe"]) + "\n"
 
 

@@ -2,6 +2,7 @@
 
     python3 tools/route_caps.py write [OUT]     OUT defaults to benches/route_caps.inc
     python3 tools/route_caps.py check [OUT]     exit 1 if OUT differs from a fresh one
+    python3 tools/route_caps.py coupling        the outputs' and vngf's coupling (below)
 
 Reads Magic's flat extraction of the macro (build/extracted/tahgm.spice) and
 of each block alone (build/extracted/CELL.spice), and the top's netlist
@@ -25,6 +26,15 @@ instantiate in place of the routes.
 check compares the values with OUT's to 0.1 fF. A missing file, a
 capacitor line that does not parse, a port order that differs from the
 top's, or a top net missing from the macro's extraction is an error (exit 2).
+
+coupling prints, for each output (iout1..iout4) and vngf, its capacitance
+to what moves with the supply in the psrr bench or swings rail to rail:
+vdd, the code lines (their sum, and the largest), the other rail-to-rail
+nets of the top, and the mirror's code logic (each bit's inverted code and
+switch gate, and vsw); each as the macro's total and as the routes' part
+(the macro less the blocks, as above). The n-wells are on vdd through their
+taps, and Magic's extraction writes a well's capacitance to the net it is
+tied to, so they are inside the vdd figure.
 """
 
 import re
@@ -32,8 +42,18 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+CODES = tuple(f"c{k}_{j}" for k in (1, 2, 3, 4) for j in (0, 1, 2))
 ROUTE_PORTS = ("vdd", "vss", "pd", "vpg", "vpc", "vng", "vnc", "iref", "icas", "vngf",
-               "std", "isense1", "isense2", "ready", "iout1", "iout2", "iout3", "iout4")
+               "std", "isense1", "isense2", "ready", "iout1", "iout2", "iout3", "iout4") + CODES
+# coupling: the nets read, and what they are read against (a label, its nets)
+VICTIMS = ("iout1", "iout2", "iout3", "iout4", "vngf")
+AGGRESSORS = (("vdd", ("vdd",)),
+              ("codes", CODES),
+              ("isense1", ("isense1",)), ("isense2", ("isense2",)),
+              ("pd", ("pd",)), ("pdb", ("pdb",)), ("st", ("st",)), ("std", ("std",)),
+              ("ready", ("ready",)),
+              ("mirror logic", tuple(f"xmir_c{k}_{j}b" for k in (1, 2, 3, 4) for j in (0, 1, 2))
+               + tuple(f"xmir_s{k}_{j}" for k in (1, 2, 3, 4) for j in (0, 1, 2)) + ("xmir_vsw",)))
 SUPPLIES = ("vdd", "vss")
 TOL_F = 0.1e-15          # F, check's tolerance
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
@@ -125,9 +145,9 @@ def totals(caps, rename=lambda n: n):
     return c
 
 
-def route_caps(top, macro, blocks, nets=ROUTE_PORTS):
-    """{net: (C to vdd, C to vss, raw to vdd, raw to vss)} for the route nets
-    among `nets`. `blocks` maps a cell to its extracted netlist."""
+def extracted(top, macro, blocks):
+    """(top's ports, {net: block ports on it}, macro's {(a, b): F}, the
+    blocks' {(a, b): F} with their nets named as in the flat macro)."""
     top_ports, _ = subckt(top, "tahgm")
     m_ports, m_caps = subckt(macro, "tahgm")
     if m_ports != top_ports:
@@ -143,7 +163,13 @@ def route_caps(top, macro, blocks, nets=ROUTE_PORTS):
             on[net] = on.get(net, 0) + 1
         for key, f in totals(caps, lambda n: pmap.get(n, f"{inst}_{n}")).items():
             block_c[key] = block_c.get(key, 0.0) + f
-    macro_c = totals(m_caps)
+    return top_ports, on, totals(m_caps), block_c
+
+
+def route_caps(top, macro, blocks, nets=ROUTE_PORTS):
+    """{net: (C to vdd, C to vss, raw to vdd, raw to vss)} for the route nets
+    among `nets`. `blocks` maps a cell to its extracted netlist."""
+    top_ports, on, macro_c, block_c = extracted(top, macro, blocks)
     seen = {a for a, _ in macro_c}
     out = {}
     for net in nets:
@@ -159,6 +185,44 @@ def route_caps(top, macro, blocks, nets=ROUTE_PORTS):
         to_vss = (all_m - all_b) - to_vdd
         out[net] = (max(to_vdd, 0.0), max(to_vss, 0.0), to_vdd, to_vss)
     return out
+
+
+def coupling(top, macro, blocks, victims=VICTIMS, aggressors=AGGRESSORS):
+    """{victim: [(label, macro F, routes' F, largest single net, its macro F)]}:
+    each victim's capacitance to each group of aggressor nets, in the macro
+    and in its routes (the macro less the blocks); the largest single net
+    only for a group of several with any capacitance, else ("", 0)."""
+    _, _, macro_c, block_c = extracted(top, macro, blocks)
+    seen = {a for a, _ in macro_c}
+    out = {}
+    for v in victims:
+        if v not in seen:
+            raise RouteError(f"{macro}: no capacitor on {v}")
+        rows = []
+        for label, nets in aggressors:
+            each = [(macro_c.get((v, n), 0.0), n) for n in nets if n != v]
+            m = sum(f for f, _ in each)
+            b = sum(block_c.get((v, n), 0.0) for n in nets if n != v)
+            worst_f, worst_n = max(each) if len(each) > 1 else (0.0, "")
+            if worst_f <= 0:
+                worst_f, worst_n = 0.0, ""
+            rows.append((label, m, m - b, worst_n, worst_f))
+        out[v] = rows
+    return out
+
+
+def coupling_text(table):
+    rows = ["coupling in the extracted macro (build/extracted/tahgm.spice), fF: the macro's",
+            "total, then the routes' part (the macro less the five blocks alone); the",
+            "n-wells are inside vdd (tied to it through their taps)"]
+    for v, groups in table.items():
+        rows.append(f"{v}:")
+        for label, m, r, worst_n, worst_f in groups:
+            line = f"  {label:13s} {m * 1e15:8.3f}  routes {r * 1e15:8.3f}"
+            if worst_n:
+                line += f"  (largest: {worst_n} {worst_f * 1e15:.3f})"
+            rows.append(line)
+    return "\n".join(rows) + "\n"
 
 
 def include_text(caps, ports=ROUTE_PORTS):
@@ -181,19 +245,26 @@ def read_include(path):
     return {(a, b): f for a, b, f in caps}
 
 
-def fresh(root=ROOT):
+def sources(root=ROOT):
+    """(top, macro, blocks): the netlists that `make route-caps` reads."""
     ext = root / "build" / "extracted"
     cells = ("tahgm_core", "tahgm_startup", "tahgm_filter", "tahgm_mirror", "tahgm_ready")
-    return route_caps(root / "ip" / "tahgm.spice", ext / "tahgm.spice",
-                      {c: ext / f"{c}.spice" for c in cells})
+    return root / "ip" / "tahgm.spice", ext / "tahgm.spice", {c: ext / f"{c}.spice" for c in cells}
+
+
+def fresh(root=ROOT):
+    return route_caps(*sources(root))
 
 
 def main(argv):
-    if not argv or argv[0] not in ("write", "check"):
+    if not argv or argv[0] not in ("write", "check", "coupling"):
         print(__doc__, file=sys.stderr)
         return 2
     out = Path(argv[1]) if len(argv) > 1 else ROOT / "benches" / "route_caps.inc"
     try:
+        if argv[0] == "coupling":
+            print(coupling_text(coupling(*sources())), end="")
+            return 0
         caps = fresh()
         if argv[0] == "write":
             out.write_text(include_text(caps))

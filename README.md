@@ -51,52 +51,66 @@ drawn.
 `make layout` draws the five blocks and places them as subcells of one
 cell, `tahgm` (`layout/macro.py`), in `build/gds/tahgm.gds`; `make lef`
 writes its LEF abstract, `build/lef/tahgm.lef`, by Magic from the GDS
-(every port a PIN on met3, the inside an obstruction). Neither file is
-committed. The macro is 236.8 × 229.2 µm, 54 286 µm² (`signoff run
+(every port a PIN, the inside an obstruction). Neither file is
+committed. The macro is 253.7 × 282.1 µm, 71 572 µm² (`signoff run
 signoff/tahgm_macro.toml`, figure tahgm.area_um2), over the project's
-goal of 25 000 µm²: the five blocks' boxes alone add up to 29 663 µm²
+goal of 25 000 µm²: the five blocks' boxes alone add up to 37 037 µm²
 (pending, with the reason). Floorplan, bottom row first; a channel of
-horizontal met4 tracks runs below and above each row, and the spine of
-vertical met3 tracks at the left edge joins the channels:
+horizontal met4 tracks runs below and above each row, the spine of
+vertical met3 tracks at the left edge joins the channels, and isense1
+and isense2 have their own two tracks at the right edge:
 
 ```
  top edge:  vss vdd  pd  ready
- +-------+------------------------------+
- |       | tahgm_ready  124.0 x 25.9    |  row 2
- | spine |========== channel ===========|
- |       | tahgm_core   | tahgm_startup |  row 1
- | vss   | 91.8 x 74.3  | 94.6 x 67.8   |
- | vdd   |========== channel ===========|
- | vpg.. | tahgm_mirror | tahgm_filter  |  row 0
- |       | 118.0 x 56.8 | 96.0 x 67.8   |
- +-------+===== channel ================+
+ +-------+-------------------------------+----+
+ |       | tahgm_ready  124.0 x 25.9     |    |  row 2
+ | spine |========== channel ============|    |
+ |       | tahgm_core   | tahgm_startup  | is |  row 1
+ | vss   | 91.8 x 74.3  | 94.6 x 68.3    | en |
+ | vdd   |========== channel ============| se |
+ | vpg.. | tahgm_mirror | tahgm_filter   | 1, |  row 0
+ |       | 129.8 x 108.1| 96.0 x 67.8    | 2  |
+ +-------+===== channel =================+----+
  bottom edge: iout1 iout2 iout3 iout4
+ left edge, from the channel above row 0: c1_0 .. c4_2 (met4)
 ```
 
 There is no router. From each block port (its label on met1 or met2) a
 via stack rises to met3, and a straight met3 lane leaves the block up or
-down, in a column where the block has no met3, to its net's track in the
-channel. vpg and vpc run beside the vdd track over a met2 vdd shield; the
-lines that swing rail to rail (isense1, isense2, pd, std, ready) run last,
-behind a 3 µm gap and a vss guard track; the outputs leave straight down
-to the bottom edge under the mirror (*tahgm: design notes*, note 41).
+down, in a column where the block has no met3 (or in the gap beside it),
+to its net's track in the channel; of the free columns a lane takes the
+one with the least of the block's met1 and met2 under it. vpg and vpc
+run beside the vdd track over a met2 vdd shield, and the analog lines
+keep a 2 µm gap from vdd's track; the lines that swing rail to rail
+(isense1, isense2, pd, std, ready, then the code pins) run last, behind
+a 3 µm gap and a vss guard track; vngf's lanes keep 3 µm from every lane
+but vss's. The outputs leave straight down to the bottom edge under the
+mirror (*tahgm: design notes*, note 41). The ratio code pins leave the
+mirror's top edge into the channel above it and run on their met4
+tracks over the spine to the left edge, away from the outputs (design
+review R33); isense1 and isense2 leave the mirror's bottom edge right of
+the outputs and run right, to their tracks at the right edge, so that
+no rail-to-rail line crosses or runs beside an output's lane (note 49).
 `signoff run signoff/tahgm_macro.toml` judges the macro: drc (KLayout and
 Magic), lvs against the top's and the blocks' netlists, pex, the LEF, and
 the row macro_gmr (gm·R on the macro alone).
 
-Pins, all on met3 (from `build/lef/tahgm.lef`, µm, origin at the lower
-left corner):
+Pins (from `build/lef/tahgm.lef`, µm, origin at the lower left corner):
 
-| pin | edge | x | y |
-|---|---|---|---|
-| vss | top | 0.30–1.30 | 188.29–229.22 |
-| vdd | top | 1.70–2.70 | 182.67–229.22 |
-| pd | top | 12.30–12.70 | 223.98–229.22 |
-| ready | top | 22.82–23.22 | 204.68–229.22 |
-| iout1 | bottom | 37.37–37.77 | 0–46.80 |
-| iout2 | bottom | 44.37–44.77 | 0–46.28 |
-| iout3 | bottom | 79.37–79.77 | 0–45.76 |
-| iout4 | bottom | 86.37–86.77 | 0–45.24 |
+| pin | metal | edge | x | y |
+|---|---|---|---|---|
+| vss | met3 | top | 2.00–3.00 | 238.61–282.14 |
+| vdd | met3 | top | 3.40–4.40 | 232.99–282.14 |
+| pd | met3 | top | 13.20–13.60 | 276.90–282.14 |
+| ready | met3 | top | 21.42–21.82 | 255.00–282.14 |
+| iout1 | met3 | bottom | 53.11–53.51 | 0–16.73 |
+| iout2 | met3 | bottom | 73.88–74.28 | 0–16.73 |
+| iout3 | met3 | bottom | 94.65–95.05 | 0–16.73 |
+| iout4 | met3 | bottom | 115.42–115.82 | 0–16.73 |
+| c1_0, c1_1, c1_2 | met4 | left | 0 to 40.97, 46.47, 51.97 | 140.93–141.33, 141.73–142.13, 142.53–142.93 |
+| c2_0, c2_1, c2_2 | met4 | left | 0 to 57.47, 62.97, 68.47 | 143.33–143.73, 144.13–144.53, 144.93–145.33 |
+| c3_0, c3_1, c3_2 | met4 | left | 0 to 73.97, 79.47, 84.97 | 145.73–146.13, 146.53–146.93, 147.33–147.73 |
+| c4_0, c4_1, c4_2 | met4 | left | 0 to 90.47, 95.97, 101.47 | 148.13–148.53, 148.93–149.33, 149.73–150.13 |
 
 ## Results
 
@@ -188,7 +202,8 @@ The drawn blocks and the macro, each judged alone by its own
 configuration (`signoff run signoff/CELL.toml`, `signoff/tahgm_macro.toml`
 for the macro: drc in KLayout and Magic, lvs, pex, and one row on its
 extracted netlist at tt, ss and ff; the macro also its LEF), runs of
-2026-12-26 00:18 to 00:23 UTC:
+2026-12-26 00:18 to 00:23 UTC, the macro's row from its run of
+2026-12-26 04:00 UTC, with the ratio codes' pins:
 
 | block | area | row | limit | worst, extracted | verdict | picture |
 |---|---|---|---|---|---|---|
@@ -197,7 +212,7 @@ extracted netlist at tt, ss and ff; the macro also its LEF), runs of
 | tahgm_filter | 6 506 µm² | time constant at −40 and 125 °C, loaded with its gates | < 0.5 µs | 0.400 µs (ss 125 °C) | PASS | `doc/tahgm_filter.png` |
 | tahgm_mirror | 6 706 µm² | output compliance at ss, −40 °C, fed from its reference and cascode legs | < 1 % | 0.035 % | PASS | `doc/tahgm_mirror.png` |
 | tahgm_ready | 3 211 µm² | lower trip of the ready comparator (ready_trip_low), the sense sinks swept down slowly | 0.7–0.9 of their share | 0.823 (ss) to 0.861 (ff) | PASS | `doc/tahgm_ready.png` |
-| tahgm (the macro) | 54 286 µm² (goal 25 000) | gm·R on the macro alone (macro_gmr) | 0.9–1.1 | 0.978 (ff) | OPEN: the area goal, pending | `doc/tahgm.png` |
+| tahgm (the macro) | 71 572 µm² (goal 25 000) | gm·R on the macro alone (macro_gmr) | 0.9–1.1 | 0.978 (ff) | OPEN: the area goal, pending | `doc/tahgm.png` |
 
 ready_trip_low sits above the design's 0.8 because the keeper on isense1
 adds to copy A: 0.156 µA against the share's 2.5 µA at ff, 125 °C (the
@@ -217,10 +232,11 @@ What is still open, and why, is listed in `signoff/pending`, which CI
 prints: the supply-rejection stretch row, 24.7 dB at ff_cold against 30 dB
 after three attempts on the drawn routes (note 42: the vdd shield, XCN2
 re-sized, MNC2 given headroom as review R28 proposed), and the macro's
-area goal, 54 286 µm² against 25 000 µm² (the five blocks' boxes alone
-add up to 29 663 µm²). You find every design failure met so far with its
-cause and fix, and the crossings of the specification's ranges (`make
-crossings`, outside CI), in *tahgm: design notes*, and the review
+area goal, 71 572 µm² against 25 000 µm² (the five blocks' boxes alone
+add up to 37 037 µm², the mirror with its codes 14 037 µm²). You find
+every design failure met so far with its cause and fix, and the
+crossings of the specification's ranges (`make crossings`, outside CI),
+in *tahgm: design notes*, and the review
 findings (R1–R24 and R28, and the review cases), each with the test or
 run that shows it, in *tahgm: review table* (both in `doc/`).
 

@@ -1100,6 +1100,72 @@ signoff/tahgm_mirror.toml tahgm_mirror` (Magic, `cthresh 0`).
      down past the icas track and the one from below up to it. Fix: the
      lower lanes' stubs on each pad's right part, their stagger reversed.
 
+## 49. The macro with the ratio codes: where the code pins leave, and what vngf and icas ran beside
+
+`layout/macro.py` redrawn for the modes' top (the code pins c1_0 .. c4_2,
+the mirror's vdd, icas to the start-up). Couplings are the routes' part
+(the macro's extraction less the blocks' own) printed by `python3
+tools/route_caps.py coupling` after `make route-caps`; supply rejection
+from `signoff sim signoff/tahgm.toml psrr --corner tt,ff_cold,ss_cold_low
+--at freq=1meg,10meg,100meg -j 3`, extracted macro.
+
+- Seen: the script read the top one line at a time (note 45). Fix: `+`
+  lines are joined before the top's and the blocks' ports are read
+  (`tests/test_macro_netlist.py`).
+- Where the code pins leave. By the old rule a port of the macro on one
+  block of the bottom row leaves straight down, beside the outputs, which
+  R33 rules out. They now leave the mirror's top edge into the channel
+  above it, take its last tracks (behind the vss guard, after std), and
+  run on over the spine to the left edge, labelled on met4. isense1 and
+  isense2 leave the mirror's bottom edge right of the outputs; their
+  spine is at the right edge, so their tracks under the mirror run right,
+  clear of the outputs' lanes (to a spine at the left they would cross
+  all four). The script stops if a route of a code pin or of isense1 or
+  isense2 crosses a lane to the macro's edge.
+- Seen, first drawing: `tahgm_mirror: no met3 lane from port c3_2 clear
+  of the other lanes`. vngf's lane had taken the first free column of its
+  track, 45.4 µm into the mirror, straight up through the code logic, and
+  the code lanes keep 3 µm from it. Fix 1: the code lanes first (they are
+  pinned to their stubs). vngf's lane then stood 0.4 µm right of the
+  mirror's n-well and crossed its vdd and vsw rails: 1.34 fF to vdd,
+  0.19 fF to c4_2, 1.11 fF to the mirror's code logic (0.75 fF to vsw).
+  Fix 2: a lane's cost counts the block's met1 and met2 under it (20 µm
+  of lane per µm²), a lane may stand in the gap to the next block of its
+  row, and vngf's lanes are drawn before the others' and keep 3 µm from
+  every lane but vss's. Its mirror lane now runs up the mirror's right
+  edge: 1.26 fF to vdd, 0 to the code lines, 0.49 fF to the code logic.
+- Seen: icas 26.0 fF to vdd once its mirror lane had moved right and its
+  track in the channel above the mirror ran 127 µm beside vdd's. The 2 µm
+  gap after the first tracks (vss, vdd, vpg, vpc) followed vpc only, and
+  that channel has no vpc, so the analog lines sat 0.4 µm from vdd. Fix:
+  the gap follows the last of those present: icas 11.8 fF, iref 1.5 fF
+  (7.6 fF in the first drawing).
+- Seen: isense1 and isense2, neighbours on the right spine and in two
+  channels, coupled 53.7 fF. Fix: 3 µm between their tracks everywhere:
+  13.9 fF.
+- After, coupling (fF; the wells are tied to vdd through their taps, and
+  Magic writes a well's capacitance to that net, so they are inside vdd's
+  figure; no separate well node appears): iout1..iout4 have no
+  capacitance to vdd, the code lines, isense1, isense2, ready, st, pdb or
+  the mirror's code logic (each bit's ck_jb and sk_j, and vsw) in the
+  routes; 0.083 to pd and 0.094 to 0.095 to std, whose tracks from the
+  filter cross the outputs' lanes in the bottom channel (both sit at vss
+  in the psrr bench); iout4 keeps the mirror's own 0.017 to isense1 and
+  0.003 to isense2. vngf: 1.26 to vdd, 0 to the code lines, 0.003 to
+  isense1, 0.04 to std, 0.49 to the mirror's code logic.
+- Supply rejection, tt / ff_cold / ss_cold_low, dB:
+
+  | macro | 1 MHz | 10 MHz | 100 MHz |
+  |---|---|---|---|
+  | first drawing (fix 1) | 33.7 / 28.0 / 27.4 | 34.5 / 31.4 / 31.2 | 35.0 / 31.9 / 36.4 |
+  | as committed | 33.3 / 28.0 / 28.5 | 36.3 / 32.8 / 32.6 | 35.5 / 32.5 / 36.9 |
+
+  psrr_10meg and psrr_100meg (20 dB) hold at these three corners; the
+  1 MHz stretch row (30 dB) stays missed. The other three corners were
+  not run.
+- The macro is 253.7 × 282.1 µm, 71 572 µm² (54 286 µm² before the
+  codes; the mirror with its codes is 14 037 µm² of it, against 6 706).
+
 ## Crossings outside CI
 
 Run on 2026-12-26, 00:30 to 01:05 UTC, by `make crossings JOBS=8` on the
