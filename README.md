@@ -4,8 +4,10 @@ tahgm is a bias generator for the ADC comparators, clock buffers and link
 receivers of an accelerator die. It holds the transconductance of a
 consumer's NMOS, matched to its core and biased by one of its outputs, at
 gm = 1/R, and it always starts from the zero-current state. It has four
-cascoded 10 µA NMOS sink outputs, a bias-ready output and a power-down
-pin, and runs from 1.62 to 1.98 V over −40 to 125 °C. It is built from
+cascoded NMOS sink outputs, each set by its own 3-bit ratio code to 0 to
+17.5 µA in steps of 2.5 µA (code 4 is the specification's 10 µA), a
+bias-ready output and a power-down pin, and runs from 1.62 to 1.98 V over
+−40 to 125 °C. Its outputs hold against supply noise up to 100 MHz. It is built from
 the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 only, as
 hand-written SPICE, one block a file in `ip/`; all five blocks are drawn
 by one klayout.db script (`layout/`), which also assembles them into one
@@ -27,15 +29,18 @@ together, or each block's with the macro's extracted route capacitance.
        │ vdd─C─n2     │                           │                   │
        │ iref 10 µA ──┼──► tahgm_filter (Rf ∥ bypass on std, Cf) ──► vngf
        │ icas  2 µA ──┼──► tahgm_mirror: reference (4 units), cascode  │
-       └──────────────┘    bias, 4 outputs of 4 units, each cascode  │
-                           gate behind 100 kΩ, 2 sense legs           │
-                             iout1..iout4 (10 µA sinks)               │
+       └──────────────┘    bias (icas pre-charged by the start-up),  │
+                           4 outputs of 7 units in switched groups   │
+                           of 1, 2, 4 ◄── c1_0..c4_2 (ratio codes),  │
+                           each cascode gate behind 100 kΩ, 2 sense  │
+                             iout1..iout4 (code × 2.5 µA sinks)      │
                              isense1,2 ──► tahgm_ready ◄── vpg,vpc,std,pd
                                              └──► ready
 ```
 
-Top: `ip/tahgm.spice`, `tahgm vdd vss pd iout1 iout2 iout3 iout4 ready`
-(the blocks' wiring only: the routes are drawn). Leaf blocks: `tahgm_core`,
+Top: `ip/tahgm.spice`, `tahgm vdd vss pd iout1 iout2 iout3 iout4 ready
+c1_0 c1_1 c1_2 c2_0 c2_1 c2_2 c3_0 c3_1 c3_2 c4_0 c4_1 c4_2` (the blocks'
+wiring only: the routes are drawn). Leaf blocks: `tahgm_core`,
 `tahgm_startup`, `tahgm_filter`, `tahgm_mirror` and `tahgm_ready`, all
 drawn.
 
@@ -43,8 +48,9 @@ drawn.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | pd | in | power-down, active high: core off, outputs off, ready low |
-| iout1..iout4 | out | 10 µA NMOS sinks, cascoded; output 1 biases the consumer's replica |
+| iout1..iout4 | out | NMOS sinks, cascoded, output k sinks code_k × 2.5 µA at tt (code 4: 10 µA); output 1 at code 4 biases the consumer's replica |
 | ready | out | bias-ready: high once the outputs agree with the core current; low from a supply of 0.4 V until then, whatever its load |
+| ck_0, ck_1, ck_2 (k = 1..4) | in | output k's ratio code, code_k = 4·ck_2 + 2·ck_1 + ck_0, CMOS levels on vdd; written while pd = 1 (or before power-up) and taken at pd's release; a weak pull-down (0.6 µA at tt) reads a floating pin as 0, but unused pins are to be tied low, and the code drivers' supply must be up before pd falls. A change while running is outside the specification (bench recode) |
 
 ### The macro
 
@@ -376,6 +382,9 @@ table*, R7). The devices are sized for gm·R under mismatch (*tahgm: design
 notes*, note 31): M1 and M2 units W = 4 L = 4, the PMOS unit of every leg
 W = 6 L = 3 (the ready block's copies use it too), R four res_high_po_2p85
 segments; σ(gm·R) is 1.23 % over 300 fixed-seed samples at tt, extracted.
+vpc is decoupled to vdd by a PMOS capacitor (XCPC, 0.84 pF), so the PMOS
+cascodes keep their Vsd when the supply moves above 1 MHz (design review
+R29); the start-up's hold pulls it low in tens of ns.
 
 | port | direction | what it is | level |
 |---|---|---|---|
@@ -413,6 +422,7 @@ leakage only (*tahgm: design notes*, note 29).
 | vpc | out | hold of the core's PMOS cascode line: pulled low while st = 1, open otherwise | analog bias |
 | vng | in | core's NMOS mirror gate: the sense copy and the replica's unit | analog bias |
 | vnc | in, out | core's NMOS cascode gate: the sense and replica cascodes; pulled high while st = 1 | analog bias |
+| icas | out | the mirror's cascode gate line: pulled to vdd while st = 1 (XMHI), pre-charging its decoupling and every output's cascode gate | analog bias |
 | st | out | start-up active: high while the sensed current is below the threshold, or pd | logic |
 | std | out | st delayed, also high while the replica lacks headroom, or pd: the filter's bypass and the ready block's mask | logic |
 
@@ -430,34 +440,47 @@ is in the drawn blocks' table above.
 | out | out | filtered output gate line (vngf in the top) | analog bias |
 | std | in | bypass control: 1 = Rf shorted | logic |
 
-**tahgm_mirror**, the output mirror. A wide-swing cascoded reference diode
-takes the core current (10 µA into iref) and copies it to four cascoded
-10 µA sinks and two cascoded 2.5 µA sense legs for the ready comparator; the
-outputs and sense legs sit on vngf, the filtered copy of the reference gate.
-The cascode gate line is icas itself: 2 µA from the core into a weak diode,
-a bias of the mirror's own, apart from the core's. Each output cascode's gate
-reaches icas through its own 100 kΩ res_high_po, and the drawing runs the
-gate and drain tracks between vss shields, so a consumer that kicks its own
-pin (a clocked comparator's tail) does not move the other outputs (bench
-kickback; *tahgm: design notes*, note 35). Every current-setting
-device is one unit of W = 2.5 L = 6 (15 µm²), its own instance, so ratios
-are unit counts at every corner. An output is 4 units (60 µm²): with
-gm/I = 8.4 /V at tt (*tahgm: design notes*, note 12),
-σ(ΔI/I) = (gm/I)·A_VT/√(W·L) = 8.4 /V × 3.4 mV·µm / 7.75 µm = 0.37 % an output,
-0.52 % between two, 3σ 1.6 % against the 2 % stretch row; units of L = 5
-(50 µm² an output) gave 3σ 2.01 % in note 12's 30-sample run. The output
-cascode, W = 10 L = 1 at 10 µA, is sized for V_DS,sat(out) + V_DS,sat(cas)
-≤ 0.45 V, the bottom of the compliance row's range.
+**tahgm_mirror**, the output mirror with its ratio codes. A wide-swing
+cascoded reference diode takes the core current (10 µA into iref) and
+copies it to four cascoded sinks and two cascoded 2.5 µA sense legs for the
+ready comparator. Every current-setting device is one unit of W = 2.5 L = 6
+(15 µm², 2.5 µA at tt), its own instance, so ratios are unit counts at every
+corner. Output k has 7 units in groups of 1, 2 and 4; each group runs
+through its own series NMOS switch, then its own cascode at the output's
+density (W = 2.5, 5, 10 at L = 1), so the compliance does not depend on the
+code; bit j of the code turns group j's switch on. The switches sit at
+about 0.3 V, below the cascodes, where a gate at the supply turns them hard
+on at every corner (design review R31); the reference and the sense legs
+carry always-on copies, and since a switch's drop only moves its units'
+drains, the ratio does not see it. Each code pin drives its switch through
+two inverters, the second on vsw, the supply filtered by 100 kΩ and 1.8 pF:
+an on switch's gate capacitance would otherwise carry the supply into its
+output above a few MHz (*tahgm: design notes*, note 49). A pin between the
+rails still gives a rail-level gate, and a pull-down on the pin (gate on
+icas) reads a floating pin as 0, so a half-on bit stays within its own group
+(R32). The cascode gate line is icas: 2 µA from the core into a weak diode,
+decoupled by 0.91 pF and pre-charged to the supply by the start-up while it
+injects. Each output's cascode gates reach icas through their own 100 kΩ and
+are decoupled by 0.91 pF each, and each output's seven unit gates reach
+vngf through their own 50 kΩ, so a consumer's kick and the supply's
+coupling above 10 MHz stay on the output they reach (R20, R29). The units
+are one common-centroid array of 3 × 14 with dummies at every row end:
+every group of 2 and 4 units has its centroid on the array's centre, and
+the six single units lie in symmetric pairs on its middle row (note 48).
+With gm/I = 8.4 /V at tt a unit's σ(ΔI/I) is about 0.74 %; a step of the
+code swaps at most seven units (3 to 4), 3σ about 0.064 of a step (R27).
 
 | port | direction | what it is | level |
 |---|---|---|---|
-| vss | supply | ground and body of every device | 0 V |
+| vdd | supply | the code inverters' supply and vsw's source | 1.62 to 1.98 V |
+| vss | supply | ground and body of every NMOS | 0 V |
 | iref | in | reference input: drain of the reference cascode and gate of the reference units (the filter's input) | 10 µA in |
 | icas | in | cascode bias input; the node is the cascode gate line | 2 µA in |
 | vngf | in | filtered gate line of the outputs and sense legs | analog bias |
-| iout1..iout4 | out | output sinks, the drains of the output cascodes | 10 µA each, 0.45 to 1.62 V |
-| isense1 | out | sense sink, 1 unit = 0.25 × an output: the ready window's low side | 2.5 µA |
-| isense2 | out | sense sink, 1 unit = 0.25 × an output: the ready window's high side | 2.5 µA |
+| iout1..iout4 | out | output sinks, the drains of the output cascodes | code × 2.5 µA each, 0.45 to 1.62 V |
+| isense1 | out | sense sink, 1 unit = 0.25 × a code-4 output: the ready window's low side | 2.5 µA |
+| isense2 | out | sense sink, 1 unit = 0.25 × a code-4 output: the ready window's high side | 2.5 µA |
+| c1_0..c4_2 | in | the ratio code pins | logic |
 
 **tahgm_ready**, the bias-ready comparator. Two PMOS copies of the core
 current, on the core's own PMOS unit (copy A 2 units = 0.2 ×, copy B
