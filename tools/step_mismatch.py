@@ -11,7 +11,10 @@ own samples: for each seed 1..30 one ngspice run with the kit's mismatch
 switched on: the corner's header with `.param MC_MM_SWITCH=1` and `.option
 seed=N` in place of its own lines, as a sampled run of signoff's has them
 (a later `.param` does not reach the models already read) and every output at code 0..7 in turn, one operating
-point a code, the codes tied as in benches/codes.inc. The currents go to
+point a code, the codes tied as in benches/codes.inc. The decks carry no
+nodeset: benches/running_state.inc names the schematic's inner nets, which
+the macro's extraction does not have, and signoff translates those names
+only in the decks it runs itself. The currents go to
 steps.dat, one row a sample and code.
 
 With I[s][k][c] the current of output k at code c in sample s, and that
@@ -66,7 +69,6 @@ v1 iout1 0 dc 1.0
 v2 iout2 0 dc 1.0
 v3 iout3 0 dc 1.0
 v4 iout4 0 dc 1.0
-.include {root}/benches/running_state.inc
 .control
 set num_threads=1
 set wr_singlescale
