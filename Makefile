@@ -127,17 +127,18 @@ route-caps: $(GDS) $(LEF)
 	$(PYTHON) tools/route_caps.py write
 
 # the crossings of the specification's ranges, run outside CI: each block's
-# own bench and the whole circuit's benches at each crossing, on the drawn
-# blocks' extracted netlists; one table a crossing in build/crossings/
-CROSSINGS = ss ss_cold_low ss_hot_low ff ff_hot_high ff_hot_1v62 ff_cold ff_cold_low tt_cold tt_hot
+# own bench and the whole circuit's benches at every crossing, on the drawn
+# blocks' extracted netlists, in one signoff sim so that its jobs pack the
+# long runs (kickback) with the short; the table in build/crossings/
+CROSSINGS = ss,ss_cold_low,ss_hot_low,ff,ff_hot_high,ff_hot_1v62,ff_cold,ff_cold_low,tt_cold,tt_hot
 CROSS_BENCHES = core_loopgain startup_leak filter_tau mirror_compliance gm line startup restart brownout headroom idle loopgain noise kickback model \
 		ratio code_midrail recode psrr
 crossings: $(GDS)
-	@mkdir -p build/crossings; set -e; for c in $(CROSSINGS); do \
-	  signoff sim crossings/tahgm_crossings.toml $(CROSS_BENCHES) --corner $$c --samples 0 -j $(JOBS) \
-	    | tee build/crossings/$$c.txt; \
-	  signoff sim crossings/tahgm_crossings.toml psrr --corner $$c --at freq=10meg,100meg --samples 0 -j $(JOBS) \
-	    | tee -a build/crossings/$$c.txt; done
+	@mkdir -p build/crossings; set -e; \
+	signoff sim crossings/tahgm_crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	  | tee build/crossings/crossings.txt; \
+	signoff sim crossings/tahgm_crossings.toml psrr --corner $(CROSSINGS) --at freq=10meg,100meg --samples 0 -j $(JOBS) \
+	  | tee -a build/crossings/crossings.txt
 
 # doc/datasheet.md and its plots (DOC=build/datasheet writes elsewhere): the
 # datasheet's own runs through datasheet/tahgm_datasheet.toml, on the GDS that
