@@ -120,104 +120,122 @@ Pins (from `build/lef/tahgm.lef`, µm, origin at the lower left corner):
 
 ## Results
 
-Two views of the same design. **Extracted**: one `signoff run
-signoff/tahgm.toml -j 8` (made 2026-12-26 at 00:18 UTC on the committed
-layout), in which every bench that instantiates the IP runs on the
-**extracted macro** (the five drawn blocks and the routes between them,
-extracted together), and the benches that wire the blocks themselves
-(idle, loopgain) on the **extracted blocks** (each block's own extraction
-with the macro's route capacitances, `benches/route_caps.inc`); the bench
-column names which. **Schematic**: `signoff sim signoff/tahgm.toml
-BENCHES --schematic -j 8`, every block from its schematic, the routes left
-out. "tt" is the typical corner (1.8 V, 27 °C), extracted; "worst" is over
-tt, ss (1.62 V, −40 °C, passives high), ff (1.98 V, 125 °C, passives low)
-and the project's corners ff_cold (ff, 1.98 V, −40 °C, passives high),
-ss_cold_low (ss, 1.62 V, −40 °C, passives low) and ss_hot_low (ss, 1.62 V,
-125 °C, passives low); the gm rows add −40, 27 and 125 °C at each. The
-model row compares the Verilog-A model with the transistors (section
-Model).
+Every figure below is from one run of `.ci/run` (`make check`: the tests,
+then `signoff run` on each configuration in `signoff/`) in a fresh clone of
+commit 8828569, 2026-12-26 05:08 to 05:24 UTC, in which every bench that
+instantiates the IP runs on the **extracted macro** (the five drawn blocks
+and the routes between them, extracted together), and the benches that
+wire the blocks themselves (idle, loopgain, the model bench) on the
+**extracted blocks** (each block's own extraction with the macro's route
+capacitances, `benches/route_caps.inc`); the bench column names which.
+`signoff run signoff/tahgm.toml` ended **SIGNOFF PASS** (39 of 39 rows,
+3 of 3 faults caught). "tt" is the typical corner (1.8 V, 27 °C); "worst"
+is over tt, ss (1.62 V, −40 °C, passives high), ff (1.98 V, 125 °C,
+passives low) and the project's corners ff_cold (ff, 1.98 V, −40 °C,
+passives high), ss_cold_low (ss, 1.62 V, −40 °C, passives low) and
+ss_hot_low (ss, 1.62 V, 125 °C, passives low); the gm rows add −40, 27 and
+125 °C at each. Every output is at code 4 (10 µA) unless a row says
+otherwise. The schematic view was not run whole on this design: the
+schematic figures met while it was built are in *tahgm: design notes*
+(notes 47 and 49 to 51).
 
 The datasheet, `doc/datasheet.md` (written by `make datasheet` from the
-last `signoff run` of each configuration and the datasheet's own runs),
-has every row with its view, the output current over corners and
-temperature, the ratio codes (their pins and rules of use, and each
-output's current at codes 0 to 7 at every corner, from its own run of the
-ratio bench), start-up, noise, the supply rejection from 1 kHz to 100 MHz
-at tt and ff_cold (`datasheet/psrr_sweep.sp`), the supply current in
-power-down, the model's fit at each corner, the drawn blocks and the macro
-with its pins, and the plots.
+last `signoff run` of each configuration and the datasheet's own runs;
+the committed one by that CI run), has every row with its view, the
+output current over corners and temperature, the ratio codes (their pins
+and rules of use, and each output's current at codes 0 to 7 at every
+corner, from its own run of the ratio bench), start-up, noise, the supply
+rejection from 1 kHz to 100 MHz at tt and ff_cold
+(`datasheet/psrr_sweep.sp`), the supply current in power-down, the
+model's fit at each corner, the drawn blocks and the macro with its pins,
+and the plots.
 
-| row | limit | tt, extracted | worst, extracted (where) | worst, schematic (where) | bench (extracted view) |
-|---|---|---|---|---|---|
-| gm·R of the replica | 0.9–1.1 | 0.994 | 0.969 (ss_cold_low 125 °C) to 1.014 (ff_cold 125 °C) | 0.969 to 1.014 (same) | gm (macro) |
-| gm·R spread against tt | ±10 % | | −2.5 % / +2.0 % | −2.5 % / +2.0 % | gm (macro) |
-| gm·R, 30 fixed-seed mismatch samples at tt | 0.9–1.1 | | 0.980–1.013 | 0.975–1.012 | gm (macro) |
-| output current | 9.5–10.5 µA | 10.08 µA | (tt only) | 10.08 µA | gm (macro) |
-| line, 1.62–1.98 V | < 1 % | 0.11 % | 0.31 % (ff_cold) | 0.26 % (ff_cold) | line (macro) |
-| start-up from the zero-current state, 1 µs ramp: outputs / ready | < 5 µs | 1.00 / 1.97 µs | 1.74 / 3.02 µs (ss) | 1.66 / 2.73 µs (ss) | startup (macro) |
-| start-up from the zero-current state, 100 µs ramp: outputs / ready | < 5 µs | 0 / 0 µs | 0 / 0 µs at every corner (settled before the supply passes 1.62 V) | 0 / 0 µs | startup (macro) |
-| ready held low through the supply ramp: ready / supply from 0.4 V until the outputs are within 1 %, 1 µs / 100 µs ramp (project rows) | ≤ 0.2 | 0.010 / 0.0001 | 0.021 (ff) / 0.013 (ff) | 0.017 (ff) / 0.013 (ff) | startup (macro) |
-| restart from power-down, then after a 20 ns pd pulse: outputs / ready | < 5 µs | 0.86 / 1.73 µs | 1.59 / 2.83 µs (ss) | 1.61 / 2.42 µs (ss) | restart (macro) |
-| brown-out recovery (dips to 1.1 V and 1.25 V): outputs / ready (project rows) | < 5 µs | 0.38 / 1.48 µs | 0.87 (ss) / 2.37 µs (ff_cold) | 0.80 (ss) / 2.13 µs (ff_cold) | brownout (macro) |
-| headroom replica: rising trip (project row) | < 1.62 V | 1.506 V | 1.556 V (ss_cold_low) | 1.550 V (ss_hot_low) | headroom (macro) |
-| headroom replica: falling trip above the outputs' 99 % point (project row) | > 0 mV | 63 mV | 25 mV (ss) | 28 mV (ss) | headroom (macro) |
-| headroom replica: hysteresis (project row) | ≥ 15 mV | 42 mV | 39 mV (ss_cold_low) | 26 mV (ss_cold_low) | headroom (macro) |
-| released injection device at 125 °C | < 10 nA | 0.021 nA | 0.026 nA (ff_cold) | 0.026 nA (ff_cold) | idle (blocks) |
-| quiescent current, outputs excluded, ready high (its pull-down counted) | < 70 µA | 51.3 µA | (tt only) | 51.3 µA | idle (blocks) |
-| the same on the macro (project row iq_macro) | < 70 µA | 51.3 µA | (tt only) | 51.3 µA | macro_idle (macro) |
-| output noise 1 kHz–10 MHz | < 20 nA | 7.6 nA | 9.8 nA (ss_hot_low) | 9.9 nA (ss_hot_low) | noise (macro) |
-| output compliance 0.45–1.62 V | < 1 % | | 0.037 % (ss, the row's only corner) | 0.036 % (ss) | compliance (macro) |
-| core loop gain | < 1 | 0.56 | 0.59 (ss_hot_low) | 0.59 (ss_hot_low) | loopgain (blocks) |
-| a clocked consumer on output 2: the other outputs' peak-to-peak (project row) | ≤ 10 % | 0.40 % | 0.59 % (ff_cold) | 0.013 % (ss_hot_low) | kickback (macro) |
-| a clocked consumer on output 2: the other outputs' mean shift (project row) | ≤ 0.1 % | 1·10⁻⁵ % | 0.0015 % (ff; within the deck's reltol of 0.01 %) | 2.3·10⁻⁵ % (ss_hot_low) | kickback (macro) |
-| model agreement: Verilog-A model against the transistors, worst output over points the fit did not use | ≤ 3 % | 0.28 % | 1.21 % (ss_cold_low) | 1.21 % (ss_cold_low; with the codes, see below) | model (blocks) |
-| mismatch, output 2 against 3, 3σ of 30 samples (stretch) | ±2 % | 1.79 % | (tt only) | 1.84 % | gm (macro) |
-| supply rejection at 1 MHz (stretch) | ≥ 30 dB | 30.1 dB | 24.7 dB (ff_cold), 25.4 dB (ss_cold_low), 25.8 dB (ss_hot_low), 27.2 dB (ss): missed | 21.0 dB (ff_cold): missed | psrr (macro) |
+| row | limit | tt | worst (where) | bench (view) |
+|---|---|---|---|---|
+| gm·R of the replica | 0.9–1.1 | 0.994 | 0.969 (ss_cold_low 125 °C) to 1.014 (ff_cold 125 °C) | gm (macro) |
+| gm·R spread against tt | ±10 % | | −2.5 % / +2.0 % | gm (macro) |
+| gm·R, 30 fixed-seed mismatch samples at tt | 0.9–1.1 | | 0.965–1.009 | gm (macro) |
+| output current | 9.5–10.5 µA | 10.08 µA | (tt only) | gm (macro) |
+| line, 1.62–1.98 V | < 1 % | 0.11 % | 0.31 % (ff_cold) | line (macro) |
+| start-up from the zero-current state, 1 µs ramp: outputs / ready | < 5 µs | 1.21 / 2.30 µs | 1.95 / 3.55 µs (ss) | startup (macro) |
+| start-up from the zero-current state, 100 µs ramp: outputs / ready | < 5 µs | 0 / 0 µs | 0 / 0 µs at every corner (settled before the supply passes 1.62 V) | startup (macro) |
+| ready held low through the supply ramp: ready / supply from 0.4 V until the outputs are within 1 %, 1 µs / 100 µs ramp (project rows) | ≤ 0.2 | 0.010 / 0.0001 | 0.021 (ff) / 0.013 (ff) | startup (macro) |
+| restart from power-down, then after a 20 ns pd pulse: outputs / ready | < 5 µs | 1.08 / 2.06 µs | 1.85 / 3.36 µs (ss) | restart (macro) |
+| brown-out recovery (dips to 1.1 V and 1.25 V): outputs / ready (project rows) | < 5 µs | 0.36 / 1.81 µs | 1.66 / 3.06 µs (ss) | brownout (macro) |
+| headroom replica: rising trip (project row) | < 1.62 V | 1.506 V | 1.556 V (ss_cold_low) | headroom (macro) |
+| headroom replica: falling trip above the outputs' 99 % point (project row) | > 0 mV | 62 mV | 24 mV (ss) | headroom (macro) |
+| headroom replica: hysteresis (project row) | ≥ 15 mV | 42 mV | 39 mV (ss_cold_low) | headroom (macro) |
+| released injection device at 125 °C | < 10 nA | | 0.026 nA (ff_cold) | idle (blocks) |
+| quiescent current, outputs excluded, ready high, codes 4 (their pull-downs counted) | < 70 µA | 53.7 µA | (tt only) | idle (blocks) |
+| the same on the macro (project row iq_macro) | < 70 µA | 53.7 µA | (tt only) | macro_idle (macro) |
+| output noise 1 kHz–10 MHz | < 20 nA | 9.0 nA | 11.3 nA (ss_hot_low) | noise (macro) |
+| output compliance 0.45–1.62 V | < 1 % | | 0.099 % (ss, the row's only corner) | compliance (macro) |
+| core loop gain | < 1 | 0.56 | 0.59 (ss_hot_low) | loopgain (blocks) |
+| a clocked consumer on output 2: the other outputs' peak-to-peak (project row) | ≤ 10 % | 0.020 % | 0.020 % (tt) | kickback (macro) |
+| a clocked consumer on output 2: the other outputs' mean shift (project row) | ≤ 0.1 % | 5·10⁻⁵ % | 0.00017 % (ss_hot_low) | kickback (macro) |
+| model agreement: Verilog-A model against the transistors, worst output over points the fit did not use, codes 1, 3, 5, 7, 0, 2, 6 among them | ≤ 3 % | 0.27 % | 1.21 % (ss_cold_low) | model (blocks) |
+| ratio error: every output through codes 0 to 7, and released from a long pd at codes 1, 2, 4, 7: the largest \|I(code)/I(4) − code/4\| (project row) | ≤ 0.5 % of I(4) | 0.022 % | 0.041 % (ff_cold) | ratio (macro) |
+| code-0 current at 125 °C (project row) | < 10 nA | | 1.55 nA (ff) | ratio (macro) |
+| step mismatch: the worst step's 3σ of 30 fixed-seed samples, in the output's own step (project row) | ≤ 0.1 step | 0.069 (output 1, code 3 to 4) | (tt only) | step_mismatch (macro) |
+| the same samples with any step ≤ 0 (project row) | 0 | 0 | (tt only) | step_mismatch (macro) |
+| a code pin of output 4 at vdd/2 through 100 kΩ: outputs 1 to 3 (project row) | ≤ 0.1 % | 0.0002 % | 0.0005 % (ss_cold_low) | code_midrail (macro) |
+| output compliance 0.45–1.62 V at code 7 (project row) | < 1 % | | 0.060 % (ss, the row's only corner) | compliance (macro) |
+| codes changed while pd is high, then released: outputs / ready (project rows) | < 5 µs | 1.10 / 1.96 µs | 1.90 / 3.20 µs (ss) | recode (macro) |
+| the same: outputs whose codes stay at 4 (project row) | ≤ 0.1 % | 0.0002 % | 0.0005 % (ss_cold_low) | recode (macro) |
+| supply rejection at 10 MHz (project row) | ≥ 20 dB | 36.3 dB | 32.6 dB (ss_cold_low) | psrr (macro) |
+| supply rejection at 100 MHz (project row) | ≥ 20 dB | 35.5 dB | 32.5 dB (ff_cold) | psrr (macro) |
+| mismatch, output 2 against 3, 3σ of 30 samples (stretch) | ±2 % | −1.66 % / +1.48 % | (tt only) | gm (macro) |
+| supply rejection at 1 MHz (stretch) | ≥ 30 dB | 33.3 dB | 28.0 dB (ff_cold), 28.5 dB (ss_cold_low), 28.5 dB (ss_hot_low): missed | psrr (macro) |
 
-σ(gm·R) over 300 fixed-seed samples at tt, on the extracted macro
-(`signoff sim signoff/tahgm.toml gm --corner tt --samples 300 -j 8`,
-outside CI, 2026-12-26 00:26 UTC): 0.948–1.024, mean 0.993, σ 1.31 %;
-output 2 against 3, 3σ of the same 300 samples, −1.83 % / +1.75 %. On the
-extracted blocks before the macro the same run gave σ 1.23 % and
-−1.72 % / +1.71 % (*tahgm: design notes*, note 31): the macro's
-extraction numbers the devices anew, so the fixed seeds draw other
-values; the 30-sample stretch row read −2.04 % on one intermediate drawing
-of the macro for the same reason, and 1.79 % on the committed one.
+Output current against code, the mean of the four outputs, each
+`ratio_codeN` operating point of the same run (the ratio bench, every
+output at code N; the table was assembled from those files by a script run
+once outside the project):
+
+| code | tt | ss | ff | ff_cold | ss_cold_low | ss_hot_low |
+|---|---|---|---|---|---|---|
+| 0 | 0.01 nA | 0.007 nA | 1.55 nA | 0.006 nA | 0.007 nA | 0.88 nA |
+| 1 | 2.519 µA | 1.772 µA | 3.856 µA | 1.730 µA | 2.648 µA | 3.959 µA |
+| 2 | 5.038 µA | 3.545 µA | 7.712 µA | 3.458 µA | 5.297 µA | 7.919 µA |
+| 3 | 7.557 µA | 5.317 µA | 11.566 µA | 5.188 µA | 7.945 µA | 11.877 µA |
+| 4 | 10.079 µA | 7.093 µA | 15.425 µA | 6.922 µA | 10.597 µA | 15.840 µA |
+| 5 | 12.598 µA | 8.865 µA | 19.280 µA | 8.652 µA | 13.245 µA | 19.798 µA |
+| 6 | 15.117 µA | 10.637 µA | 23.136 µA | 10.380 µA | 15.894 µA | 23.758 µA |
+| 7 | 17.636 µA | 12.409 µA | 26.990 µA | 12.110 µA | 18.542 µA | 27.716 µA |
+
+The current follows the corner as gm = 1/R requires (it is set by R and
+the mobility); the codes scale it, and gm·R holds at each code's own
+consumer size. A code change while running (bench recode, output 1 from
+code 7 to 3, outside the specification): the other outputs move by up to
+18.6 % peak (ss) and are back within 0.1 % after 1.3 to 1.9 µs; hence
+codes are written while pd = 1.
+
+σ(gm·R) over 300 fixed-seed samples at tt was last read on the macro
+before the codes (`signoff sim signoff/tahgm.toml gm --corner tt --samples
+300 -j 8`, 2026-12-26 00:26 UTC): 0.948–1.024, mean 0.993, σ 1.31 %; it
+was not rerun with the codes, which changed no device of the core.
 
 The start-up rows start from the true zero-current state: the deck holds no
 nodeset, sets `.ic` 0 V on every gate line and latch node, and the timing
 script refuses a run whose gate lines are not at 0 V before the ramp
 (note 30). Ready is held by a delay that tracks the core's settling (note
-36), and held low through the supply ramp by a pull-down that needs no
-working logic (note 39). On the macro, ready rises on the same edge of std
-that opens the filter's bypass; the routes keep the lines that swing rail
-to rail away from vngf and iref, so that edge moves the outputs by at most
-0.65 % (ff_cold) as ready rises (note 41).
-
-The schematic column's model row is from the design with the ratio codes
-(`signoff sim signoff/tahgm.toml model --corner
-tt,ss,ff,ff_cold,ss_cold_low,ss_hot_low --schematic -j 2`, 2026-12-26
-03:15 UTC), the model with its code pins and the bench's code points
-(section Model); the extracted columns predate the codes. Before the
-codes, the schematic point at ff_cold with the supply at 1.62 V was
-reached only through a transient operating point and gave 10.5 %
-(note 44); on the schematic with the codes it converges by gmin
-stepping (0.008 % at that point, 0.15 % worst at ff_cold).
+36; its capacitor grown with the codes' load on vngf, note 47), and held
+low through the supply ramp by a pull-down that needs no working logic
+(note 39).
 
 The drawn blocks and the macro, each judged alone by its own
 configuration (`signoff run signoff/CELL.toml`, `signoff/tahgm_macro.toml`
 for the macro: drc in KLayout and Magic, lvs, pex, and one row on its
-extracted netlist at tt, ss and ff; the macro also its LEF), runs of
-2026-12-26 00:18 to 00:23 UTC, the macro's row from its run of
-2026-12-26 04:00 UTC, with the ratio codes' pins:
+extracted netlist at tt, ss and ff; the macro also its LEF), in the same
+CI run:
 
 | block | area | row | limit | worst, extracted | verdict | picture |
 |---|---|---|---|---|---|---|
 | tahgm_core | 6 821 µm² | core loop gain at −40 and 125 °C | < 1 | 0.586 (ff 125 °C) | PASS | `doc/tahgm_core.png` |
-| tahgm_startup | 6 419 µm² | released injection device at 125 °C, sense inputs at the running levels | < 10 nA | 0.026 nA (ff) | PASS | `doc/tahgm_startup.png` |
-| tahgm_filter | 6 506 µm² | time constant at −40 and 125 °C, loaded with its gates | < 0.5 µs | 0.400 µs (ss 125 °C) | PASS | `doc/tahgm_filter.png` |
-| tahgm_mirror | 6 706 µm² | output compliance at ss, −40 °C, fed from its reference and cascode legs | < 1 % | 0.035 % | PASS | `doc/tahgm_mirror.png` |
-| tahgm_ready | 3 211 µm² | lower trip of the ready comparator (ready_trip_low), the sense sinks swept down slowly | 0.7–0.9 of their share | 0.823 (ss) to 0.861 (ff) | PASS | `doc/tahgm_ready.png` |
+| tahgm_startup | 6 462 µm² | released injection device at 125 °C, sense inputs at the running levels | < 10 nA | 0.026 nA (ff) | PASS | `doc/tahgm_startup.png` |
+| tahgm_filter | 6 506 µm² | time constant at −40 and 125 °C, loaded with its gates at the worst code (every output at 0) | < 0.5 µs | 0.430 µs (ss 125 °C) | PASS | `doc/tahgm_filter.png` |
+| tahgm_mirror | 14 037 µm² | output compliance at ss, −40 °C, fed from its reference and cascode legs | < 1 % | 0.036 % | PASS | `doc/tahgm_mirror.png` |
+| tahgm_ready | 3 211 µm² | lower trip of the ready comparator (ready_trip_low), the sense sinks swept down slowly | 0.7–0.9 of their share | 0.823 (ss) to 0.862 (ff) | PASS | `doc/tahgm_ready.png` |
 | tahgm (the macro) | 71 572 µm² (goal 25 000) | gm·R on the macro alone (macro_gmr) | 0.9–1.1 | 0.978 (ff) | OPEN: the area goal, pending | `doc/tahgm.png` |
 
 ready_trip_low sits above the design's 0.8 because the keeper on isense1
@@ -231,20 +249,22 @@ macro's extraction too:
 | fault | what it plants | caught by |
 |---|---|---|
 | schmitt_feedback_to_input | the start-up's Schmitt feedback drain tied to its input, in the schematic and the layout script | restart_out on the macro (999 µs at tt) |
-| output2_width_slipped | output 2's seven mirror units 10 % wider (W 2.75 µm), in the schematic and the layout script | model_agreement |
+| output2_width_slipped | output 2's seven mirror units 10 % wider (W 2.75 µm), in the schematic and the layout script | model_agreement (9.4 to 10.3 % over the corners) |
+| output3_bits_swapped | output 3's bits 0 and 1 swapped at its groups, in the schematic and the layout script | ratio_err (25.0 % at every corner) |
 | core_dummy_on_gate | a dummy of the core's 1:4 array strapped to vng, in the layout script | lvs of tahgm_core (its build redraws the core alone, `make layout CELLS=tahgm_core`) |
 
 What is still open, and why, is listed in `signoff/pending`, which CI
-prints: the supply-rejection stretch row, 24.7 dB at ff_cold against 30 dB
-after three attempts on the drawn routes (note 42: the vdd shield, XCN2
-re-sized, MNC2 given headroom as review R28 proposed), and the macro's
-area goal, 71 572 µm² against 25 000 µm² (the five blocks' boxes alone
-add up to 37 037 µm², the mirror with its codes 14 037 µm²). You find
-every design failure met so far with its cause and fix, and the
-crossings of the specification's ranges (`make crossings`, outside CI),
-in *tahgm: design notes*, and the review
-findings (R1–R24 and R28, and the review cases), each with the test or
-run that shows it, in *tahgm: review table* (both in `doc/`).
+prints: the supply-rejection stretch row at 1 MHz, 28.0 dB at ff_cold
+against 30 dB (24.7 dB before the codes; what bounds it is the core's own
+1 MHz rejection and the filter's pole, which the specification holds below
+0.5 µs: note 42 and design review R28), and the macro's area goal,
+71 572 µm² against 25 000 µm² (the five blocks' boxes alone add up to
+37 037 µm², the mirror with its codes 14 037 µm²); compacting the macro
+comes next. You find every design failure met so far with its cause and
+fix, and the crossings of the specification's ranges (`make crossings`,
+outside CI), in *tahgm: design notes*, and the review findings (R1–R33,
+and the review cases), each with the test or run that shows it, in
+*tahgm: review table* (both in `doc/`).
 
 ## Model
 
@@ -520,11 +540,14 @@ help`). signoff's last line is its verdict, and only **SIGNOFF PASS** is
 signed off; while anything stands in `signoff/pending` the run ends
 SIGNOFF OPEN at best, as the macro's does now (its area goal).
 
-    make sim        # the main job at typical: gm, line, idle, loopgain, compliance, psrr (CORNER=tt)
+    make sim        # the main job at typical: gm, line, idle, loopgain, compliance, psrr, ratio (CORNER=tt)
     make check      # the tests (pytest), the layout, then signoff run on each configuration in signoff/
 
 You can also run `make sim CORNER=ss TEMP=-40`, `make startup RAMP=1u` and
 `make startup RAMP=100u`, `make restart`, `make brownout`, `make kickback`, `make noise`,
+`make ratio`, `make code-midrail`, `make recode`, `make step-mismatch` (the codes' benches; the
+last runs its own 30 fixed seeds at tt), `signoff sim signoff/tahgm.toml psrr --at freq=10meg`
+(supply rejection at any frequency),
 `make mismatch`, `make test`; `make model` (the compiled Verilog-A model),
 `make longrun` (long records on the model, outside CI), `make datasheet`
 (`doc/datasheet.md` and its plots); `make layout` (the five blocks' GDS
@@ -544,8 +567,8 @@ their extracted layouts); runs land in `build/signoff/`. CI is `.ci/run`.
 with one module a drawn block, `wiring.py`, the macro's `macro.py` and
 the LEF script `tahgm_lef.tcl`) · `benches/` decks (and
 `route_caps.inc`, generated by `tools/route_caps.py`) ·
-`tools/` post scripts (gm·R, start-up, restart and brown-out timing, kickback,
-noise integration), the route capacitances, the model bench and its fit, the datasheet's
+`tools/` post scripts (gm·R, start-up, restart, brown-out and recode timing, kickback,
+noise integration, the ratio codes' error and step mismatch), the route capacitances, the model bench and its fit, the datasheet's
 generator, with their tests in `tests/` · `tests/cases/` the
 project's own test inputs (generated by `tests/make_cases.py`) ·
 `tests/faults/` planted faults · `signoff/` `tahgm.toml` (cells and their
