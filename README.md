@@ -339,22 +339,22 @@ extracted blocks):
 | vdd0, t0 | the corner's supply and temperature | 1.8 V, 27 °C |
 | av | supply coefficient | 0.305 %/V |
 | at | temperature coefficient at t0 | 2450 ppm/K |
-| g1..g4 | output conductance | 4.59 nS each |
-| sw | white current noise | (2.23 pA/√Hz)² |
+| g1..g4 | output conductance at code 4 (scaled with r_k) | 4.65 nS each |
+| sw | white current noise | (2.72 pA/√Hz)² |
 | kf | flicker current noise, A² (S = kf/f) | (0.88 nA/√Hz at 1 Hz)² |
-| iq, ipd | supply current running (outputs excluded, ready high), in power-down | 51.29 µA, 0.52 nA |
-| ipin | current of a code pin held high, running (its pull-down) | 0.612 µA (schematic; not yet fitted on the extracted blocks) |
+| iq, ipd | supply current running (outputs excluded, ready high, code pins apart), in power-down | 51.29 µA, 0.58 nA |
+| ipin | current of a code pin held high, running (its pull-down) | 0.610 µA |
 | vk, vmin, vs, tau, taur, rout | knee, headroom, gate width, lags, ready's resistance (fixed) | 0.1 V, 1.45 V, 10 mV, 0.3 µs, 0.55 µs, 1 kΩ |
 
 err_pct at each corner (limit 3 %), from the same run (extracted blocks,
-before the codes) and from `signoff sim signoff/tahgm.toml model --corner
+with the codes) and from `signoff sim signoff/tahgm.toml model --corner
 tt,ss,ff,ff_cold,ss_cold_low,ss_hot_low --schematic -j 2` (2026-12-26
 03:15 UTC, with the codes and the code points); the code points' own worst
 in the last row:
 
 | corner | tt | ss | ff | ff_cold | ss_cold_low | ss_hot_low |
 |---|---|---|---|---|---|---|
-| extracted, before the codes | 0.28 % | 0.07 % | 0.80 % | 0.05 % | 1.21 % | 0.89 % |
+| extracted, with the codes | 0.27 % | 0.07 % | 0.80 % | 0.05 % | 1.21 % | 0.92 % |
 | schematic, with the codes | 0.27 % (t125) | 0.08 % (t125) | 0.79 % (t-40) | 0.15 % (t125) | 1.21 % (t125) | 0.97 % (o0.45) |
 | schematic, code points alone | 0.017 % | 0.048 % | 0.024 % | 0.032 % | 0.037 % | 0.019 % |
 
