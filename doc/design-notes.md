@@ -1231,7 +1231,13 @@ from `signoff sim signoff/tahgm.toml psrr --corner tt,ff_cold,ss_cold_low
   filter cross the outputs' lanes in the bottom channel (both sit at vss
   in the psrr bench); iout4 keeps the mirror's own 0.017 to isense1 and
   0.003 to isense2. vngf: 1.26 to vdd, 0 to the code lines, 0.003 to
-  isense1, 0.04 to std, 0.49 to the mirror's code logic.
+  isense1, 0.04 to std, 0.49 to the mirror's code logic. With the
+  blocks' own capacitance added (the whole extraction): iout1..iout4
+  0 to vdd and the wells and 0 to the code lines; vngf 5.11 to vdd and
+  the wells (1.26 of it the routes', the rest the filter's and the
+  mirror's own), 0 to the code lines, 0.83 to the mirror's code logic
+  (the largest, 0.24 to vsw), about 1.75 fF in all to nets that follow
+  the supply against R33's 3 fF.
 - Supply rejection, tt / ff_cold / ss_cold_low, dB:
 
   | macro | 1 MHz | 10 MHz | 100 MHz |
@@ -1240,8 +1246,12 @@ from `signoff sim signoff/tahgm.toml psrr --corner tt,ff_cold,ss_cold_low
   | as committed | 33.3 / 28.0 / 28.5 | 36.3 / 32.8 / 32.6 | 35.5 / 32.5 / 36.9 |
 
   psrr_10meg and psrr_100meg (20 dB) hold at these three corners; the
-  1 MHz stretch row (30 dB) stays missed. The other three corners were
-  not run.
+  1 MHz stretch row (30 dB) stays missed. All six corners, `signoff sim
+  signoff/tahgm.toml psrr --corner tt,ss,ff,ff_cold,ss_cold_low,ss_hot_low
+  --at freq=1meg,10meg,100meg` on main after the merge (2026-12-26 04:52
+  UTC), 1 / 10 / 100 MHz: tt 33.3 / 36.3 / 35.5, ss 32.0 / 34.4 / 33.2,
+  ff 37.7 / 38.6 / 38.0, ff_cold 28.0 / 32.8 / 32.5, ss_cold_low 28.5 /
+  32.6 / 36.9, ss_hot_low 28.5 / 38.4 / 38.7 dB.
 - The macro is 253.7 × 282.1 µm, 71 572 µm² (54 286 µm² before the
   codes; the mirror with its codes is 14 037 µm² of it, against 6 706).
 
