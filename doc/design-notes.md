@@ -1257,42 +1257,46 @@ from `signoff sim signoff/tahgm.toml psrr --corner tt,ff_cold,ss_cold_low
 
 ## Crossings outside CI
 
-Run on 2026-12-26, 00:30 to 01:05 UTC, by `make crossings JOBS=8` on the
-circuit, layout and benches of commit 93503a6 (the macro, notes 41 to 44
-in): every bench that instantiates the IP on the extracted macro, idle,
-loopgain and the model bench on the extracted blocks with the macro's
-route capacitances, and each block's own bench on that block alone.
+Run on 2026-12-26, 05:26 to 05:49 UTC, by `make crossings JOBS=8` on the
+circuit, layout and benches of commit 8828569 (the ratio codes, notes 45
+to 52 in; the layout as in the CI run of the README's results): every
+bench that instantiates the IP on the extracted macro, idle, loopgain and
+the model bench on the extracted blocks with the macro's route
+capacitances, and each block's own bench on that block alone.
 
-`make crossings` runs, at each crossing of the specification's ranges,
-every drawn block's own bench on that block alone (core_loopgain,
-startup_leak, filter_tau, mirror_compliance) and the whole circuit's
-benches (gm, line, startup at both ramps, restart, brownout, headroom,
-idle, loopgain, noise, kickback) and the model bench, and writes
-build/crossings/CROSSING.txt. Each column below is one crossing, and you
-get it with `signoff sim crossings/tahgm_crossings.toml BENCHES --corner
-CROSSING --samples 0`. The gm bench runs at −40, 27 and 125 °C and the
-idle bench's injection figure at 125 °C at every crossing (their rows' own
-temperatures), so the gm cell gives the range over those temperatures
-with the crossing's process, supply and passives. Startup's times are the
-worse of its two ramps (the 100 µs ramp gives 0 µs everywhere); ready_ramp
-is given for each ramp. The table was assembled from the ten files'
-"bench corner: figure=value" lines by a script run once outside the
-project.
+`make crossings` runs, in one `signoff sim crossings/tahgm_crossings.toml
+BENCHES --corner CROSSINGS --samples 0` (so that its jobs pack the long
+kickback runs with the short ones), every drawn block's own bench on that
+block alone (core_loopgain, startup_leak, filter_tau, mirror_compliance)
+and the whole circuit's benches (gm, line, startup at both ramps, restart,
+brownout, headroom, idle, loopgain, noise, kickback, the codes' ratio,
+code_midrail and recode, and psrr at 1 MHz), the model bench, and psrr at
+10 and 100 MHz, and writes build/crossings/crossings.txt. The gm bench runs
+at −40, 27 and 125 °C, and idle's injection figure and ratio's code-0
+figure at 125 °C, at every crossing (their rows' own temperatures), so the
+gm cell gives the range over those temperatures with the crossing's
+process, supply and passives. Startup's times are the worse of its two
+ramps (the 100 µs ramp gives 0 µs everywhere); ready_ramp is given for each
+ramp. Every output is at code 4 but where a bench studies the codes. The
+table was assembled from the file's "bench corner: figure=value" lines by a
+script run once outside the project.
 
 Outcome: every binding figure passes its limit at every crossing, and so
-do the project's rows; "pass" is not repeated in the cells. Two rows of
-the specification are defined at typical only and print as missed
-elsewhere, which is not a failure: iout_tt (the nominal current, which
-follows the corner as gm = 1/R requires) and iq. The quiescent current is
-listed for the designer: with passives low at 125 °C the core runs at
-15.4 to 15.8 µA and Iq reaches 75 to 77 µA (ff, ff_hot_1v62,
-ss_hot_low), of which about 5.8 µA at 1.98 V is ready's pull-down (note
-39). The specification states Iq at typical (51.3 µA), so no row or
-pending entry follows from it. One value was not judged by signoff:
-brownout's t_out_us at tt_hot, 0.0044 µs, which signoff took for a figure
-printed without its unit's prefix; the dip leaves the outputs within 1 %
-there, so the figure is right, and the brownout bench now lists it as
-printed (`as_printed`, signoff/tahgm.toml).
+do the project's rows, psrr_10meg and psrr_100meg among them; "pass" is not
+repeated in the cells. Two rows of the specification are defined at
+typical only and print as missed elsewhere, which is not a failure:
+iout_tt (the nominal current, which follows the corner as gm = 1/R
+requires) and iq. The quiescent current is listed for the designer: with
+passives low at 125 °C the core runs at 15.4 to 15.8 µA and Iq reaches 79
+to 81 µA (ff, ff_hot_1v62, ss_hot_low; 75 to 77 µA before the codes), of
+which about 5.8 µA at 1.98 V is ready's pull-down (note 39) and about
+1 µA the four code pins' pull-downs held high by code 4's bench drivers
+(note 50). The specification states Iq at typical (53.7 µA), so no row or
+pending entry follows from it. The 1 MHz stretch row (30 dB) is missed at
+ss_cold_low, ss_hot_low and ff_cold (28.0 to 28.5 dB), as in CI, and met
+at the other seven crossings. The filter's τ at ff_hot_high, passives
+high and 125 °C with the worst code's load, is 0.444 µs against the
+architecture's budget of 0.45 µs (design review R26).
 
 Crossings: ss = ss −40 °C 1.62 V passives high; ss_cold_low = ss −40 °C
 1.62 V passives low; ss_hot_low = ss 125 °C 1.62 V passives low; ff = ff
@@ -1306,25 +1310,34 @@ ff_cold are corners of signoff/tahgm.toml, so CI runs every row there too.
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | core_loopgain, lg | < 1 | 0.544 | 0.57 | 0.59 | 0.586 | 0.553 | 0.586 | 0.544 | 0.565 | 0.553 | 0.568 |
 | startup_leak, inj_na | < 10 nA | 0.00037 | 0.00037 | 0.0181 | 0.0261 | 0.0261 | 0.0252 | 0.000755 | 0.000755 | 0.000562 | 0.0212 |
-| filter_tau, tau_us | < 0.5 µs | 0.367 | 0.228 | 0.249 | 0.257 | 0.413 | 0.257 | 0.378 | 0.235 | 0.299 | 0.326 |
-| mirror_compliance, dev_pct | < 1 % | 0.0352 | 0.0352 | 0.269 | 0.167 | 0.167 | 0.167 | 0.0622 | 0.0622 | 0.045 | 0.203 |
-| gm, gmr | 0.9–1.1 | 1.003–1.007 | 0.969–0.988 | 0.969–0.988 | 0.978–0.994 | 1.009–1.014 | 0.978–0.993 | 1.009–1.014 | 0.978–0.994 | 0.994–1.002 | 0.994–1.002 |
-| line, line_pct | < 1 % | 0.159 | 0.128 | 0.0801 | 0.0858 | 0.109 | 0.0865 | 0.314 | 0.21 | 0.174 | 0.073 |
-| startup, t_out_us | < 5 µs | 1.74 | 1.44 | 1.04 | 0.751 | 1.14 | 0.825 | 1.2 | 0.737 | 1.02 | 0.999 |
-| startup, t_ready_us | < 5 µs | 3.02 | 1.91 | 1.47 | 1.24 | 1.91 | 1.3 | 2.74 | 1.71 | 2.3 | 1.65 |
-| startup, ready_ramp (1u ramp) | ≤ 0.2 | 0.00848 | 0.00635 | 0.00916 | 0.0211 | 0.0268 | 0.0203 | 0.0108 | 0.00813 | 0.00836 | 0.0138 |
-| startup, ready_ramp (100u ramp) | ≤ 0.2 | 9.3e-05 | 6.97e-05 | 0.000934 | 0.0129 | 0.0162 | 0.0129 | 0.000139 | 0.000104 | 0.000103 | 0.00418 |
-| restart, t_out_us | < 5 µs | 1.59 | 1.31 | 0.913 | 0.615 | 0.997 | 0.775 | 1.04 | 0.584 | 0.889 | 0.874 |
-| restart, t_ready_us | < 5 µs | 2.83 | 1.93 | 1.52 | 1.09 | 1.74 | 1.4 | 2.3 | 1.38 | 1.99 | 1.5 |
-| brownout, t_out_us | < 5 µs | 0.865 | 0.783 | 0.0975 | 0.0904 | 0.493 | 0.00759 | 0.671 | 0.371 | 0.46 | 0.00438 |
-| brownout, t_ready_us | < 5 µs | 2.34 | 1.44 | 0.986 | 0.931 | 1.43 | 0.924 | 2.37 | 1.37 | 1.83 | 1.18 |
+| filter_tau, tau_us | < 0.5 µs | 0.399 | 0.257 | 0.277 | 0.286 | 0.444 | 0.286 | 0.412 | 0.266 | 0.331 | 0.356 |
+| mirror_compliance, dev_pct | < 1 % | 0.0356 | 0.0356 | 0.274 | 0.172 | 0.172 | 0.173 | 0.0627 | 0.0627 | 0.0454 | 0.208 |
+| gm, gmr | 0.9–1.1 | 1.003–1.007 | 0.9691–0.988 | 0.9691–0.988 | 0.9781–0.9937 | 1.009–1.014 | 0.9777–0.9923 | 1.009–1.014 | 0.9781–0.9937 | 0.994–1.002 | 0.994–1.002 |
+| line, line_pct | < 1 % | 0.159 | 0.128 | 0.0801 | 0.0859 | 0.108 | 0.0864 | 0.311 | 0.209 | 0.174 | 0.073 |
+| startup, t_out_us | < 5 µs | 1.95 | 1.57 | 1.21 | 0.95 | 1.38 | 1 | 1.45 | 0.94 | 1.24 | 1.21 |
+| startup, t_ready_us | < 5 µs | 3.55 | 2.21 | 1.67 | 1.42 | 2.24 | 1.49 | 3.25 | 2 | 2.7 | 1.91 |
+| startup, ready_ramp (ramp=1u) | ≤ 0.2 | 0.00819 | 0.00613 | 0.00887 | 0.0209 | 0.0265 | 0.02 | 0.0105 | 0.00786 | 0.00808 | 0.0135 |
+| startup, ready_ramp (ramp=100u) | ≤ 0.2 | 8.99e-05 | 6.73e-05 | 0.00093 | 0.0129 | 0.0162 | 0.0129 | 0.000133 | 9.97e-05 | 9.9e-05 | 0.00417 |
+| restart, t_out_us | < 5 µs | 1.85 | 1.5 | 1.1 | 0.836 | 1.25 | 0.965 | 1.32 | 0.81 | 1.12 | 1.1 |
+| restart, t_ready_us | < 5 µs | 3.36 | 2.23 | 1.73 | 1.28 | 2.07 | 1.59 | 2.8 | 1.68 | 2.39 | 1.77 |
+| brownout, t_out_us | < 5 µs | 1.66 | 1.47 | 0.144 | 0.13 | 0.155 | 0.0888 | 1.65 | 1.28 | 1.37 | 0.0195 |
+| brownout, t_ready_us | < 5 µs | 3.06 | 1.92 | 1.19 | 1.13 | 1.77 | 1.12 | 3 | 1.78 | 2.36 | 1.44 |
 | headroom, hd_up_v | < 1.62 V | 1.5 | 1.56 | 1.56 | 1.55 | 1.45 | 1.55 | 1.49 | 1.55 | 1.52 | 1.49 |
-| headroom, margin_mv | > 0 mV | 24.6 | 36.4 | 100 | 130 | 104 | 130 | 26.7 | 51.5 | 37.2 | 105 |
-| headroom, hyst_mv | ≥ 15 mV | 42.4 | 38.8 | 39.6 | 44.8 | 45.7 | 44.8 | 44.7 | 41.3 | 41.8 | 42.5 |
-| idle, inj_na | < 10 nA | 0.0181 | 0.018 | 0.018 | 0.026 | 0.0261 | 0.025 | 0.0261 | 0.026 | 0.0212 | 0.0212 |
-| idle, iq_ua (the crossing's own temperature) | (< 70 µA at tt only) | 36.6 | 53.9 | 77.2 | 77.3 | 51.9 | 75.4 | 36.9 | 54 | 43.6 | 61.6 |
+| headroom, margin_mv | > 0 mV | 23.7 | 35.6 | 99.6 | 129 | 104 | 129 | 25.9 | 50.7 | 36.3 | 104 |
+| headroom, hyst_mv | ≥ 15 mV | 42.6 | 39 | 39.7 | 44.9 | 45.8 | 44.9 | 44.9 | 41.4 | 41.9 | 42.6 |
+| idle, inj_na (temp=125) | < 10 nA | 0.0181 | 0.018 | 0.018 | 0.026 | 0.0261 | 0.025 | 0.0261 | 0.026 | 0.0212 | 0.0212 |
+| idle, iq_ua | (< 70 µA at tt only) | 38.5 | 56.6 | 81 | 80.9 | 54.3 | 79 | 38.6 | 56.5 | 45.6 | 64.6 |
 | loopgain, lg | < 1 | 0.545 | 0.57 | 0.59 | 0.586 | 0.553 | 0.586 | 0.544 | 0.568 | 0.555 | 0.568 |
-| noise, noise_na | < 20 nA | 6.13 | 7.89 | 9.82 | 9.7 | 7.61 | 9.68 | 6.03 | 7.75 | 6.78 | 8.49 |
-| kickback, pp_pct | ≤ 10 % | 0.546 | 0.376 | 0.283 | 0.286 | 0.411 | 0.285 | 0.592 | 0.401 | 0.477 | 0.335 |
-| kickback, mean_pct | ≤ 0.1 % | 1.6e-05 | 1.35e-05 | 2.1e-05 | 0.00152 | 1.23e-05 | 1.15e-05 | 1.83e-05 | 1.36e-05 | 1.52e-05 | 1.08e-05 |
-| model, err_pct | ≤ 3 % | 0.0656 | 1.21 | 0.894 | 0.802 | 0.476 | 0.875 | 0.0509 | 1.14 | 0.433 | 0.616 |
+| noise, noise_na | < 20 nA | 7.51 | 9.34 | 11.3 | 11.2 | 9.1 | 11.2 | 7.36 | 9.21 | 8.21 | 10 |
+| kickback, pp_pct | ≤ 10 % | 0.0183 | 0.0168 | 0.012 | 0.0156 | 0.0104 | 0.0157 | 0.00805 | 0.0164 | 0.0171 | 0.019 |
+| kickback, mean_pct | ≤ 0.1 % | 9.32e-06 | 5.69e-06 | 0.000168 | 7.28e-06 | 3.6e-07 | 7.11e-06 | 3.5e-06 | 4.21e-06 | 9.48e-06 | 1.57e-06 |
+| model, err_pct | ≤ 3 % | 0.0698 | 1.21 | 0.917 | 0.802 | 0.475 | 0.875 | 0.0512 | 1.13 | 0.427 | 0.616 |
+| ratio, ratio_err_pct | ≤ 0.5 % | 0.0405 | 0.0294 | 0.0211 | 0.0271 | 0.0361 | 0.0284 | 0.0408 | 0.0306 | 0.0365 | 0.0268 |
+| ratio, code0_na (temp=125) | < 10 nA | 0.845 | 0.88 | 0.88 | 1.55 | 1.4 | 1.55 | 1.4 | 1.55 | 1.04 | 1.04 |
+| code_midrail, others_pct | ≤ 0.1 % | 2.8e-05 | 0.000464 | 2.5e-05 | 0.000295 | 9.07e-05 | 1.36e-05 | 5.02e-05 | 0.000209 | 3.19e-05 | 3.55e-05 |
+| recode, t_out_us | < 5 µs | 1.9 | 1.56 | 1.12 | 0.844 | 1.26 | 0.98 | 1.34 | 0.817 | 1.13 | 1.11 |
+| recode, t_ready_us | < 5 µs | 3.2 | 2.06 | 1.57 | 1.19 | 1.91 | 1.48 | 2.74 | 1.63 | 2.3 | 1.65 |
+| recode, hold_pct | ≤ 0.1 % | 8.93e-05 | 0.000523 | 2.65e-05 | 0.000312 | 0.000538 | 1.77e-05 | 0.000106 | 0.000209 | 1.3e-05 | 0.000146 |
+| psrr, psrr_db | (≥ 30 dB, stretch) | 32 | 28.4 | 28.5 | 37.7 | 31.3 | 38.5 | 28 | 35.1 | 31.6 | 35.4 |
+| psrr, psrr_db (freq=10meg) | ≥ 20 dB | 34.4 | 32.6 | 38.4 | 38.6 | 38.3 | 38.8 | 32.8 | 32.2 | 33.5 | 39.2 |
+| psrr, psrr_db (freq=100meg) | ≥ 20 dB | 33.2 | 36.9 | 38.7 | 38 | 34.5 | 39.6 | 32.5 | 35.4 | 34.4 | 36.6 |
