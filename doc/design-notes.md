@@ -1290,8 +1290,10 @@ requires) and iq. The quiescent current is listed for the designer: with
 passives low at 125 °C the core runs at 15.4 to 15.8 µA and Iq reaches 79
 to 81 µA (ff, ff_hot_1v62, ss_hot_low; 75 to 77 µA before the codes), of
 which about 5.8 µA at 1.98 V is ready's pull-down (note 39) and about
-1 µA the four code pins' pull-downs held high by code 4's bench drivers
-(note 50). The specification states Iq at typical (53.7 µA), so no row or
+3.8 µA the pull-downs of the four code pins that code 4 holds high, fed
+through the benches' 1 kΩ from the IP's own supply (0.95 µA a pin at
+ss_hot_low, the model bench's ipin; 0.61 µA at tt, where they make most of
+Iq's rise from 51.3 to 53.7 µA; note 50). The specification states Iq at typical (53.7 µA), so no row or
 pending entry follows from it. The 1 MHz stretch row (30 dB) is missed at
 ss_cold_low, ss_hot_low and ff_cold (28.0 to 28.5 dB), as in CI, and met
 at the other seven crossings. The filter's τ at ff_hot_high, passives
