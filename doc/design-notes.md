@@ -1255,6 +1255,26 @@ from `signoff sim signoff/tahgm.toml psrr --corner tt,ff_cold,ss_cold_low
 - The macro is 253.7 × 282.1 µm, 71 572 µm² (54 286 µm² before the
   codes; the mirror with its codes is 14 037 µm² of it, against 6 706).
 
+## 53. A code change while running (outside the specification, design review R25)
+
+- Recorded, not a failure: the recode bench's second run, from the DC
+  point at codes 7, 3, 4, 4 with pd low, switches output 1 from code 7 to
+  3 at 1 µs and reads outputs 2 to 4 against their currents before it.
+  On the extracted macro (`.ci/run` of commit 8828569, the recode bench at
+  every corner): the largest excursion is 4.4 % (ff) to 18.6 % (ss) of an
+  output's current (tt 12.1 %), and every output is back within 0.1 %
+  after 1.3 to 1.9 µs. On the schematic the same run gave 2.1 to 2.5 %
+  and 1.2 to 1.9 µs (`signoff sim signoff/tahgm.toml recode --schematic`,
+  2026-12-26 03:20 UTC).
+- What it is: the group that turns off steps its own gate line vg1 and its
+  cascodes' gk, and those reach the others through vngf, icas and, on the
+  drawn mirror, the gate lines' coupling to each other (15 to 29 fF
+  between neighbours, note 48); the larger figure on the macro was not
+  traced further. The codes are written while pd = 1 and taken at its
+  release (rows recode_out, recode_ready and recode_hold hold at every
+  corner); the datasheet's section on the ratio codes gives these figures
+  and says that a change while running is outside the specification.
+
 ## Crossings outside CI
 
 Run on 2026-12-26, 05:26 to 05:49 UTC, by `make crossings JOBS=8` on the
