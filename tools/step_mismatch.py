@@ -7,15 +7,15 @@ signoff sets SIGNOFF_DIR, SIGNOFF_HEADER (the corner's models) and
 SIGNOFF_NETLIST (the cell tahgm, the macro extracted). The figure asked for
 is a statistic over the samples of each of 28 steps (7 steps of 4 outputs),
 and signoff's sampled rows judge one value a sample, so this bench runs its
-own samples: for each seed 1..30 one ngspice run with the kit's mismatch
-switched on: the corner's header with `.param MC_MM_SWITCH=1` and `.option
-seed=N` in place of its own lines, as a sampled run of signoff's has them
-(a later `.param` does not reach the models already read) and every output at code 0..7 in turn, one operating
-point a code, the codes tied as in benches/codes.inc. The decks carry no
-nodeset: benches/running_state.inc names the schematic's inner nets, which
-the macro's extraction does not have, and signoff translates those names
-only in the decks it runs itself. The currents go to
-steps.dat, one row a sample and code.
+own samples: for each seed 1..30, one ngspice run with every output at code
+0..7 in turn, one operating point a code, the codes tied as in
+benches/codes.inc. The kit's mismatch is switched on by the corner's header
+with `.param MC_MM_SWITCH=1` and `.option seed=N` in place of its own lines,
+as a sampled run of signoff's has them (a later `.param` does not reach the
+models already read). The decks carry no nodeset: benches/running_state.inc
+names the schematic's inner nets, which the macro's extraction does not
+have, and signoff translates those names only in the decks it runs itself.
+The currents go to steps.dat, one row a sample and code.
 
 With I[s][k][c] the current of output k at code c in sample s, and that
 output's own mean step in that sample, u[s][k] = (I[s][k][7] - I[s][k][0]) / 7
