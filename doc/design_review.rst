@@ -3,21 +3,22 @@ tahgm: review table
 
 The project's one table of what its design reviews found: the plan's
 review (R1 to R11), the review of the first circuit before drawing (R12 to
-R16), the review of the drawn design (R17 to R23), the review of the design
-with its margins and the plan for modes (R24 to R28), the review of the
-drawn macro and the plan for modes and a compact macro (R29 to R33; R30,
-the compact macro, is not built yet), and three cases found by reading the plan and the specification
-(C1 to C3). Each row gives the failing case, its severity (high: a binding
-row fails or the circuit does not work; medium: a row fails at a crossing
-or a check stops working; low: a budget or a figure is off), what the
-design does about it, and the bench, run or test that shows it. "Run"
-means ``signoff run`` or ``signoff sim`` of ``signoff/tahgm.toml``; its
-rows run on the extracted netlist of the macro (the five drawn blocks and
-their routes together), or, for the benches that wire the blocks
-themselves (idle, loopgain, the model bench), on each block's extracted
-netlist with the macro's route capacitances. You find the
-figures, and the runs that made them, in the README's results table and in
-the design notes (*tahgm: design notes*).
+R16), the review of the drawn design (R17 to R23), the review of the
+design with its margins and the plan for modes (R24 to R28), the review of
+the drawn macro and the plan for modes and a compact macro (R29 to R33;
+R30, the compact macro, is not built yet), a fault in the documents (R34),
+and three cases found by reading the plan and the specification (C1 to
+C3). Each row gives the failing case, its severity (high: a binding row
+fails or the circuit does not work; medium: a row fails at a crossing or a
+check stops working; low: a budget or a figure is off), what the design
+does about it, and the bench, run or test that shows it. "Run" means
+``signoff run`` or ``signoff sim`` of ``signoff/tahgm.toml``; its rows run
+on the extracted netlist of the macro (the five drawn blocks and their
+routes together), or, for the benches that wire the blocks themselves
+(idle, loopgain, the model bench), on each block's extracted netlist with
+the macro's route capacitances. You find the figures, and the runs that
+made them, in the README's results table and in the design notes (*tahgm:
+design notes*).
 
 .. list-table::
    :header-rows: 1
@@ -57,10 +58,12 @@ the design notes (*tahgm: design notes*).
        copy = 0 and isense > 0)
      - high
      - ready masked by std; window comparator from unit counts (0.8 to 1.2
-       of the core current); keeper for near-zero current; pd drops ready
-       at once and, since the start-up was drawn, sets std two gates after
-       it rises (note 17); t_ready is the last rising edge, and ready high
-       while an output is off by more than 1 % fails
+       of the core current); keeper for near-zero current; a pd pulse of
+       at least 20 ns drops ready and, since the start-up was drawn, sets
+       std two gates after it rises (note 17); a shorter pulse can collapse
+       the outputs while ready stays high, which fails; t_ready is the
+       last rising edge, and ready high while an output is off by more
+       than 1 % fails
      - tests with chattering and held ready in
        ``tests/test_startup_timing.py``; bench ``restart`` (20 ns pulse)
        at every corner; the planted start-up fault
@@ -352,6 +355,13 @@ the design notes (*tahgm: design notes*).
        the design notes
      - rows psrr_10meg and psrr_100meg on the extracted macro; the
        coupling figures from the extraction (``tools/route_caps.py``)
+   * - R34
+     - the documents said ready falls on any collapse, and omitted pd's
+       least width and the gm rows' device
+     - medium
+     - pd held at least 20 ns; ready no supply monitor; the consumer's NMOS
+       5 M1 units at 10 µA
+     - datasheet, Ports
    * - C1
      - start-up threshold at fast transistors, cold, high supply, R high
        (threshold near the final sense current)

@@ -32,10 +32,11 @@ XMP2J  a2   vpg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58
 XMPC2 vpg  vpc a2  vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ^ vpg is taken at its drain: the wide-swing PMOS diode
 * ---- NMOS side: units W=4 L=4, each its own instance; M1 4 units (W/L 4, Vov ~0.15 V
-* at 10 uA, so gm1 = 1/R), M2 16 units (k = 4) with R in its source. 16 um^2 a unit:
-* M1 against M2 puts their threshold difference on I*R ~70 mV, 0.5 % of sigma(gm*R)
-* against 1.1 % with W=2 L=2 (review table, R18). The start-up's copies of M1 and the
-* gm bench's replica use this unit ----
+* at 10 uA, so gm1 = 1/R in the square law; M2's body effect lowers it, and the
+* consumer's replica is 5 units at this current), M2 16 units (k = 4) with R in its
+* source. 16 um^2 a unit: M1 against M2 puts their threshold difference on I*R ~70 mV,
+* 0.5 % of sigma(gm*R) against 1.1 % with W=2 L=2 (review table, R18). The start-up's
+* copies of M1 and the gm bench's replica use this unit ----
 XMNC1 vng  vnc n1  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ^ cascode W/L 8 (Vdsat ~0.10 V); vng is taken at its drain: the wide-swing NMOS diode
 XM1A  n1   vng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

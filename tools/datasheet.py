@@ -962,19 +962,28 @@ def plot_psrr(doc, data, points, source):
 
 # ---- the parts of the datasheet -------------------------------------------------
 
+# the consumer's device at which gm·R = 1 holds: the gm bench's replica
+CONSUMER = ("gm·R = 1 holds for your NMOS drawn as 5 units of W = 4 µm, L = 4 µm at 10 µA (output 1 at "
+            "code 4), that is 0.5 µA per µm of width at L = 4 µm. A device at M1's own density reads a "
+            "lower gm·R, below the gm rows' 0.9 at slow transistors, 125 °C, passives low.")
+
 PORTS = [
     (r"vdd", "supply", "positive supply, {vmin:g} to {vmax:g} V"),
     (r"vss", "supply", "ground"),
     (r"pd", "input", "power-down, active high: core and outputs off, ready low, start-up re-armed; "
-                     "releasing it starts the IP as from a supply ramp. Drive it from logic on vdd"),
+                     "releasing it starts the IP as from a supply ramp. Hold pd high for at least 20 ns. "
+                     "A shorter pulse can collapse the outputs while ready stays high. "
+                     "Drive it from logic on vdd"),
     (r"iout1", "output", "NMOS sink, cascoded, 10 µA at code 4 (code × 2.5 µA, section Ratio codes): the "
-                         "output that biases your replica device, whose gm·R the gm rows judge (in the gm "
-                         "bench, 5 units of the core's M1 unit, source on this pin)"),
+                         "output that biases your replica device, whose gm·R the gm rows judge (the gm "
+                         "bench puts the replica's source on this pin). " + CONSUMER),
     (r"iout[2-4]", "output", "NMOS sink, cascoded, 10 µA at code 4 (code × 2.5 µA, section Ratio codes); "
                              "output voltage 0.45 to 1.62 V (compliance rows)"),
-    (r"ready", "output", "bias-ready: high once every output is within 1 % of its final value; "
-                         "low in power-down and at once on any collapse of the core current; "
-                         "held low from a supply of 0.4 V until the outputs are right by a 402 kΩ "
+    (r"ready", "output", "bias-ready: high once every output is within 1 % of its final value, "
+                         "after a supply ramp or a pd pulse of at least 20 ns; low in power-down. "
+                         "Ready is not a supply monitor: when the supply falls below {vmin:g} V within "
+                         "microseconds, the outputs can drop by more than 1 % before ready falls. "
+                         "It is held low from a supply of 0.4 V until the outputs are right by a 402 kΩ "
                          "pull-down, whatever its load (ready_ramp rows); "
                          "the benches load it with one kit inverter's input"),
     (r"c([1-4])_([0-2])", "input", "bit {1} of output {0}'s ratio code (code = 4·c{0}_2 + 2·c{0}_1 + c{0}_0, "
@@ -1484,6 +1493,7 @@ def head_lines(root, project, command):
         "tahgm holds the transconductance of your NMOS at gm = 1/R: four cascoded sink outputs from a "
         "self-biased beta-multiplier core, matched to a replica of your device, each set by its own "
         "3-bit ratio code from off to 17.5 µA in 2.5 µA steps, 10 µA at code 4.",
+        CONSUMER,
         "It starts from the zero-current state on any supply ramp, has a power-down pin and a "
         f"bias-ready output, and runs from {vmin:g} to {vmax:g} V over {tmin:g} to {tmax:g} °C.",
         "",

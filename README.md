@@ -2,8 +2,8 @@
 
 tahgm is a bias generator for the ADC comparators, clock buffers and link
 receivers of an accelerator die. It holds the transconductance of a
-consumer's NMOS, matched to its core and biased by one of its outputs, at
-gm = 1/R, and it always starts from the zero-current state. It has four
+consumer's NMOS, drawn as 5 units of its core's M1 unit and biased at
+10 µA by output 1, at gm = 1/R, and it always starts from the zero-current state. It has four
 cascoded NMOS sink outputs, each set by its own 3-bit ratio code to 0 to
 17.5 µA in steps of 2.5 µA (code 4 is the specification's 10 µA), a
 bias-ready output and a power-down pin, and runs from 1.62 to 1.98 V over
@@ -47,9 +47,9 @@ drawn.
 | port | direction | what it is |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| pd | in | power-down, active high: core off, outputs off, ready low |
-| iout1..iout4 | out | NMOS sinks, cascoded, output k sinks code_k × 2.5 µA at tt (code 4: 10 µA); output 1 at code 4 biases the consumer's replica |
-| ready | out | bias-ready: high once the outputs agree with the core current; low from a supply of 0.4 V until then, whatever its load |
+| pd | in | power-down, active high: core off, outputs off, ready low; hold it high for at least 20 ns (tahgm_ready below) |
+| iout1..iout4 | out | NMOS sinks, cascoded, output k sinks code_k × 2.5 µA at tt (code 4: 10 µA); output 1 at code 4 biases the consumer's replica, 5 units of W = 4 µm, L = 4 µm (0.5 µA per µm of width; tahgm_core below) |
+| ready | out | bias-ready: high once the outputs agree with the core current; low from a supply of 0.4 V until then, whatever its load; not a supply monitor (tahgm_ready below) |
 | ck_0, ck_1, ck_2 (k = 1..4) | in | output k's ratio code, code_k = 4·ck_2 + 2·ck_1 + ck_0, CMOS levels on vdd; written while pd = 1 (or before power-up) and taken at pd's release; a weak pull-down (0.6 µA at tt) reads a floating pin as 0, but unused pins are to be tied low, and the code drivers' supply must be up before pd falls. A change while running is outside the specification (bench recode) |
 
 ### The macro
@@ -161,7 +161,7 @@ and the plots.
 | start-up from the zero-current state, 100 µs ramp: outputs / ready | < 5 µs | 0 / 0 µs | 0 / 0 µs at every corner (settled before the supply passes 1.62 V) | startup (macro) |
 | ready held low through the supply ramp: ready / supply from 0.4 V until the outputs are within 1 %, 1 µs / 100 µs ramp (project rows) | ≤ 0.2 | 0.010 / 0.0001 | 0.021 (ff) / 0.013 (ff) | startup (macro) |
 | restart from power-down, then after a 20 ns pd pulse: outputs / ready | < 5 µs | 1.08 / 2.06 µs | 1.85 / 3.36 µs (ss) | restart (macro) |
-| brown-out recovery (dips to 1.1 V and 1.25 V): outputs / ready (project rows) | < 5 µs | 0.36 / 1.81 µs | 1.66 / 3.06 µs (ss) | brownout (macro) |
+| brown-out recovery (dips to 1.1 V and 1.25 V): outputs / ready, and ready never high while an output is off by more than 1 %, judged from the supply's return above 1.62 V; during the fast fall itself ready stays high while the outputs drop, which fails that test (project rows) | < 5 µs | 0.36 / 1.81 µs | 1.66 / 3.06 µs (ss) | brownout (macro) |
 | headroom replica: rising trip (project row) | < 1.62 V | 1.506 V | 1.556 V (ss_cold_low) | headroom (macro) |
 | headroom replica: falling trip above the outputs' 99 % point (project row) | > 0 mV | 62 mV | 24 mV (ss) | headroom (macro) |
 | headroom replica: hysteresis (project row) | ≥ 15 mV | 42 mV | 39 mV (ss_cold_low) | headroom (macro) |
@@ -388,10 +388,11 @@ for each, stand beside the devices in each file; what follows is what you
 need in order to use a block, and the reasons that a device line cannot
 carry. Currents are at tt; "logic" swings from vss to vdd.
 
-**tahgm_core**, the k = 4 beta multiplier. M1 (4 units) runs at the current
-density at which gm1 = 1/R; M2 (16 units, k = 4) has R in its source; the
-PMOS mirror on top forces equal currents in both legs, so
-I = 2/(β1 R²)·(1 − 1/√k)² and gm1 = 2/R·(1 − 1/√k) = 1/R in the square law.
+**tahgm_core**, the k = 4 beta multiplier. M1 (4 units) would have
+gm1 = 1/R in the square law. M2's body effect lowers it, so the consumer's
+replica is 5 units at M1's current. M2 (16 units, k = 4) has R in its source; the
+PMOS mirror on top forces equal currents in both legs, so the square law
+gives I = 2/(β1 R²)·(1 − 1/√k)² and gm1 = 2/R·(1 − 1/√k) = 1/R.
 Every mirror is a wide-swing cascode (M1 is diode-connected at the top of its
 cascode, the PMOS side at the bottom of its own) whose cascode gates vnc and
 vpc come from the core's own bias legs, never from the supply, so the leg
@@ -508,8 +509,12 @@ current, on the core's own PMOS unit (copy A 2 units = 0.2 ×, copy B
 legs (one output unit each, 0.25 × an output): ok1 (outputs ≥ 0.8 × the core
 current) and ok2 (outputs ≤ 1.2 × the core current) make the window, and
 both ratios are unit counts, so they hold over corners. ready = window AND
-NOT std AND NOT pd, buffered. A collapse of either current, or a pd pulse,
-drops ready at once; a keeper on isense1 keeps ready low when every current
+NOT std AND NOT pd, buffered. A pd pulse of at least 20 ns drops ready and
+re-arms the start-up's delay. A shorter pulse can leave ready high while the
+outputs are off. Ready is not a supply monitor: when the supply falls below
+1.62 V within microseconds, the outputs can drop by more than 1 % before
+ready falls, since the window compares ratios and the core and the outputs
+fall together. A keeper on isense1 keeps ready low when every current
 is near zero (*tahgm: design notes*, note 4); std holds it low through
 start-up, since the outputs and the core rise together and the window alone
 cannot tell a settled output. Below about 0.7 V of supply no gate of the
