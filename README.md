@@ -3,9 +3,9 @@
 tahgm is a bias generator for the ADC comparators, clock buffers and link
 receivers of an accelerator die. It holds the transconductance of a
 consumer's NMOS, drawn as 5 units of its core's M1 unit and biased at
-10 µA by output 1, at gm = 1/R, and it always starts from the zero-current state. It has four
-cascoded NMOS sink outputs, each set by its own 3-bit ratio code to 0 to
-17.5 µA in steps of 2.5 µA (code 4 is the specification's 10 µA), a
+10 µA by output 1, at gm = 1/R, and it always starts from the
+zero-current state. It has four cascoded NMOS sink outputs, each set by
+its own 3-bit ratio code to 0 to 17.5 µA in steps of 2.5 µA (code 4 is the specification's 10 µA), a
 bias-ready output and a power-down pin, and runs from 1.62 to 1.98 V over
 −40 to 125 °C. Its outputs hold against supply noise up to 100 MHz. It is built from
 the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 only, as
@@ -143,8 +143,9 @@ The datasheet, `doc/datasheet.md` (written by `make datasheet` from the
 last `signoff run` of each configuration and the datasheet's own runs;
 the committed one from the CI run of commit f8d682f, 2026-12-26 12:34 to
 12:54 UTC, whose datasheet has the same figures as that of 8828569's run:
-the two were compared line by line, and only dates and texts differ), has every row with its view, the
-output current over corners and temperature, the ratio codes (their pins
+the two were compared line by line, and only dates and texts differ),
+has every row with its view, the output current over corners and
+temperature, the ratio codes (their pins
 and rules of use, and each output's current at codes 0 to 7 at every
 corner, from its own run of the ratio bench), start-up, noise, the supply
 rejection from 1 kHz to 100 MHz at tt and ff_cold
@@ -392,9 +393,9 @@ carry. Currents are at tt; "logic" swings from vss to vdd.
 
 **tahgm_core**, the k = 4 beta multiplier. M1 (4 units) would have
 gm1 = 1/R in the square law. M2's body effect lowers it, so the consumer's
-replica is 5 units at M1's current. M2 (16 units, k = 4) has R in its source; the
-PMOS mirror on top forces equal currents in both legs, so the square law
-gives I = 2/(β1 R²)·(1 − 1/√k)² and gm1 = 2/R·(1 − 1/√k) = 1/R.
+replica is 5 units at M1's current. M2 (16 units, k = 4) has R in its
+source; the PMOS mirror on top forces equal currents in both legs, so the
+square law gives I = 2/(β1 R²)·(1 − 1/√k)² and gm1 = 2/R·(1 − 1/√k) = 1/R.
 Every mirror is a wide-swing cascode (M1 is diode-connected at the top of its
 cascode, the PMOS side at the bottom of its own) whose cascode gates vnc and
 vpc come from the core's own bias legs, never from the supply, so the leg
