@@ -972,7 +972,9 @@ PORTS = [
     (r"vss", "supply", "ground"),
     (r"pd", "input", "power-down, active high: core and outputs off, ready low, start-up re-armed; "
                      "releasing it starts the IP as from a supply ramp. Hold pd high for at least 20 ns. "
-                     "A shorter pulse can collapse the outputs while ready stays high. "
+                     "A shorter pulse can collapse the outputs while ready stays high. The restart "
+                     "bench's second release follows a 20 ns pulse, judged by rows restart_out and "
+                     "restart_ready. "
                      "Drive it from logic on vdd"),
     (r"iout1", "output", "NMOS sink, cascoded, 10 µA at code 4 (code × 2.5 µA, section Ratio codes): the "
                          "output that biases your replica device, whose gm·R the gm rows judge (the gm "

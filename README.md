@@ -141,8 +141,8 @@ schematic figures met while it was built are in *tahgm: design notes*
 
 The datasheet, `doc/datasheet.md` (written by `make datasheet` from the
 last `signoff run` of each configuration and the datasheet's own runs;
-the committed one from the CI run of commit f8d682f, 2026-12-26 12:34 to
-12:54 UTC, whose datasheet has the same figures as that of 8828569's run:
+the committed one from the CI run of commit f48dcce, 2026-12-26 12:58 to
+13:19 UTC, whose datasheet has the same figures as that of 8828569's run:
 the two were compared line by line, and only dates and texts differ),
 has every row with its view, the output current over corners and
 temperature, the ratio codes (their pins
