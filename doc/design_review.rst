@@ -6,9 +6,9 @@ review (R1 to R11), the review of the first circuit before drawing (R12 to
 R16), the review of the drawn design (R17 to R23), the review of the
 design with its margins and the plan for modes (R24 to R28), the review of
 the drawn macro and the plan for modes and a compact macro (R29 to R33;
-R30, the compact macro, is not built yet), a fault in the documents (R34),
-and three cases found by reading the plan and the specification (C1 to
-C3). Each row gives the failing case, its severity (high: a binding row
+R30, the compact macro, is not built yet), two faults in the documents (R34
+and R35), and three cases found by reading the plan and the specification
+(C1 to C3). Each row gives the failing case, its severity (high: a binding row
 fails or the circuit does not work; medium: a row fails at a crossing or a
 check stops working; low: a budget or a figure is off), what the design
 does about it, and the bench, run or test that shows it. "Run" means
@@ -362,6 +362,12 @@ design notes*).
      - pd held at least 20 ns; ready no supply monitor; the consumer's NMOS
        5 M1 units at 10 µA
      - datasheet, Ports
+   * - R35
+     - after a dip below 1.1 V, ready can rise with an output more than 1 %
+       off; the documents did not say so
+     - medium
+     - documents only: st does not fire, and icas recovers after std's delay
+     - datasheet, Ports, ready
    * - C1
      - start-up threshold at fast transistors, cold, high supply, R high
        (threshold near the final sense current)

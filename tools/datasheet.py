@@ -985,6 +985,8 @@ PORTS = [
                          "after a supply ramp or a pd pulse of at least 20 ns; low in power-down. "
                          "Ready is not a supply monitor: when the supply falls below {vmin:g} V within "
                          "microseconds, the outputs can drop by more than 1 % before ready falls. "
+                         "After the supply returns from a dip below 1.1 V, ready can rise while an "
+                         "output is still more than 1 % off. "
                          "It is held low from a supply of 0.4 V until the outputs are right by a 402 kΩ "
                          "pull-down, whatever its load (ready_ramp rows); "
                          "the benches load it with one kit inverter's input"),

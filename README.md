@@ -164,7 +164,7 @@ and the plots.
 | start-up from the zero-current state, 100 µs ramp: outputs / ready | < 5 µs | 0 / 0 µs | 0 / 0 µs at every corner (settled before the supply passes 1.62 V) | startup (macro) |
 | ready held low through the supply ramp: ready / supply from 0.4 V until the outputs are within 1 %, 1 µs / 100 µs ramp (project rows) | ≤ 0.2 | 0.010 / 0.0001 | 0.021 (ff) / 0.013 (ff) | startup (macro) |
 | restart from power-down, then after a 20 ns pd pulse: outputs / ready | < 5 µs | 1.08 / 2.06 µs | 1.85 / 3.36 µs (ss) | restart (macro) |
-| brown-out recovery (dips to 1.1 V and 1.25 V): outputs / ready, and ready never high while an output is off by more than 1 %, judged from the supply's return above 1.62 V; during the fast fall itself ready stays high while the outputs drop, which fails that test (project rows) | < 5 µs | 0.36 / 1.81 µs | 1.66 / 3.06 µs (ss) | brownout (macro) |
+| brown-out recovery (dips to 1.1 V and 1.25 V): outputs / ready, and ready never high while an output is off by more than 1 %, judged from the supply's return above 1.62 V; during the fast fall itself ready stays high while the outputs drop, which fails that test, and after the return from a dip below 1.1 V ready can be high with an output still more than 1 % off, which fails it too (project rows) | < 5 µs | 0.36 / 1.81 µs | 1.66 / 3.06 µs (ss) | brownout (macro) |
 | headroom replica: rising trip (project row) | < 1.62 V | 1.506 V | 1.556 V (ss_cold_low) | headroom (macro) |
 | headroom replica: falling trip above the outputs' 99 % point (project row) | > 0 mV | 62 mV | 24 mV (ss) | headroom (macro) |
 | headroom replica: hysteresis (project row) | ≥ 15 mV | 42 mV | 39 mV (ss_cold_low) | headroom (macro) |
@@ -517,11 +517,14 @@ re-arms the start-up's delay. A shorter pulse can leave ready high while the
 outputs are off. Ready is not a supply monitor: when the supply falls below
 1.62 V within microseconds, the outputs can drop by more than 1 % before
 ready falls, since the window compares ratios and the core and the outputs
-fall together. A keeper on isense1 keeps ready low when every current
-is near zero (*tahgm: design notes*, note 4); std holds it low through
-start-up, since the outputs and the core rise together and the window alone
-cannot tell a settled output. Below about 0.7 V of supply no gate of the
-chain has gain, so ready has a pull-down that needs none: 402 kΩ of
+fall together. After the supply returns from a dip below 1.1 V, ready can
+rise while an output is still more than 1 % off. After a dip that leaves
+the core running, st does not fire, and the output cascode bias recovers
+more slowly than std's delay. A keeper on isense1 keeps ready low when
+every current is near zero (*tahgm: design notes*, note 4); std holds it
+low through start-up, since the outputs and the core rise together and the
+window alone cannot tell a settled output. Below about 0.7 V of supply no
+gate of the chain has gain, so ready has a pull-down that needs none: 402 kΩ of
 res_high_po_0p35 from ready to vss, which holds it below 0.02 of the
 supply from 0.4 V up while the outputs rise, and below 0.05 with 20 fF
 more from ready to the supply (*tahgm: design notes*, note 39). It draws
