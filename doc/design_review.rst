@@ -8,9 +8,9 @@ design with its margins and the plan for modes (R24 to R28), the review of
 the drawn macro and the plan for modes and a compact macro (R29 to R33;
 R30, the compact macro, is not built yet), two faults in the documents (R34
 and R35), and three cases found by reading the plan and the specification
-(C1 to C3). Each row gives the failing case, its severity (high: a binding row
-fails or the circuit does not work; medium: a row fails at a crossing or a
-check stops working; low: a budget or a figure is off), what the design
+(C1 to C3). Each row gives the failing case, its severity (high: a binding
+row fails or the circuit does not work; medium: a row fails at a crossing
+or a check stops working; low: a budget or a figure is off), what the design
 does about it, and the bench, run or test that shows it. "Run" means
 ``signoff run`` or ``signoff sim`` of ``signoff/tahgm.toml``; its rows run
 on the extracted netlist of the macro (the five drawn blocks and their

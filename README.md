@@ -2,19 +2,19 @@
 
 tahgm is a bias generator for the ADC comparators, clock buffers and link
 receivers of an accelerator die. It holds the transconductance of a
-consumer's NMOS, drawn as 5 units of its core's M1 unit and biased at
-10 µA by output 1, at gm = 1/R, and it always starts from the
-zero-current state. It has four cascoded NMOS sink outputs, each set by
-its own 3-bit ratio code to 0 to 17.5 µA in steps of 2.5 µA (code 4 is the specification's 10 µA), a
+consumer's NMOS, drawn as 5 units of its core's M1 unit and biased at 10 µA
+by output 1, at gm = 1/R, and it always starts from the zero-current state.
+It has four cascoded NMOS sink outputs, each set by its own 3-bit ratio code
+to 0 to 17.5 µA in steps of 2.5 µA (code 4 is the specification's 10 µA), a
 bias-ready output and a power-down pin, and runs from 1.62 to 1.98 V over
-−40 to 125 °C. Its outputs hold against supply noise up to 100 MHz. It is built from
-the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 only, as
-hand-written SPICE, one block a file in `ip/`; all five blocks are drawn
-by one klayout.db script (`layout/`), which also assembles them into one
-macro, the cell `tahgm`, with the straight routes between them and its
-ports at its edge (GDS by `make layout`, LEF by `make lef`). Every row
-below is simulated on extracted netlists: the macro's, blocks and routes
-together, or each block's with the macro's extracted route capacitance.
+−40 to 125 °C. Its outputs hold against supply noise up to 100 MHz. It is
+built from the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1
+only, as hand-written SPICE, one block a file in `ip/`; all five blocks are
+drawn by one klayout.db script (`layout/`), which also assembles them into
+one macro, the cell `tahgm`, with the straight routes between them and its
+ports at its edge (GDS by `make layout`, LEF by `make lef`). Every row below
+is simulated on extracted netlists: the macro's, blocks and routes together,
+or each block's with the macro's extracted route capacitance.
 
 ## Block diagram
 
@@ -139,19 +139,16 @@ otherwise. The schematic view was not run whole on this design: the
 schematic figures met while it was built are in *tahgm: design notes*
 (notes 47 and 49 to 51).
 
-The datasheet, `doc/datasheet.md` (written by `make datasheet` from the
-last `signoff run` of each configuration and the datasheet's own runs;
-the committed one from the CI run of commit f48dcce, 2026-12-26 12:58 to
-13:19 UTC, whose datasheet has the same figures as that of 8828569's run:
-the two were compared line by line, and only dates and texts differ),
-has every row with its view, the output current over corners and
-temperature, the ratio codes (their pins
-and rules of use, and each output's current at codes 0 to 7 at every
-corner, from its own run of the ratio bench), start-up, noise, the supply
-rejection from 1 kHz to 100 MHz at tt and ff_cold
-(`datasheet/psrr_sweep.sp`), the supply current in power-down, the
-model's fit at each corner, the drawn blocks and the macro with its pins,
-and the plots.
+The datasheet, `doc/datasheet.md` (written by `make datasheet` from the last
+`signoff run` of each configuration and the datasheet's own runs; its first
+sentence names the CI run that made the committed one), has every row with
+its view, the output current over corners and temperature, the ratio codes
+(their pins and rules of use, and each output's current at codes 0 to 7 at
+every corner, from its own run of the ratio bench), start-up, noise, the
+supply rejection from 1 kHz to 100 MHz at tt and ff_cold
+(`datasheet/psrr_sweep.sp`), the supply current in power-down, the model's
+fit at each corner, the drawn blocks and the macro with its pins, and the
+plots.
 
 | row | limit | tt | worst (where) | bench (view) |
 |---|---|---|---|---|
@@ -507,9 +504,9 @@ code swaps at most seven units (3 to 4), 3σ about 0.064 of a step (R27).
 | c1_0..c4_2 | in | the ratio code pins | logic |
 
 **tahgm_ready**, the bias-ready comparator. Two PMOS copies of the core
-current, on the core's own PMOS unit (copy A 2 units = 0.2 ×, copy B
-3 units = 0.3 × the core leg), are set against the mirror block's two sense
-legs (one output unit each, 0.25 × an output): ok1 (outputs ≥ 0.8 × the core
+current, on the core's own PMOS unit (copy A 2 units = 0.2 ×, copy B 3 units
+= 0.3 × the core leg), are set against the mirror block's two sense legs
+(one output unit each, 0.25 × an output): ok1 (outputs ≥ 0.8 × the core
 current) and ok2 (outputs ≤ 1.2 × the core current) make the window, and
 both ratios are unit counts, so they hold over corners. ready = window AND
 NOT std AND NOT pd, buffered. A pd pulse of at least 20 ns drops ready and
@@ -518,19 +515,18 @@ outputs are off. Ready is not a supply monitor: when the supply falls below
 1.62 V within microseconds, the outputs can drop by more than 1 % before
 ready falls, since the window compares ratios and the core and the outputs
 fall together. After the supply returns from a dip below 1.1 V, ready can
-rise while an output is still more than 1 % off. After a dip that leaves
-the core running, st does not fire, and the output cascode bias recovers
-more slowly than std's delay. A keeper on isense1 keeps ready low when
-every current is near zero (*tahgm: design notes*, note 4); std holds it
-low through start-up, since the outputs and the core rise together and the
+rise while an output is still more than 1 % off. After a dip that leaves the
+core running, st does not fire, and the output cascode bias recovers more
+slowly than std's delay. A keeper on isense1 keeps ready low when every
+current is near zero (*tahgm: design notes*, note 4); std holds it low
+through start-up, since the outputs and the core rise together and the
 window alone cannot tell a settled output. Below about 0.7 V of supply no
-gate of the chain has gain, so ready has a pull-down that needs none: 402 kΩ of
-res_high_po_0p35 from ready to vss, which holds it below 0.02 of the
-supply from 0.4 V up while the outputs rise, and below 0.05 with 20 fF
-more from ready to the supply (*tahgm: design notes*, note 39). It draws
-the copies' 2 + 3 µA, the keeper's current, and VDD/402 kΩ (4.5 µA at tt)
-through the pull-down while ready is high; the logic draws nothing
-static.
+gate of the chain has gain, so ready has a pull-down that needs none: 402 kΩ
+of res_high_po_0p35 from ready to vss, which holds it below 0.02 of the
+supply from 0.4 V up while the outputs rise, and below 0.05 with 20 fF more
+from ready to the supply (*tahgm: design notes*, note 39). It draws the
+copies' 2 + 3 µA, the keeper's current, and VDD/402 kΩ (4.5 µA at tt)
+through the pull-down while ready is high; the logic draws nothing static.
 
 | port | direction | what it is | level |
 |---|---|---|---|
